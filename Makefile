@@ -1,0 +1,35 @@
+PYTHON ?= python3
+VENV := .venv
+RIFT := $(VENV)/bin/rift
+TIMED := $(PYTHON) -m rift.timed
+CORNERS := --corner tt --corner ss
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+export OMP_NUM_THREADS := 1
+
+.PHONY: all setup build views unit signoff test clean
+
+all: build views
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(TIMED) setup -- sh -c '$(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install --disable-pip-version-check --no-cache-dir -q -e ".[test]"'
+	touch $@
+
+build: setup
+	$(TIMED) build -- $(RIFT) build $(CORNERS)
+
+views:
+	$(RIFT) views
+
+unit: setup
+	$(TIMED) unit -- $(VENV)/bin/python -m pytest -q tests
+
+signoff:
+	$(TIMED) signoff -- signoff run signoff/rift.toml
+
+test: unit build signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,2 @@
+rows = {"n": "XMN", "p": "XMP"}
+function = {"Y": "!A"}

@@ -1,0 +1,197 @@
+Design review
+=============
+
+Two reviews of the plan, made before its sequential cells were drawn, found the cases
+below. Each is a case in which the planned design fails, given with the change that
+answers it and the test or run that shows the change holds. Where the part concerned
+is not built yet, the row names the later work that covers it, and the case stands in
+signoff/pending until then.
+
+The library currently holds the template, the generator (netlist, placement with
+folding, device primitives, channel and maze router, views), rs_inv_1 and rs_tap_1
+through signoff, and rs_inv_1 characterised at tt and ss.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - In the first channel model the poly contact pad of the inverter's gate lay
+       0.24 um from the output li1 centre to centre, which leaves 0.07 um against
+       the 0.17 um li1 spacing. A gate then reached only two met1 tracks, while the
+       master latch of rs_dff_1 needs three gate-driven nets over one span. Output
+       pins fell between pin grid points.
+     - The router was redrawn. It has li1 in both directions with horizontal runs in
+       the channel, poly heads, staggered contact rows in a wider channel, met1 jogs,
+       a maze phase with negotiated congestion after the channel phase, and pins
+       that cover two free access points.
+     - The router unit test on the inverter contact case and
+       ``rift cell rs_inv_1 --show-router`` with no miss. The same run with no miss
+       on rs_dff_1 and rs_edff_1 comes with those cells, before the template is
+       frozen.
+   * - R2
+     - high
+     - With only the five central cells the ORFS resizer and clock tree steps stop
+       because no buffer exists, ABC will not map onto an inverter and an XOR, and
+       the first par8_err left rs_inv_1 out.
+     - par8_err is a structural netlist routed by the project's own OpenROAD script
+       with no resizing, clock tree or port buffers, and with rs_tap_1 as filler.
+       ORFS takes over in the core phase. Every row cell is instantiated and kept.
+     - Not built yet. ``rift block tests/cases/par8_err.v`` in CI and signoff's
+       routed check come with the block. Until then ``routed`` stands in
+       signoff/pending.
+   * - R3
+     - high
+     - A rule change was committed without regenerating lef/rs_inv_1.lef. The build
+       overwrote the committed views before ``signoff run``, so [[rebuilt]] compared
+       each file with itself and passed.
+     - Views are written under build/ and copied by ``make views``. [[rebuilt]]
+       pairs each committed file with its build/ twin.
+     - The configuration test that every [[rebuilt]] pair names a committed path
+       and a different twin under build/, and signoff's rebuilt check.
+   * - R4
+     - high
+     - rs_edff_1 at ss with D changing just before setup and 39 fF on Q. ERR is
+       enabled from Td (650 ps) until clock-to-Q plus the XOR delay (about
+       1,120 ps), so data on time raises ERR. The old rule compared Td with
+       clock-to-Q only.
+     - The comparator reads the slave's inner node M. Td must exceed clock-to-M at
+       the setup edge (with its push-out, at the slowest clock slew) plus the
+       comparator delay and a margin, at every corner.
+     - Not built yet. The edff_window cases with D different from the stored value,
+       at both clock slews and the largest Q load, at tt and ss, come with
+       rs_edff_1.
+   * - R5
+     - high
+     - The planted fault that moves the shadow latch onto the main clock phase, with
+       ERR gated by CLKD alone. The shadow latch opens at the falling edge of CLK
+       while CLKD is still high, so ERR still rises and the window widens instead of
+       collapsing. The fault had no build step, so its copy kept the old layout.
+     - ERR is enabled by CLK and CLKD together. Each fault has a build that
+       regenerates rs_edff_1. The high phase of CLK must exceed Td plus the ERR
+       delay, which Liberty states as the minimum pulse width.
+     - Not built yet. The [[fault]] shadow_on_main_clock, which must fail the window
+       width row, comes with rs_edff_1.
+   * - R6
+     - high
+     - An nfet_01v8 of 0.36 um. ngspice stops with "could not find a valid
+       modelname", and Magic extracts a narrow standard-cell nfet as
+       special_nfet_01v8, which netgen does not equate with nfet_01v8.
+     - nfet fingers start at 0.42 um, and the netlist stage rejects any size
+       outside the model bins with a message that names the device.
+     - The netlist test in which a 0.41 um nfet is rejected, a 0.42 um nfet is
+       accepted and a garbled size is rejected.
+   * - R7
+     - medium
+     - Step 1 of the XOR study balances rise and fall at a P to N ratio of about
+       2.85 at tt. cmos12 with doubled series devices then needs 2.9 um pfets and
+       1.04 um nfets, more than one finger holds, and the generator could not fold.
+       The area formula gave the kit's hd xor2_1 10.72 um2 instead of 8.76 um2.
+     - Placement folds a device wider than its band into equal fingers. The study
+       prints the measured ratio, rs_inv_1's sizes are stated as chosen, and every
+       area is taken from the cell's own boundary.
+     - The placement test that folds a device just over its band into two fingers
+       and leaves one at the band whole. The step 1 figure in the XOR study report
+       comes with the study.
+   * - R8
+     - medium
+     - The window bench as a plain deck with fixed times. An edge case 20 ps outside
+       the tt window lies 160 ps inside it at ss, where delays are 1.45 times
+       longer. Edges found from ERR inside the deck could never fail.
+     - edff_window is a command bench that reads the setup and hold of D from each
+       corner's Liberty file and places the edge cases at max(5 ps, 2 %) around
+       them.
+     - Not built yet. edff_window at tt and ss, and a test that compares the
+       Liberty window with a second simulation, come with rs_edff_1. S3 changes how
+       the edges are found.
+   * - R9
+     - medium
+     - CI on 2 cores. Bisection of the flop constraints needs about 432 flop
+       transients per corner at 0.8 to 1.7 s each, so characterisation takes about
+       3,200 CPU s instead of 1,400 and CI about 60 minutes.
+     - A secant search seeded from the neighbouring grid point, constraint grids
+       split across jobs, faults that rebuild rs_edff_1 alone, step times printed
+       by CI, and the budget restated.
+     - CI prints the CPU and wall time of each step in every run. The secant search
+       and the measured flop figures in the README come with rs_dff_1.
+   * - R10
+     - low
+     - A long-channel inverter for the delay line. With L above 0.21 um a gate no
+       longer fits one 0.48 um site.
+     - The delay line has a recipe that spans several sites.
+     - Not built yet. DRC of rs_edff_1 comes with the cell.
+
+Second review
+-------------
+
+The second review worked from the plan and the specification alone and simulated
+nothing. Every case concerns rs_edff_1, which is not built yet, so none has been
+simulated here either. Each holds for the plan as written. The rule that answers it
+goes into the description of rs_edff_1, and the case is carried on the pending list
+until rs_edff_1 and the edff_window bench exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Rule for rs_edff_1
+     - Covered by
+   * - S1
+     - high
+     - ERR is a pulse inside the high phase of CLK, because its enable
+       CLK and CLKD ends when CLK falls. A flip-flop that registers ERR (or the
+       block's error flag) at the next rising edge of the same CLK always samples 0.
+       Liberty's rising-edge arc from CLK to ERR tells timing analysis that ERR holds
+       until that edge, and the bench judges only the peak of ERR, so both pass.
+     - ERR must stay valid until after the next rising edge of CLK. M xor S is held
+       in a latch that is open only while CLK and CLKD are both high, and ERR is
+       driven from it. edff_window gains a case that captures ERR in rs_dff_1 at the
+       next rising edge and expects 1.
+     - Pending row ``plan:edff:err_capture`` until rs_edff_1 and edff_window exist.
+   * - S2
+     - high
+     - A CLK low phase shorter than Td. CLKD is then still high from the previous
+       cycle when CLK rises, so CLK and CLKD are both high while M already holds the
+       new value and the shadow latch still holds the old one. ERR rises for data on
+       time. The plan bounds only the high phase of CLK, and no bench case shortens
+       the low phase.
+     - The low phase of CLK must exceed the falling delay of CLKD plus the turn-off
+       of the ERR enable and a margin. Liberty states it as the minimum low pulse
+       width of CLK, and edff_window runs changing data on time at that width.
+     - Pending row ``plan:edff:clk_low_pulse`` until rs_edff_1 and edff_window
+       exist.
+   * - S3
+     - medium
+     - The 10 % push-out points are not where ERR starts and stops. Data a little
+       after the setup point is still captured by the main flip-flop, only later,
+       so ERR stays low or glitches and the just-inside case fails a working cell.
+       Data a little after the shadow latch's hold point can still reach the latch,
+       so ERR rises falsely on a path that meets the Liberty hold.
+     - The window is the span of arrivals for which ERR is certain, found from ERR
+       itself at each edge. The hold of D is the last arrival that can disturb ERR.
+       The edge cases of edff_window are placed from these points, and Td is sized
+       for clock-to-M at the opening edge so defined.
+     - Pending row ``plan:edff:window_edges`` until rs_edff_1 and edff_window
+       exist.
+   * - S4
+     - medium
+     - A late value is lost in a pipeline. The plan says that the next rising edge
+       corrects it, which holds only while D keeps the late value for another cycle.
+       When the upstream stage moves on, the main flip-flop samples the next value,
+       Q never shows the late one, and ERR is low in the next cycle.
+     - The plan and the datasheet state that a late value is lost unless the system
+       holds or replays D, and that ERR marks the cycle to replay. edff_window gains
+       a next-cycle case in which D differs from the late value.
+     - Pending row ``plan:edff:late_value`` until rs_edff_1 and edff_window exist.

@@ -1,0 +1,138 @@
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import cell as cells
+from . import router, rules as rule_table
+from .netlist import NetlistError
+from .place import PlacementError
+from .rules import RuleError
+from .tools import ToolError
+from .views import cdl, gds, lef, mag
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = ["rs_inv_1", "rs_tap_1"]
+CORNERS = {"tt": {"process": "tt", "vdd": 1.8, "temp": 25.0},
+           "ss": {"process": "ss", "vdd": 1.6, "temp": 100.0}}
+CELL_CLASS = {"tap": "CORE WELLTAP"}
+
+
+def directions(layout):
+    recipe = cells.read_recipe(ROOT / "cells" / f"{layout.name}.py")
+    outputs = set(recipe.get("function", {}))
+    result = {}
+    for port in layout.ports:
+        if port in ("VGND", "VNB", "VPB", "VPWR"):
+            result[port] = "INOUT"
+        else:
+            result[port] = "OUTPUT" if port in outputs else "INPUT"
+    return result
+
+
+def draw(name, rules, build, with_mag=True):
+    layout = cells.generate(name, rules, ROOT / "cells")
+    gds.write(layout, rules, build / "gds" / f"{name}.gds")
+    recipe = cells.read_recipe(ROOT / "cells" / f"{name}.py")
+    text = lef.macro(layout, rules, directions(layout), CELL_CLASS.get(recipe.get("kind"), "CORE"))
+    lef.write(text, build / "lef" / f"{name}.lef")
+    cdl.write(layout.info["schematic"], directions(layout), build / "cdl" / f"{name}.cdl")
+    if with_mag:
+        mag.write(name, build / "gds" / f"{name}.gds", build / "mag" / f"{name}.mag")
+    return layout
+
+
+def command_cell(args):
+    rules = rule_table.load(args.rules)
+    build = Path(args.build)
+    layout = draw(args.cell, rules, build, with_mag=not args.no_mag)
+    result = layout.info.get("router")
+    if args.show_router:
+        if result is None:
+            print(f"cell {args.cell}: no router run (a {cells.read_recipe(ROOT / 'cells' / f'{args.cell}.py').get('kind')} cell)")
+        else:
+            print(router.report(result))
+    print(f"wrote {build / 'gds' / (args.cell + '.gds')} ({layout.width:.2f} x {layout.height:.2f} um)")
+    if result is not None and result.misses:
+        return 1
+    return 0
+
+
+def command_build(args):
+    rules = rule_table.load(args.rules)
+    build = Path(args.build)
+    names = args.cells or LIBRARY
+    corners = args.corner or ["tt", "ss"]
+    for corner in corners:
+        if corner not in CORNERS:
+            raise SystemExit(f"rift: unknown corner {corner} (known: {', '.join(CORNERS)})")
+    start = time.time()
+    lef.write(lef.site(rules), build / "lef" / "rs_site.lef")
+    misses = []
+    for name in names:
+        print(f"[{time.time() - start:6.1f} s] draw {name}", flush=True)
+        layout = draw(name, rules, build)
+        result = layout.info.get("router")
+        if result is not None and result.misses:
+            misses.append(name)
+    if misses:
+        print(f"rift: router misses in {', '.join(misses)}; see rift cell NAME --show-router", file=sys.stderr)
+        return 1
+    if args.no_char:
+        return 0
+    from . import char
+    return char.build(names, corners, build, jobs=args.jobs, log=print)
+
+
+VIEWS = (("lef", "*.lef", "lef"), ("lib", "*.lib", "lib"), ("verilog", "*.v", "verilog"),
+         ("doc/datasheets", "*.md", "doc/datasheets"))
+
+
+def command_views(args):
+    from .views import readme
+    build = Path(args.build)
+    copied = 0
+    for source, pattern, target in VIEWS:
+        files = sorted((build / source).glob(pattern))
+        if not files:
+            raise ToolError(f"no built views in {build / source}; run rift build first")
+        (ROOT / target).mkdir(parents=True, exist_ok=True)
+        for path in files:
+            (ROOT / target / path.name).write_bytes(path.read_bytes())
+            copied += 1
+    rules = rule_table.load(args.rules)
+    path = ROOT / "README.md"
+    path.write_text(readme.splice(path.read_text(), readme.template_table(rules)))
+    print(f"copied {copied} views and refreshed the README's template table")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="rift")
+    parser.add_argument("--rules", default=str(ROOT / "tech" / "rules.toml"))
+    parser.add_argument("--build", default=str(ROOT / "build"))
+    sub = parser.add_subparsers(dest="command", required=True)
+    one = sub.add_parser("cell", help="draw one cell")
+    one.add_argument("cell")
+    one.add_argument("--show-router", action="store_true")
+    one.add_argument("--no-mag", action="store_true")
+    one.set_defaults(func=command_cell)
+    every = sub.add_parser("build", help="every cell, view and corner")
+    every.add_argument("--corner", action="append")
+    every.add_argument("--cells", nargs="*")
+    every.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    every.add_argument("--no-char", action="store_true")
+    every.set_defaults(func=command_build)
+    views = sub.add_parser("views", help="copy the committed views from build/")
+    views.set_defaults(func=command_views)
+    args = parser.parse_args(argv)
+    try:
+        return args.func(args)
+    except (RuleError, NetlistError, PlacementError, cells.CellError, ToolError, ValueError) as error:
+        print(f"rift: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

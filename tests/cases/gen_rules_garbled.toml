@@ -1,0 +1,5 @@
+kit = "sky130"
+grid = 0.005
+
+[site
+name = "rs_site"
