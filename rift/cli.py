@@ -66,7 +66,10 @@ def command_build(args):
     corners = args.corner or ["tt", "ss"]
     for corner in corners:
         if corner not in CORNERS:
-            raise SystemExit(f"rift: unknown corner {corner} (known: {', '.join(CORNERS)})")
+            raise ToolError(f"unknown corner {corner} (known: {', '.join(CORNERS)})")
+    unknown = [name for name in names if not (ROOT / "cells" / f"{name}.spice").is_file()]
+    if unknown:
+        raise ToolError(f"no schematic for {', '.join(unknown)} in cells/ (the library holds {', '.join(LIBRARY)})")
     start = time.time()
     lef.write(lef.site(rules), build / "lef" / "rs_site.lef")
     misses = []

@@ -1,10 +1,12 @@
-from collections import defaultdict
+import datetime
 from pathlib import Path
 
 import gdstk
 
 UNIT = 1e-6
 PRECISION = 1e-9
+# a fixed stamp keeps rebuilt GDS and .mag files byte-identical
+EPOCH = datetime.datetime(2000, 1, 1)
 
 
 def merged(rects):
@@ -18,12 +20,7 @@ def build(layout, rules):
     cell = gdstk.Cell(layout.name)
     for layer, items in layout.shapes.items():
         number, datatype = getattr(rules.layers, layer)
-        groups = defaultdict(list)
-        for rect, net in items:
-            groups[net].append(rect)
-        # one merge for the whole layer keeps touching nets joined as drawn
-        rects = [r for group in groups.values() for r in group]
-        for polygon in merged(rects):
+        for polygon in merged([rect for rect, _ in items]):
             polygon.layer = number
             polygon.datatype = datatype
             cell.add(polygon)
@@ -38,9 +35,6 @@ def write(layout, rules, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("rift", unit=UNIT, precision=PRECISION)
     library.add(build(layout, rules))
-    library.write_gds(str(path), timestamp=_EPOCH)
+    library.write_gds(str(path), timestamp=EPOCH)
     return path
 
-
-import datetime
-_EPOCH = datetime.datetime(2000, 1, 1)
