@@ -124,7 +124,7 @@ def main(argv=None):
     every = sub.add_parser("build", help="every cell, view and corner")
     every.add_argument("--corner", action="append")
     every.add_argument("--cells", nargs="*")
-    every.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    every.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)) or 1)
     every.add_argument("--no-char", action="store_true")
     every.set_defaults(func=command_build)
     views = sub.add_parser("views", help="copy the committed views from build/")
