@@ -57,6 +57,7 @@ class RoutingGrid:
         self.resources = {}
         self.adjacent = defaultdict(list)
         self.terminals = defaultdict(list)
+        self.rail_nodes = {}
         self._build()
         self._attach(terminals)
         self._conflicts()
@@ -198,7 +199,6 @@ class RoutingGrid:
         for net, row in (("VGND", 0), ("VPWR", self.rows - 1)):
             nodes = tuple(("li1", column, row) for column in self.odd_columns())
             self.terminals.setdefault(net, [])
-            self.rail_nodes = getattr(self, "rail_nodes", {})
             self.rail_nodes[net] = nodes
             for node in nodes:
                 self.resources[node].owner = net
@@ -326,10 +326,10 @@ class Router:
         counter = itertools.count()
         for node in tree:
             best[node] = 0.0
-            heapq.heappush(heap, (0.0, next(counter), node, None))
+            heapq.heappush(heap, (0.0, next(counter), node))
         came = {}
         while heap:
-            cost, _, node, via = heapq.heappop(heap)
+            cost, _, node = heapq.heappop(heap)
             if cost > best.get(node, float("inf")) + 1e-12:
                 continue
             if node in targets and node not in tree:
@@ -364,7 +364,7 @@ class Router:
                 if total < best.get(other, float("inf")) - 1e-12:
                     best[other] = total
                     came[other] = (edge, node)
-                    heapq.heappush(heap, (total, next(counter), other, edge))
+                    heapq.heappush(heap, (total, next(counter), other))
         return None
 
     def route_net(self, net, options, pressure, hard):
@@ -592,7 +592,7 @@ def report(router):
         if vias:
             text += f", {vias} mcon"
         if any(t[0] == "pin" for t in grid.terminals.get(net, [])):
-            text += f", {len(points)} free pin points"
+            text += f", {len(points)} pin access points held"
         lines.append(text)
     if router.misses:
         lines.append("  miss list: " + "; ".join(f"{net} ({why})" for net, why in router.misses))

@@ -86,7 +86,18 @@ A missing tool, model file or input stops the run with a message that names it a
 
 ## Run times
 
-CI prints the wall and CPU time of each step.
+CI prints the wall and CPU time of each step. The figures below come from one `.ci/run` on a clean clone of commit 77ea489, held to two cores with `taskset -c 0,1` on the 8-core development machine, with an empty HOME. CPU time counts the step's child processes.
+
+| Step | Wall (s) | CPU (s) |
+|---|---|---|
+| apt (make, python3-venv) | 3.9 | 3.9 |
+| setup (venv and PyPI packages) | 19.4 | 19.2 |
+| unit tests | 13.9 | 13.9 |
+| build (2 cells, views, extraction, tap bench, characterisation at tt and ss) | 26.0 | 40.7 |
+| signoff run | 14.6 | 24.8 |
+| whole .ci/run, from `time` (user CPU only) | 78.9 | 96.9 |
+
+Characterisation of rs_inv_1 took 18.6 CPU s at tt and 12.0 CPU s at ss in that run, in two ngspice jobs a corner. About 8 s of each job is spent loading the models.
 
 ## Repository
 
