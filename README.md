@@ -31,7 +31,7 @@ The Python packages are installed from PyPI into .venv: gdstk (layout database a
 | rs_inv_1 | Y = !A | A, Y | 0.96 x 3.33 um (3.20 um2) |
 | rs_tap_1 | well and substrate tap, no logic | VGND, VPWR | 0.48 x 3.33 um (1.60 um2) |
 
-Each row cell has the supply ports VGND, VNB, VPB and VPWR in the kit's order (inputs, VGND, VNB, VPB, VPWR, outputs). Wells and substrate are not tied inside a logic cell. rs_tap_1 ties the nwell to VPWR and the substrate to VGND, so the library is tapless like the kit's. The cells still to come are listed in signoff/pending.
+The areas are those of each cell's boundary, as signoff's lvs check reported them (rs_inv_1.area_um2 = 3.1968, rs_tap_1.area_um2 = 1.5984) in the run of the Run times section. Each row cell has the supply ports VGND, VNB, VPB and VPWR in the kit's order (inputs, VGND, VNB, VPB, VPWR, outputs). Wells and substrate are not tied inside a logic cell. rs_tap_1 ties the nwell to VPWR and the substrate to VGND, so the library is tapless like the kit's. Like the kit's tapvpwrvgnd_1 it has only the ports VGND and VPWR, because its wells are tied inside. The cells still to come are listed in signoff/pending.
 
 ## Template
 
