@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup build views unit signoff test clean
+.PHONY: all setup build views unit signoff suite test clean
 
 all: build views
 
@@ -29,7 +29,10 @@ unit: setup
 signoff:
 	$(TIMED) signoff -- signoff run signoff/rift.toml
 
-test: unit build signoff
+suite: setup
+	$(TIMED) suite -- $(RIFT) suite
+
+test: unit build signoff suite
 
 clean:
 	rm -rf build

@@ -9,7 +9,8 @@ signoff/pending until then.
 
 The library currently holds the template, the generator (netlist, placement with
 folding, device primitives, channel and maze router, views), rs_inv_1 and rs_tap_1
-through signoff, and rs_inv_1 characterised at tt and ss.
+through signoff, rs_inv_1 characterised at tt and ss, and a router suite of ten
+test cells.
 
 First review
 ------------
@@ -195,3 +196,75 @@ until rs_edff_1 and the edff_window bench exist.
        holds or replays D, and that ERR marks the cycle to replay. edff_window gains
        a next-cycle case in which D differs from the late value.
      - Pending row ``plan:edff:late_value`` until rs_edff_1 and edff_window exist.
+
+Router capacity
+---------------
+
+These cases came from routing ordinary recipes (each nfet beside the pfet on the
+same gate, diffusion shared where the netlist allows) of three-input gates, a
+transmission-gate mux and latch, a majority gate and the three XOR arrangements of
+the study. C1 and C2 were reproduced with the router as it stood, which routed none
+of the ten cells. C3 to C5 were not reproduced before the fix and are given as
+reported. The router suite of the README routes these cells in every CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - A gate between two gates of other nets had no contact. Contacts lived only
+       on heads in the contact columns, where the pad comes within 0.03 um of the
+       next gate's poly, so every three-input NAND, NOR, AOI21, OAI21 and majority
+       gate left nets unrouted.
+     - Poly contacts sit on the gate column itself, with a pad 0.33 um long across
+       it that keeps 0.24 um to both neighbouring gates, at y = 1.225 um for n gates
+       and 1.71 um for p gates. Heads stay as a second choice. Inner series nodes
+       that touch nothing else have no diffusion contact.
+     - The router test that gives the middle gate of a three-input chain its own
+       contact, and the suite rows of rt_nand3, rt_nor3, rt_aoi21, rt_oai21 and
+       rt_maj3.
+   * - C2
+     - high
+     - Crossed gates (a column whose n and p gates belong to different nets, next to
+       one with the two nets the other way round) could not connect, so no
+       transmission-gate mux or latch routed.
+     - The two contact heights lie 0.485 um apart, which holds both pads of a split
+       column and the poly spacing between them. Horizontal poly joins neighbouring
+       gates of one net, and met1 and mcon stand on every column.
+     - The router test that routes a crossed pair of gates, and the suite rows of
+       rt_mux2, rt_latch and rt_xor_tg8. Two split columns side by side still
+       cannot both take their contacts on their own columns; the recipes of those
+       cells leave a site between them.
+   * - C3
+     - medium
+     - A missed input stopped ``rift cell`` in the LEF writer with "port X has no
+       pin shapes" before any report, and left a partial GDS in build/gds. A net
+       could be listed twice on the miss list.
+     - A missed net stops the cell before any view is written. ``rift cell CELL
+       --show-router`` prints the report, ending in "routed N of M nets" and the
+       miss list, and exits 1. Each missed net is listed once.
+     - The CLI tests of a cell whose input cannot be routed.
+   * - C4
+     - medium
+     - Routes changed with PYTHONHASHSEED, and a flip-flop-like cell routed under
+       one seed and stopped under another.
+     - Every set that feeds a choice is iterated in a fixed order, and the
+       negotiation's restarts use fixed seeds.
+     - The test that writes the GDS of one cell under two hash seeds and compares
+       the bytes.
+   * - C5
+     - medium
+     - Two neighbouring gates of one net routed with an empty miss list and failed
+       poly.2 at the contact between them, because shapes of one net were never
+       judged against each other.
+     - Shapes of one net that come closer than their spacing without touching need
+       a bridge that fills the gap without a notch, and every finished net is
+       checked once more on its merged shapes.
+     - The router tests that refuse same-net poly closer than poly.2 and that find
+       notches and corner gaps in merged shapes.

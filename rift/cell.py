@@ -22,7 +22,7 @@ def read_recipe(path):
     except Exception as error:
         raise CellError(f"recipe {path} failed: {error}") from None
     recipe = {k: v for k, v in values.items() if not k.startswith("__")}
-    known = {"rows", "sites", "kind", "channel_rows", "function"}
+    known = {"rows", "sites", "kind", "function"}
     unknown = set(recipe) - known
     if unknown:
         raise CellError(f"recipe {path}: unknown setting {', '.join(sorted(unknown))}")
@@ -46,7 +46,7 @@ def generate(name, rules, cells_dir=CELLS):
         devices.implants(layout, rules)
         terminals = devices.transistors(layout, placement, rules)
         result = router.route_cell(layout, terminals, rules, schematic.signal_ports())
-        if any(k[0] in ("pcon", "pconv") for r in result.routes.values() for k in r.resources):
+        if any(k[0] in router.CONTACTS for r in result.routes.values() for k in r.resources):
             layout.add("npc", Rect(0, rules.bands.npc[0], layout.width, rules.bands.npc[1]))
         layout.info["placement"] = placement
     else:

@@ -13,14 +13,23 @@ from .tools import ToolError
 from .views import cdl, gds, lef, mag
 
 ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
 LIBRARY = ["rs_inv_1", "rs_tap_1"]
 CORNERS = {"tt": {"process": "tt", "vdd": 1.8, "temp": 25.0},
            "ss": {"process": "ss", "vdd": 1.6, "temp": 100.0}}
 CELL_CLASS = {"tap": "CORE WELLTAP"}
 
 
-def directions(layout):
-    recipe = cells.read_recipe(ROOT / "cells" / f"{layout.name}.py")
+class RouteMiss(ToolError):
+    def __init__(self, layout, result):
+        self.layout = layout
+        self.result = result
+        names = ", ".join(f"{net} ({why})" for net, why in result.misses)
+        super().__init__(f"{layout.name}: the router missed {len(result.misses)} nets, so no view is written: {names}")
+
+
+def directions(layout, cells_dir=None):
+    recipe = cells.read_recipe(Path(cells_dir or CELLS) / f"{layout.name}.py")
     outputs = set(recipe.get("function", {}))
     result = {}
     for port in layout.ports:
@@ -31,13 +40,24 @@ def directions(layout):
     return result
 
 
-def draw(name, rules, build, with_mag=True):
-    layout = cells.generate(name, rules, ROOT / "cells")
+def generate(name, rules, cells_dir=None):
+    """The drawn cell; a router miss stops here, before any view is written."""
+    layout = cells.generate(name, rules, Path(cells_dir or CELLS))
+    result = layout.info.get("router")
+    if result is not None and result.misses:
+        raise RouteMiss(layout, result)
+    return layout
+
+
+def write_views(layout, rules, build, cells_dir=None, with_mag=True):
+    name = layout.name
+    build = Path(build)
+    recipe = cells.read_recipe(Path(cells_dir or CELLS) / f"{name}.py")
+    ports = directions(layout, cells_dir)
     gds.write(layout, rules, build / "gds" / f"{name}.gds")
-    recipe = cells.read_recipe(ROOT / "cells" / f"{name}.py")
-    text = lef.macro(layout, rules, directions(layout), CELL_CLASS.get(recipe.get("kind"), "CORE"))
+    text = lef.macro(layout, rules, ports, CELL_CLASS.get(recipe.get("kind"), "CORE"))
     lef.write(text, build / "lef" / f"{name}.lef")
-    cdl.write(layout.info["schematic"], directions(layout), build / "cdl" / f"{name}.cdl")
+    cdl.write(layout.info["schematic"], ports, build / "cdl" / f"{name}.cdl")
     if with_mag:
         mag.write(name, build / "gds" / f"{name}.gds", build / "mag" / f"{name}.mag")
     return layout
@@ -46,16 +66,21 @@ def draw(name, rules, build, with_mag=True):
 def command_cell(args):
     rules = rule_table.load(args.rules)
     build = Path(args.build)
-    layout = draw(args.cell, rules, build, with_mag=not args.no_mag)
+    try:
+        layout = generate(args.cell, rules)
+    except RouteMiss as miss:
+        if args.show_router:
+            print(router.report(miss.result))
+        raise
     result = layout.info.get("router")
     if args.show_router:
         if result is None:
-            print(f"cell {args.cell}: no router run (a {cells.read_recipe(ROOT / 'cells' / f'{args.cell}.py').get('kind')} cell)")
+            kind = cells.read_recipe(CELLS / f"{args.cell}.py").get("kind")
+            print(f"cell {args.cell}: no router run (a {kind} cell)")
         else:
             print(router.report(result))
+    write_views(layout, rules, build, with_mag=not args.no_mag)
     print(f"wrote {build / 'gds' / (args.cell + '.gds')} ({layout.width:.2f} x {layout.height:.2f} um)")
-    if result is not None and result.misses:
-        return 1
     return 0
 
 
@@ -67,21 +92,25 @@ def command_build(args):
     for corner in corners:
         if corner not in CORNERS:
             raise ToolError(f"unknown corner {corner} (known: {', '.join(CORNERS)})")
-    unknown = [name for name in names if not (ROOT / "cells" / f"{name}.spice").is_file()]
+    unknown = [name for name in names if not (CELLS / f"{name}.spice").is_file()]
     if unknown:
         raise ToolError(f"no schematic for {', '.join(unknown)} in cells/ (the library holds {', '.join(LIBRARY)})")
     start = time.time()
     lef.write(lef.site(rules), build / "lef" / "rs_site.lef")
-    misses = []
+    layouts, misses = [], []
     for name in names:
         print(f"[{time.time() - start:6.1f} s] draw {name}", flush=True)
-        layout = draw(name, rules, build)
-        result = layout.info.get("router")
-        if result is not None and result.misses:
-            misses.append(name)
+        try:
+            layouts.append(generate(name, rules))
+        except RouteMiss as miss:
+            misses.append(str(miss))
     if misses:
-        print(f"rift: router misses in {', '.join(misses)}; see rift cell NAME --show-router", file=sys.stderr)
+        for text in misses:
+            print(f"rift: {text}", file=sys.stderr)
+        print("rift: see rift cell NAME --show-router", file=sys.stderr)
         return 1
+    for layout in layouts:
+        write_views(layout, rules, build)
     if args.no_char:
         return 0
     from . import char
@@ -111,6 +140,12 @@ def command_views(args):
     return 0
 
 
+def command_suite(args):
+    from . import suite
+    options = suite.Options(build=Path(args.build), rules_path=args.rules, jobs=args.jobs, timeout=args.timeout)
+    return suite.run(options)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rift")
     parser.add_argument("--rules", default=str(ROOT / "tech" / "rules.toml"))
@@ -129,9 +164,16 @@ def main(argv=None):
     every.set_defaults(func=command_build)
     views = sub.add_parser("views", help="copy the committed views from build/")
     views.set_defaults(func=command_views)
+    routed = sub.add_parser("suite", help="the router suite through signoff, against the kit's hs cells")
+    routed.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)) or 1)
+    routed.add_argument("--timeout", type=float, default=900, help="seconds signoff may take")
+    routed.set_defaults(func=command_suite)
     args = parser.parse_args(argv)
     try:
         return args.func(args)
+    except RouteMiss as miss:
+        print(f"rift: {miss}", file=sys.stderr)
+        return 1
     except (RuleError, NetlistError, PlacementError, cells.CellError, ToolError, ValueError) as error:
         print(f"rift: {error}", file=sys.stderr)
         return 2

@@ -91,6 +91,8 @@ def transistors(layout, placement, rules):
             sides.setdefault(finger.gate, {})[-1] = finger.w
         half_contact = drc.licon_size / 2 + drc.licon_diff_enclosure
         for contact in island.contacts:
+            if not contact.drawn:
+                continue
             x = contact_x(rules, contact)
             widths = sides[contact.column]
             low, high = diff_band(rules, kind, min(widths.values()))

@@ -26,6 +26,7 @@ class Contact:
     column: int
     net: str
     end: int = 0
+    drawn: bool = True
 
 
 @dataclass
@@ -158,6 +159,7 @@ def place(netlist, recipe, rules):
         for finger in island.fingers:
             island.contacts.append(Contact(finger.gate, finger.right))
         island.contacts[-1].end = -1
+    _drop_inner_contacts(islands, netlist)
     sites = max([last_gate + 1] + [c.column + 1 for i in islands for c in i.contacts])
     sites = max(sites, int(recipe.get("sites", 0)))
     return Placement(netlist.name, sites, islands, fingers)
@@ -172,3 +174,20 @@ def _shift_breaks(islands, cell):
                 raise PlacementError(
                     f"{cell}: {before.fingers[-1].device} and {after.fingers[0].device} share no net "
                     f"in the {kind} row; put a '.' between them in the recipe")
+
+
+def _drop_inner_contacts(islands, netlist):
+    # a series node that nothing else touches needs no contact, which frees its li1 column
+    ports = set(netlist.ports)
+    gates = {device.gate for device in netlist.devices}
+    uses = {}
+    for island in islands:
+        for contact in island.contacts:
+            uses[contact.net] = uses.get(contact.net, 0) + 1
+    for island in islands:
+        for index in range(1, len(island.contacts) - 1):
+            contact = island.contacts[index]
+            left, right = island.fingers[index - 1], island.fingers[index]
+            if (uses[contact.net] == 1 and contact.net not in ports and contact.net not in gates
+                    and left.w == right.w):
+                contact.drawn = False

@@ -1,16 +1,24 @@
 import heapq
 import itertools
+import random
 from collections import defaultdict
 from dataclasses import dataclass, field
 
 from .devices import DiffTerminal, GateTerminal, half_x
-from .geometry import Rect, box
+from .geometry import Rect, box, gaps
 from .rules import track_y
 
 RAILS = {"VGND": 0, "VPWR": -1}
 METAL1 = ("met1", "met1h", "met1v", "mcon")
+# shapes of one net merge on these layers; on the others every pair keeps its spacing
+MERGING = ("li1", "met1", "poly")
+CONTACTS = ("gcon", "hcon")
+SIDES = ("n", "p")
+RETRIES = 6
+SEED = 20261220
+ATTEMPTS = 4
 
-# spacing between shapes of different nets, by layer pair
+
 def spacing_table(rules):
     drc = rules.drc
     return {
@@ -35,9 +43,12 @@ class Resource:
     cost: float
     ends: tuple = ()
     conflicts: set = field(default_factory=set)
+    hard: set = field(default_factory=set)
+    near: dict = field(default_factory=dict)
     owner: str = None
     blocked: bool = False
     virtual: bool = False
+    fixed: bool = False
 
 
 @dataclass
@@ -47,6 +58,10 @@ class Route:
     phase: str
 
 
+def order(keys):
+    return sorted(keys, key=repr)
+
+
 class RoutingGrid:
     def __init__(self, rules, layout, terminals, channel_rows=None):
         self.rules = rules
@@ -54,12 +69,18 @@ class RoutingGrid:
         self.columns = int(round(layout.width / (rules.columns.gate_pitch / 2)))
         self.rows = rules.tracks.met1_count
         self.channel_rows = tuple(channel_rows or rules.tracks.channel_rows)
+        self.contact_y = dict(zip(SIDES, rules.bands.poly_contacts))
+        self.contact_row = {"n": self.channel_rows[0], "p": self.channel_rows[-1]}
         self.resources = {}
         self.adjacent = defaultdict(list)
         self.terminals = defaultdict(list)
         self.rail_nodes = {}
+        self.fixed = defaultdict(set)
+        self.spacing = spacing_table(rules)
         self._build()
+        self._build_poly()
         self._attach(terminals)
+        self._add_fixed()
         self._conflicts()
 
     # grid positions
@@ -88,9 +109,11 @@ class RoutingGrid:
         height = self.rules.site.height
         li1 = drc.li1_width
         met1 = drc.met1_width
-        for column in self.odd_columns():
+        for column in range(1, self.columns):
             x = self.x(column)
-            for row in range(self.rows):
+            odd = column % 2 == 1
+            rows = range(self.rows) if odd else range(1, top)
+            for row in rows:
                 y = self.y(row)
                 if row == 0:
                     shape = Rect(x - li1 / 2, 0.0, x + li1 / 2, y + li1 / 2)
@@ -98,80 +121,94 @@ class RoutingGrid:
                     shape = Rect(x - li1 / 2, y - li1 / 2, x + li1 / 2, height)
                 else:
                     shape = box(x, y, li1)
-                self._add(("li1", column, row), [("li1", shape)], 1.0)
+                self._add(("li1", column, row), [("li1", shape)], 1.0 if odd else 0.5)
                 if 0 < row < top:
                     self._add(("met1", column, row), [("met1", box(x, y, met1))], 1.0)
                     pad = box(x, y, drc.mcon_size + 2 * drc.met1_mcon_enclosure_end,
                               drc.mcon_size + 2 * drc.met1_mcon_enclosure)
                     self._add(("mcon", column, row),
                               [("mcon", box(x, y, drc.mcon_size)), ("met1", pad), ("li1", box(x, y, li1))],
-                              2.0, (("li1", column, row), ("met1", column, row)))
+                              1.5 if odd else 2.0, (("li1", column, row), ("met1", column, row)))
+                if odd and 0 < row < top:
                     # a pin access point holds the room of an mcon and its met1 pad for the block router
                     self._add(("acc", column, row), [], 0.0)
                     access = self._add(("access", column, row), [("met1", pad), ("li1", box(x, y, li1))], 0.2,
                                        (("li1", column, row), ("acc", column, row)))
                     access.virtual = True
-            for row in range(self.rows - 1):
+            for row in rows[:-1]:
                 a, b = self.y(row), self.y(row + 1)
-                shape = Rect(x - li1 / 2, a, x + li1 / 2, b)
-                self._add(("li1v", column, row), [("li1", shape)], 1.0,
-                          (("li1", column, row), ("li1", column, row + 1)))
+                self._add(("li1v", column, row), [("li1", Rect(x - li1 / 2, a, x + li1 / 2, b))],
+                          1.0 if odd else 1.5, (("li1", column, row), ("li1", column, row + 1)))
                 if 0 < row < top - 1:
                     self._add(("met1v", column, row), [("met1", Rect(x - met1 / 2, a, x + met1 / 2, b))], 4.0,
                               (("met1", column, row), ("met1", column, row + 1)))
-            if column + 2 < self.columns:
-                x2 = self.x(column + 2)
-                for row in range(1, top):
-                    y = self.y(row)
-                    cost = 1.0 if row in self.channel_rows else 3.0
-                    self._add(("li1h", column, row), [("li1", Rect(x, y - li1 / 2, x2, y + li1 / 2))], cost,
-                              (("li1", column, row), ("li1", column + 2, row)))
-                    self._add(("met1h", column, row), [("met1", Rect(x, y - met1 / 2, x2, y + met1 / 2))], 1.5,
-                              (("met1", column, row), ("met1", column + 2, row)))
-        self._build_poly()
+            for row in range(1, top):
+                y = self.y(row)
+                cost = 2.0 if row in self.channel_rows else 3.0
+                if column + 1 < self.columns:
+                    self._add(("li1s", column, row), [("li1", Rect(x, y - li1 / 2, self.x(column + 1), y + li1 / 2))],
+                              cost / 2, (("li1", column, row), ("li1", column + 1, row)))
+                if column + 1 < self.columns:
+                    x2 = self.x(column + 1)
+                    self._add(("met1h", column, row), [("met1", Rect(x, y - met1 / 2, x2, y + met1 / 2))], 0.5,
+                              (("met1", column, row), ("met1", column + 1, row)))
+
+    def _li1_pads(self, x, y):
+        drc = self.rules.drc
+        long = drc.licon_size + 2 * drc.li1_licon_enclosure_end
+        return (("w", box(x, y, long, drc.li1_width)), ("t", box(x, y, drc.li1_width, long)))
 
     def _build_poly(self):
         drc = self.rules.drc
         width = drc.poly_width
-        pad_x = drc.licon_size / 2 + drc.licon_poly_enclosure
-        pad_y = drc.licon_size / 2 + drc.licon_poly_enclosure_end
-        rows = self.channel_rows
+        half = drc.licon_size / 2
+        across = half + drc.licon_poly_enclosure
+        along = half + drc.licon_poly_enclosure_end
         for column in self.even_columns():
             x = self.x(column)
-            for row in rows:
-                self._add(("poly", column, row), [("poly", box(x, self.y(row), width))], 0.5)
-            for a, b in zip(rows, rows[1:]):
-                self._add(("polyv", column, a), [("poly", Rect(x - width / 2, self.y(a), x + width / 2, self.y(b)))],
-                          1.0, (("poly", column, a), ("poly", column, b)))
-            for side in (-1, 1):
-                head = column + side
-                xh = self.x(head)
-                for row in rows:
-                    y = self.y(row)
-                    pad = Rect(min(x, xh - pad_x), y - pad_y, max(x, xh + pad_x), y + pad_y)
-                    self._add(("head", column, side, row), [("poly", pad)], 1.5,
-                              (("poly", column, row), ("pad", head, row)))
+            for side, y in self.contact_y.items():
+                row = self.contact_row[side]
+                self._add(("pnode", column, side), [("poly", box(x, y, width))], 0.2)
+                # a contact on the gate column itself; its pad is long across the column
+                pad = Rect(x - along, y - across, x + along, y + across)
+                for variant, li1 in self._li1_pads(x, y):
+                    self._add(("gcon", column, side, variant),
+                              [("pcon", box(x, y, drc.licon_size)), ("poly", pad), ("li1", li1)], 1.5,
+                              (("pnode", column, side), ("li1", column, row)))
+                # or on a head in the contact column beside it, long along the column where it meets no
+                # gate beyond, so that a split gate can take both heads
+                for step in (-1, 1):
+                    xh = self.x(column + step)
+                    for variant, reach, rise in (("t", across, along), ("w", along, across)):
+                        head = Rect(min(x, xh - reach), y - rise, max(x, xh + reach), y + rise)
+                        self._add(("head", column, step, side, variant), [("poly", head)], 1.5,
+                                  (("pnode", column, side), ("hpad", column + step, side)))
+                if column + 2 < self.columns - 1:
+                    self._add(("polyh", column, side),
+                              [("poly", Rect(x, y - width / 2, self.x(column + 2), y + width / 2))], 1.5,
+                              (("pnode", column, side), ("pnode", column + 2, side)))
+            low, high = self.contact_y["n"], self.contact_y["p"]
+            self._add(("polyv", column), [("poly", Rect(x - width / 2, low - width / 2, x + width / 2, high + width / 2))],
+                      0.5, (("pnode", column, "n"), ("pnode", column, "p")))
         for column in self.odd_columns():
             x = self.x(column)
-            for row in rows:
-                y = self.y(row)
-                self._add(("pad", column, row), [], 0.0)
-                # li1 over a poly contact takes its long enclosure across or along the column
-                wide = box(x, y, drc.licon_size + 2 * drc.li1_licon_enclosure_end, drc.li1_width)
-                tall = box(x, y, drc.li1_width, drc.licon_size + 2 * drc.li1_licon_enclosure_end)
-                for variant, li_pad, cost in (("pcon", wide, 2.0), ("pconv", tall, 2.2)):
-                    self._add((variant, column, row), [("pcon", box(x, y, drc.licon_size)), ("li1", li_pad)], cost,
-                              (("pad", column, row), ("li1", column, row)))
+            for side, y in self.contact_y.items():
+                self._add(("hpad", column, side), [], 0.0)
+                for variant, li1 in self._li1_pads(x, y):
+                    self._add(("hcon", column, side, variant), [("pcon", box(x, y, drc.licon_size)), ("li1", li1)],
+                              0.5, (("hpad", column, side), ("li1", column, self.contact_row[side])))
 
     def _attach(self, terminals):
         drc = self.rules.drc
         for index, terminal in enumerate(terminals):
             if isinstance(terminal, DiffTerminal):
-                nodes = []
-                for row in range(1, self.rows - 1):
-                    y = self.y(row)
-                    if terminal.li1.y0 - 1e-9 <= y <= terminal.li1.y1 + 1e-9:
-                        nodes.append(("li1", terminal.column, row))
+                # join the strip where a node lies wholly on it, so the route adds no li1 beside it
+                strip = terminal.li1
+                half = drc.li1_width / 2
+                rows = range(1, self.rows - 1)
+                inside = [r for r in rows if strip.y0 - 1e-9 <= self.y(r) - half and self.y(r) + half <= strip.y1 + 1e-9]
+                crossed = [r for r in rows if strip.y0 - 1e-9 <= self.y(r) <= strip.y1 + 1e-9]
+                nodes = [("li1", terminal.column, row) for row in (inside or crossed)]
                 if not nodes:
                     key = ("strip", index)
                     self._add(key, [], 0.0)
@@ -186,15 +223,14 @@ class RoutingGrid:
                 key = ("gate", terminal.column, terminal.kind)
                 if key not in self.resources:
                     self._add(key, [], 0.0)
-                row = self.channel_rows[0] if terminal.kind == "n" else self.channel_rows[-1]
                 x = self.x(terminal.column)
-                y = self.y(row)
+                y = self.contact_y[terminal.kind]
                 if terminal.kind == "n":
                     stub = Rect(x - drc.poly_width / 2, terminal.poly.y1, x + drc.poly_width / 2, y + drc.poly_width / 2)
                 else:
                     stub = Rect(x - drc.poly_width / 2, y - drc.poly_width / 2, x + drc.poly_width / 2, terminal.poly.y0)
                 self._add(("stub", terminal.column, terminal.kind), [("poly", stub)], 0.5,
-                          (key, ("poly", terminal.column, row)))
+                          (key, ("pnode", terminal.column, terminal.kind)))
                 self.terminals[terminal.net].append(("gate", terminal.kind, terminal.column, (key,)))
         for net, row in (("VGND", 0), ("VPWR", self.rows - 1)):
             nodes = tuple(("li1", column, row) for column in self.odd_columns())
@@ -203,28 +239,68 @@ class RoutingGrid:
             for node in nodes:
                 self.resources[node].owner = net
 
-    def _fixed(self):
-        fixed = []
+    def _add_fixed(self):
+        # drawn shapes take part in the conflict model as resources that nothing routes over
+        shapes = []
         for layer in ("li1", "met1", "poly", "licon"):
             for rect, net in self.layout.shapes.get(layer, []):
-                fixed.append((layer, rect, net))
+                shapes.append((layer, rect, net))
         edge = self.rules.bands.implant_edge
         for rect, _ in self.layout.shapes.get("diff", []):
-            fixed.append(("diff", rect, None))
-            fixed.append(("ndiff" if rect.y1 < edge else "pdiff", rect, None))
-        for rect, net in self.layout.shapes.get("tap", []):
-            fixed.append(("diff", rect, None))
-        return fixed
+            shapes.append(("diff", rect, None))
+            shapes.append(("ndiff" if rect.y1 < edge else "pdiff", rect, None))
+        for rect, _ in self.layout.shapes.get("tap", []):
+            shapes.append(("diff", rect, None))
+        for index, (layer, rect, net) in enumerate(shapes):
+            resource = self._add(("fixed", index), [(layer, rect)], 0.0)
+            resource.fixed = True
+            resource.virtual = True
+            resource.owner = net
+            if net is not None:
+                self.fixed[net].add(resource.key)
 
-    def _conflicts(self):
-        table = spacing_table(self.rules)
-        rules = {}
+    def _relations(self):
+        table = self.spacing
+        space = {}
         for (a, b), value in table.items():
-            rules[(a, b)] = value
-            rules[(b, a)] = value
+            space[(a, b)] = space[(b, a)] = value
         limit = max(table.values())
         items = [(key, layer, rect) for key, r in self.resources.items() for layer, rect in r.shapes]
-        fixed = self._fixed()
+        buckets = defaultdict(list)
+        for item in items:
+            rect = item[2]
+            for cell in range(int((rect.x0 - limit) // 0.5), int((rect.x1 + limit) // 0.5) + 1):
+                buckets[cell].append(item)
+        relations = {}
+        for bucket in buckets.values():
+            for (ka, la, ra), (kb, lb, rb) in itertools.combinations(bucket, 2):
+                if ka == kb:
+                    continue
+                rule = space.get((la, lb))
+                if rule is None:
+                    continue
+                gap = ra.gap(rb)
+                if la == lb and la in MERGING:
+                    if gap <= 1e-9:
+                        kind = "touch"
+                    elif gap < rule - 1e-9:
+                        kind = "near"
+                    else:
+                        continue
+                elif gap < rule - 1e-9 or (la == lb and ra.overlaps(rb)):
+                    kind = "hard"
+                else:
+                    continue
+                pair = (ka, kb) if repr(ka) < repr(kb) else (kb, ka)
+                relation = relations.setdefault(pair, {"touch": set(), "near": set(), "hard": False})
+                if kind == "hard":
+                    relation["hard"] = True
+                else:
+                    relation[kind].add(la)
+        return relations
+
+    def _conflicts(self):
+        relations = self._relations()
         terminal_nodes = {}
         for net, terminals in self.terminals.items():
             for terminal in terminals:
@@ -232,41 +308,63 @@ class RoutingGrid:
                     terminal_nodes[node] = net
         for key, net in terminal_nodes.items():
             self.resources[key].owner = net
-        # fixed shapes reserve or block resources
-        for key, layer, rect in items:
-            resource = self.resources[key]
-            for fixed_layer, fixed_rect, net in fixed:
-                space = rules.get((layer, fixed_layer))
-                if space is None or rect.gap(fixed_rect) >= space - 1e-9:
-                    continue
-                if net is None:
-                    resource.blocked = True
-                elif resource.owner is None:
-                    resource.owner = net
-                elif resource.owner != net:
-                    resource.blocked = True
+        touching = defaultdict(set)
+        for (ka, kb), relation in relations.items():
+            for layer in relation["touch"]:
+                touching[ka, layer].add(kb)
+                touching[kb, layer].add(ka)
+        for (ka, kb), relation in sorted(relations.items(), key=repr):
+            a, b = self.resources[ka], self.resources[kb]
+            if a.fixed and b.fixed:
+                continue
+            if a.fixed or b.fixed:
+                fixed, other = (a, b) if a.fixed else (b, a)
+                if relation["hard"] or fixed.owner is None:
+                    other.blocked = True
+                elif other.owner is None:
+                    other.owner = fixed.owner
+                elif other.owner != fixed.owner:
+                    other.blocked = True
+                if relation["near"] and not relation["hard"]:
+                    other.near[fixed.key] = self._bridges(other, fixed, relation["near"], touching)
+                continue
+            a.conflicts.add(kb)
+            b.conflicts.add(ka)
+            if a.virtual or b.virtual:
+                continue
+            if relation["hard"]:
+                a.hard.add(kb)
+                b.hard.add(ka)
+            elif relation["near"]:
+                bridges = self._bridges(a, b, relation["near"], touching)
+                a.near[kb] = bridges
+                b.near[ka] = bridges
         # shapes must keep half a spacing from the cell sides, where a neighbour may stand
-        for key, layer, rect in items:
-            space = rules.get((layer, layer))
-            if layer in ("li1", "met1", "poly") and space is not None:
-                if rect.x0 < space / 2 - 1e-9 or rect.x1 > self.layout.width - space / 2 + 1e-9:
-                    self.resources[key].blocked = True
-        # resource pairs
-        buckets = defaultdict(list)
-        for item in items:
-            rect = item[2]
-            for cell in range(int((rect.x0 - limit) // 0.5), int((rect.x1 + limit) // 0.5) + 1):
-                buckets[cell].append(item)
-        for bucket in buckets.values():
-            for (ka, la, ra), (kb, lb, rb) in itertools.combinations(bucket, 2):
-                if ka == kb:
-                    continue
-                space = rules.get((la, lb))
-                if space is None:
-                    continue
-                if ra.gap(rb) < space - 1e-9 or (ra.overlaps(rb) and la == lb):
-                    self.resources[ka].conflicts.add(kb)
-                    self.resources[kb].conflicts.add(ka)
+        table = self.spacing
+        for key, resource in self.resources.items():
+            if resource.fixed:
+                continue
+            for layer, rect in resource.shapes:
+                space = table.get((layer, layer))
+                if layer in MERGING and space is not None:
+                    if rect.x0 < space / 2 - 1e-9 or rect.x1 > self.layout.width - space / 2 + 1e-9:
+                        resource.blocked = True
+
+    def _bridges(self, a, b, layers, touching):
+        # resources that join a and b into one shape with no notch on each layer where they are near
+        found = []
+        candidates = None
+        for layer in sorted(layers):
+            common = touching[a.key, layer] & touching[b.key, layer]
+            candidates = common if candidates is None else candidates & common
+        for key in order(candidates or ()):
+            bridge = self.resources[key]
+            if bridge.fixed or bridge.virtual:
+                continue
+            if all(not gaps([r for part in (a, b, bridge) for lay, r in part.shapes if lay == layer],
+                            self.spacing[(layer, layer)]) for layer in layers):
+                found.append(key)
+        return frozenset(found)
 
     def usable(self, key, net):
         resource = self.resources[key]
@@ -283,8 +381,11 @@ class Router:
         self.iterations = iterations
         self.routes = {}
         self.history = defaultdict(float)
+        self.banned = defaultdict(lambda: defaultdict(set))
         self.misses = []
         self.log = []
+        self.seed = SEED
+        self.attempts = 0
 
     def terminal_sets(self, net):
         # (order, nodes): devices left to right, then rails and pins
@@ -318,13 +419,33 @@ class Router:
             return any(other in tree and other[0] == "access" for other in resource.conflicts)
         return False
 
+    def _legal(self, net, key, placed):
+        # shapes of one net that come closer than their spacing without touching need a bridge; a drawn
+        # shape's bridge may still come later in the path, which the check of the finished tree judges
+        grid = self.grid
+        resource = grid.resources[key]
+        fixed = grid.fixed[net]
+        for other in resource.hard:
+            if placed(other):
+                return False
+        for other, bridges in resource.near.items():
+            if other in fixed:
+                if not any(placed(bridge) or grid.usable(bridge, net) for bridge in bridges):
+                    return False
+            elif placed(other) and not any(placed(bridge) for bridge in bridges):
+                return False
+        for other in self.banned[net].get(key, ()):
+            if placed(other) or other in fixed:
+                return False
+        return True
+
     def _path(self, net, tree, targets, allowed, users, pressure, hard):
         # multi-source dijkstra over nodes and edges
         grid = self.grid
         best = {}
         heap = []
         counter = itertools.count()
-        for node in tree:
+        for node in order(tree):
             best[node] = 0.0
             heapq.heappush(heap, (0.0, next(counter), node))
         came = {}
@@ -333,12 +454,8 @@ class Router:
             if cost > best.get(node, float("inf")) + 1e-12:
                 continue
             if node in targets and node not in tree:
-                path = []
-                while node not in tree:
-                    edge, previous = came[node]
-                    path.extend((node, edge))
-                    node = previous
-                return path
+                return self._trail(node, tree, came)
+            trail = set(self._trail(node, tree, came))
             for edge in grid.adjacent.get(node, ()):
                 if not allowed(edge) or not grid.usable(edge, net):
                     continue
@@ -348,31 +465,78 @@ class Router:
                     continue
                 if self._covers_own_access(edge, tree):
                     continue
-                step = 0.0
-                for key in (edge, other):
+                step = (edge, other)
+
+                def placed(key):
+                    return key in tree or key in trail or key in step
+
+                if any(key not in tree and not self._legal(net, key, placed) for key in step):
+                    continue
+                total = cost
+                for key in step:
                     if key in tree:
                         continue
                     used = self._conflict_count(key, users)
                     if used and hard:
-                        step = None
+                        total = None
                         break
                     base = grid.resources[key].cost
-                    step += base * (1.0 + self.history[key]) * (1.0 + pressure * used)
-                if step is None:
+                    total += base * (1.0 + self.history[key]) * (1.0 + pressure * used)
+                if total is None:
                     continue
-                total = cost + step
                 if total < best.get(other, float("inf")) - 1e-12:
                     best[other] = total
                     came[other] = (edge, node)
                     heapq.heappush(heap, (total, next(counter), other))
         return None
 
+    @staticmethod
+    def _trail(node, tree, came):
+        path = []
+        while node not in tree:
+            edge, previous = came[node]
+            path.extend((node, edge))
+            node = previous
+        return path
+
+    def violations(self, net, tree):
+        # pairs of the net's own shapes that break a spacing, judged on the whole finished tree
+        grid = self.grid
+        found = []
+        keys = order(tree)
+        fixed = grid.fixed[net]
+        for key in keys:
+            resource = grid.resources[key]
+            if resource.virtual:
+                continue
+            for other in order(resource.hard):
+                if other in tree and repr(key) < repr(other):
+                    found.append((key, other))
+            for other, bridges in sorted(resource.near.items(), key=repr):
+                if (other in tree and repr(key) < repr(other)) or other in fixed:
+                    if not any(bridge in tree for bridge in bridges):
+                        found.append((key, other))
+        return found
+
     def route_net(self, net, options, pressure, hard):
+        for _ in range(RETRIES):
+            route = self._route_net(net, options, pressure, hard)
+            if route is None:
+                return None
+            bad = self.violations(net, route.resources)
+            if not bad:
+                return route
+            for key, other in bad:
+                self.banned[net][key].add(other)
+                self.banned[net][other].add(key)
+        return None
+
+    def _route_net(self, net, options, pressure, hard):
         # options: edge filters tried in turn for each connection to the tree
-        ordered = sorted(self.terminal_sets(net), key=lambda item: item[0])
-        pins = [nodes for order, nodes in ordered if order >= 10 ** 6]
+        ordered = sorted(self.terminal_sets(net), key=lambda item: (item[0], order(item[1])))
+        pins = [nodes for position, nodes in ordered if position >= 10 ** 6]
         # rail sets list alternatives, a device terminal is one piece of metal
-        sets = [(nodes, order < 10 ** 5) for order, nodes in ordered if order < 10 ** 6]
+        sets = [(nodes, position < 10 ** 5) for position, nodes in ordered if position < 10 ** 6]
         if len(sets) + (1 if pins else 0) < 2:
             return Route(net, set(), "none")
         if not sets:
@@ -433,14 +597,16 @@ class Router:
 
         def span(net):
             columns = [t[2] for t in grid.terminals.get(net, []) if t[0] != "pin"]
-            return (net not in RAILS, min(columns, default=0), max(columns, default=0))
+            return (net not in RAILS, min(columns, default=0), max(columns, default=0), net)
 
-        vertical = {"li1v", "mcon", "polyv", "stub", "head", "pcon", "pconv", "link", "access"}
-        tracks = [(layer, row) for row in rows for layer in ("li1h", "met1h")
-                  if layer == "met1h" or row in grid.channel_rows]
+        vertical = {"li1v", "mcon", "polyv", "stub", "head", "gcon", "hcon", "link", "access"}
+        track_of = {"li1s": "li1h", "met1h": "met1h", "polyh": "polyh"}
+        tracks = [("polyh", side) for side in SIDES]
+        tracks += [(layer, row) for row in rows for layer in ("li1h", "met1h")
+                   if layer == "met1h" or row in grid.channel_rows]
 
         def on(chosen):
-            return lambda edge: edge[0] in vertical or (edge[0], edge[2]) in chosen
+            return lambda edge: edge[0] in vertical or (track_of.get(edge[0]), edge[2]) in chosen
 
         # one track a connection, then a dogleg between two tracks at any column
         options = [on({track}) for track in tracks]
@@ -457,7 +623,12 @@ class Router:
 
     def maze_phase(self, nets):
         pressure = 0.5
+        shuffle = random.Random(self.seed)
+        nets = list(nets)
         for iteration in range(self.iterations):
+            # a fixed reshuffle of the order each pass keeps two nets from trading places for ever
+            if iteration:
+                shuffle.shuffle(nets)
             for net in nets:
                 self.routes.pop(net, None)
                 route = self.route_net(net, [lambda e: True], pressure, False)
@@ -468,9 +639,9 @@ class Router:
             self.log.append((iteration, len(overused)))
             if not overused and all(n in self.routes for n in nets):
                 return True
-            for key in overused:
+            for key in order(overused):
                 self.history[key] += 0.5
-            pressure *= 1.6
+            pressure = min(pressure * 1.5, 8.0)
         return False
 
     def overused(self):
@@ -485,16 +656,29 @@ class Router:
         return bad
 
     def run(self):
-        left = self.channel_phase()
-        if left and not self.maze_phase(left):
-            channel = [n for n, r in self.routes.items() if r.phase == "channel"]
+        # the negotiation starts again from the channel phase with another fixed order of the nets
+        # until one attempt leaves nothing unrouted
+        for attempt in range(ATTEMPTS):
+            self.routes, self.misses, self.log = {}, [], []
             self.history.clear()
-            if not self.maze_phase(left + channel):
-                self._drop_conflicts()
-        for net in self.nets:
-            if net not in self.routes:
-                self.misses.append((net, "no path"))
+            self.banned.clear()
+            self.seed = SEED + attempt
+            left = self.channel_phase()
+            if left and not self.maze_phase(left):
+                channel = [n for n, r in self.routes.items() if r.phase == "channel"]
+                self.history.clear()
+                if not self.maze_phase(left + channel):
+                    self._drop_conflicts()
+            for net in self.nets:
+                if net not in self.routes and not self.missed(net):
+                    self.misses.append((net, "no path"))
+            self.attempts = attempt + 1
+            if not self.misses:
+                break
         return self.routes
+
+    def missed(self, net):
+        return any(name == net for name, _ in self.misses)
 
     def _drop_conflicts(self):
         while True:
@@ -529,13 +713,34 @@ def access_points(grid, routes, net):
     met1 = {key for other in routes.values() for key in other.resources
             if not grid.resources[key].virtual and any(layer == "met1" for layer, _ in grid.resources[key].shapes)}
     points = []
-    for key in sorted(route.resources):
+    for key in order(route.resources):
         if key[0] != "access":
             continue
         if grid.resources[key].conflicts & met1 or ("mcon", key[1], key[2]) in met1:
             continue
         points.append(("li1", key[1], key[2]))
     return points
+
+
+def net_shapes(grid, route):
+    shapes = defaultdict(list)
+    for key in route.resources:
+        resource = grid.resources[key]
+        if resource.virtual:
+            continue
+        for layer, rect in resource.shapes:
+            shapes[layer].append(rect)
+    for key in grid.fixed[route.net]:
+        for layer, rect in grid.resources[key].shapes:
+            shapes[layer].append(rect)
+    return shapes
+
+
+def spacing_faults(grid, route):
+    """Layers on which the net's own merged shapes leave a gap under the spacing rule."""
+    table = spacing_table(grid.rules)
+    shapes = net_shapes(grid, route)
+    return [layer for layer in MERGING if shapes.get(layer) and gaps(shapes[layer], table[(layer, layer)])]
 
 
 def route_cell(layout, terminals, rules, signal_ports, iterations=40):
@@ -545,11 +750,16 @@ def route_cell(layout, terminals, rules, signal_ports, iterations=40):
     nets = [n for n in nets if any(t[0] != "pin" for t in grid.terminals.get(n, [])) or n in signal_ports]
     router = Router(grid, nets, iterations, rules.pin_grid.min_points)
     router.run()
+    for net in sorted(router.routes):
+        layers = spacing_faults(grid, router.routes[net])
+        if layers:
+            del router.routes[net]
+            router.misses.append((net, f"own shapes too close on {', '.join(layers)}"))
     for net in signal_ports:
         if net in router.routes and len(access_points(grid, router.routes, net)) < rules.pin_grid.min_points:
             router.misses.append((net, f"fewer than {rules.pin_grid.min_points} free pin access points"))
-    for net, route in router.routes.items():
-        for key in route.resources:
+    for net in sorted(router.routes):
+        for key in order(router.routes[net].resources):
             resource = grid.resources[key]
             if resource.virtual:
                 continue
@@ -558,32 +768,53 @@ def route_cell(layout, terminals, rules, signal_ports, iterations=40):
     return router
 
 
+def _runs(rows):
+    groups = []
+    for row in rows:
+        if groups and row == groups[-1][-1] + 1:
+            groups[-1].append(row)
+        else:
+            groups.append([row])
+    text = ", ".join(f"{g[0]}-{g[-1]}" if len(g) > 1 else f"{g[0]}" for g in groups)
+    return ("rows " if len(rows) > 1 else "row ") + text
+
+
 def report(router):
     grid = router.grid
-    lines = [f"cell {grid.layout.name}: {grid.columns // 2} sites, channel rows {list(grid.channel_rows)}"]
+    routed = sum(1 for net in router.nets if net in router.routes and not router.missed(net))
+    lines = [f"cell {grid.layout.name}: {grid.columns // 2} sites, channel rows {list(grid.channel_rows)}, "
+             f"poly contacts at y = {', '.join(f'{y:g}' for y in grid.contact_y.values())}"]
     for row in reversed(range(1, grid.rows - 1)):
         spans = []
-        for kind, layer in (("li1h", "li1"), ("met1h", "met1")):
+        for kind, layer, reach in (("li1s", "li1", 1), ("met1h", "met1", 1)):
             segments = defaultdict(list)
             for net, route in router.routes.items():
                 for key in route.resources:
                     if key[0] == kind and key[2] == row:
                         segments[net].append(key[1])
             for net, columns in sorted(segments.items()):
-                spans.append(f"{layer} {net} {grid.x(min(columns)):.2f}-{grid.x(max(columns) + 2):.2f}")
+                spans.append(f"{layer} {net} {grid.x(min(columns)):.2f}-{grid.x(max(columns) + reach):.2f}")
         marker = " channel" if row in grid.channel_rows else ""
         lines.append(f"  track {row} y={grid.y(row):.3f}{marker}: " + ("; ".join(spans) if spans else "free"))
+    for side in SIDES:
+        spans = []
+        for net, route in sorted(router.routes.items()):
+            columns = sorted(k[1] for k in route.resources if k[0] == "polyh" and k[2] == side)
+            if columns:
+                spans.append(f"{net} {grid.x(columns[0]):.2f}-{grid.x(columns[-1] + 2):.2f}")
+        if spans:
+            lines.append(f"  poly y={grid.contact_y[side]:g}: " + "; ".join(spans))
     for column in grid.odd_columns():
         runs = []
         for net, route in sorted(router.routes.items()):
             rows = sorted(k[2] for k in route.resources if k[0] == "li1" and k[1] == column)
             if rows:
-                runs.append(f"{net} rows {rows[0]}-{rows[-1]}" if len(rows) > 1 else f"{net} row {rows[0]}")
+                runs.append(f"{net} {_runs(rows)}")
         lines.append(f"  column x={grid.x(column):.2f} li1: " + ("; ".join(runs) if runs else "free"))
     for net in sorted(router.routes):
         route = router.routes[net]
-        contacts = sorted(f"({grid.x(k[1]):.2f},{grid.y(k[2]):.3f})" for k in route.resources
-                          if k[0] in ("pcon", "pconv"))
+        contacts = sorted(f"({grid.x(k[1]):.2f},{grid.contact_y[k[2]]:g})" for k in route.resources
+                          if k[0] in CONTACTS)
         vias = sum(1 for k in route.resources if k[0] == "mcon")
         points = access_points(grid, router.routes, net)
         text = f"  net {net}: {route.phase}"
@@ -594,6 +825,7 @@ def report(router):
         if any(t[0] == "pin" for t in grid.terminals.get(net, [])):
             text += f", {len(points)} pin access points held"
         lines.append(text)
+    lines.append(f"  routed {routed} of {len(router.nets)} nets")
     if router.misses:
         lines.append("  miss list: " + "; ".join(f"{net} ({why})" for net, why in router.misses))
     else:

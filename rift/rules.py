@@ -25,7 +25,7 @@ SCHEMA = {
     "columns": {"gate_pitch": NUMBER, "end_contact_shift": NUMBER},
     "bands": {"ndiff": PAIR, "pdiff": PAIR, "channel": PAIR, "nwell": PAIR,
               "implant_edge": NUMBER, "nsdm_bottom": NUMBER, "psdm_top": NUMBER,
-              "npc": PAIR, "diff_to_side": NUMBER},
+              "npc": PAIR, "poly_contacts": PAIR, "diff_to_side": NUMBER},
     "taps": {"distance": NUMBER, "spacing": NUMBER},
     "devices": {"nfet": TEXT, "pfet": TEXT, "length": NUMBER,
                 "nfet_finger": PAIR, "pfet_finger": PAIR},
@@ -122,7 +122,28 @@ def parse(data, source="rules"):
             raise RuleError(f"{source}: devices.{name} must be an increasing pair of widths")
     if rules.tracks.met1_count < 3:
         raise RuleError(f"{source}: tracks.met1_count needs the two rail tracks and one more")
+    _check_poly_contacts(rules, source)
     return rules
+
+
+def _check_poly_contacts(rules, source):
+    # both contacts of a split gate column sit on the column itself, so their pads must fit between the bands
+    drc = rules.drc
+    bands = rules.bands
+    low, high = bands.poly_contacts
+    half = drc.licon_size / 2
+    where = f"{source}: bands.poly_contacts {list(bands.poly_contacts)}"
+    tolerance = 1e-9
+    if low - half - bands.ndiff[1] < drc.poly_licon_diff_space - tolerance:
+        raise RuleError(f"{where}: the lower contact lies under {drc.poly_licon_diff_space:g} um from ndiff")
+    if bands.pdiff[0] - high - half < drc.poly_licon_pdiff_space - tolerance:
+        raise RuleError(f"{where}: the upper contact lies under {drc.poly_licon_pdiff_space:g} um from pdiff")
+    pad = drc.licon_size + 2 * drc.licon_poly_enclosure
+    if high - low < pad + drc.poly_space - tolerance:
+        raise RuleError(f"{where}: two contact pads on one gate column need {pad + drc.poly_space:g} um "
+                        f"between centres")
+    if low - half - bands.npc[0] < drc.npc_enclosure - tolerance or bands.npc[1] - high - half < drc.npc_enclosure - tolerance:
+        raise RuleError(f"{where}: bands.npc must enclose both contacts by {drc.npc_enclosure:g} um")
 
 
 def load(path=None):

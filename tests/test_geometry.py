@@ -1,8 +1,10 @@
 import itertools
+import math
 
 import pytest
 
-from rift.geometry import Rect, decompose
+from rift import geometry
+from rift.geometry import Rect, decompose, gaps
 
 GRID = 0.005
 
@@ -60,3 +62,92 @@ def test_inverted_rectangle_is_refused():
 def test_gap_is_symmetric(a, b, gap):
     assert a.gap(b) == pytest.approx(gap)
     assert b.gap(a) == pytest.approx(gap)
+
+
+# gaps(): facing edges of a union closer than a spacing
+
+SPACE = 0.17
+
+
+def both_orders(rects):
+    return [gaps(rects, SPACE), gaps(rects[::-1], SPACE)]
+
+
+def test_bars_exactly_at_the_spacing_leave_no_gap():
+    for rects in ([Rect(0, 0, 0.1, 1), Rect(0.27, 0, 0.37, 1)], [Rect(0, 0, 1, 0.1), Rect(0, 0.27, 1, 0.37)]):
+        assert both_orders(rects) == [[], []]
+
+
+@pytest.mark.parametrize("rects, kinds", [
+    ([Rect(0, 0, 0.1, 1), Rect(0.265, 0, 0.37, 1)], ("right", "left")),
+    ([Rect(0, 0, 1, 0.1), Rect(0, 0.265, 1, 0.37)], ("up", "down")),
+])
+def test_bars_a_grid_step_closer_are_a_gap(rects, kinds):
+    for found in both_orders(rects):
+        assert len(found) == 1, found
+        (a, b), = found
+        assert (a[0], b[0]) == kinds
+        assert b[1] - a[1] == pytest.approx(SPACE - GRID)
+
+
+def test_notch_of_a_u_is_a_gap():
+    narrow = [Rect(0, 0, 0.2, 1), Rect(0.3, 0, 0.5, 1), Rect(0, 0, 0.5, 0.2)]
+    for found in both_orders(narrow):
+        assert [(a[0], a[1], b[0], b[1]) for a, b in found] == [("right", 0.2, "left", 0.3)]
+        (a, b), = found
+        assert (a[2], a[3]) == pytest.approx((0.2, 1.0))
+    wide = [Rect(0, 0, 0.2, 1), Rect(0.37, 0, 0.57, 1), Rect(0, 0, 0.57, 0.2)]
+    assert both_orders(wide) == [[], []]
+
+
+def test_corner_to_corner_is_euclidean():
+    under = [Rect(0, 0, 1, 1), Rect(1.12, 1.12, 2, 2)]       # 0.1697 apart
+    over = [Rect(0, 0, 1, 1), Rect(1.12, 1.125, 2, 2)]       # 0.1733 apart
+    for found in both_orders(under):
+        assert found and {(a[0], b[0]) for a, b in found} <= {("up", "down"), ("right", "left")}
+    assert both_orders(over) == [[], []]
+    assert Rect(0, 0, 1, 1).gap(over[1]) > SPACE > Rect(0, 0, 1, 1).gap(under[1])
+
+
+RING = [Rect(0, 0, 1, 0.3), Rect(0, 0.7, 1, 1), Rect(0, 0.3, 0.3, 0.7), Rect(0.7, 0.3, 1, 0.7)]
+
+
+def test_ring_with_a_hole_has_no_false_cut():
+    # the 0.4 um hole is wider than the spacing both ways, so no order of the four bars may find a gap;
+    # 12 of the 24 orders do (0 1 2 3 among them, 0 1 3 2 not)
+    found = {order: gaps([RING[i] for i in order], SPACE) for order in itertools.permutations(range(4))}
+    assert {order: pairs for order, pairs in found.items() if pairs} == {}
+
+
+def test_ring_whose_cut_is_walked_back_exactly_has_no_gap():
+    assert gaps([RING[i] for i in (0, 1, 3, 2)], SPACE) == []
+    assert gaps(RING[::-1], SPACE) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hole_narrower_than_the_spacing_is_a_gap(order):
+    # a slot 0.1 um tall inside a ring: its two long sides face each other
+    slot = [Rect(0, 0, 1, 0.3), Rect(0, 0.4, 1, 1), Rect(0, 0.3, 0.3, 0.4), Rect(0.7, 0.3, 1, 0.4)][::order]
+    found = gaps(slot, SPACE)
+    assert any(a[0] == "up" and a[1] == pytest.approx(0.3) and b[1] == pytest.approx(0.4)
+               and a[2] == pytest.approx(0.3) and a[3] == pytest.approx(0.7) for a, b in found), found
+
+
+def test_one_rectangle_and_touching_rectangles_have_no_gap():
+    assert gaps([Rect(0, 0, 0.1, 0.1)], SPACE) == []
+    assert both_orders([Rect(0, 0, 0.3, 0.2), Rect(0.3, 0, 0.6, 0.2), Rect(0.1, 0.2, 0.5, 0.4)]) == [[], []]
+    assert gaps([], SPACE) == []
+    assert gaps([Rect(0, 0, 0, 1)], SPACE) == []
+
+
+def test_edges_with_the_shape_between_them_are_no_gap():
+    step = [Rect(0, 0, 0.2, 0.5), Rect(0.2, 0, 0.25, 1), Rect(0.25, 0.6, 0.5, 1)]
+    assert gaps(step, SPACE) == []
+
+
+def test_garbled_input_is_refused():
+    with pytest.raises(ValueError, match="not a number"):
+        gaps([Rect(0, 0, 1, math.inf)], SPACE)
+    for space in (0, -0.17, math.nan, "0.17", None):
+        with pytest.raises(ValueError, match="not a positive number"):
+            gaps([Rect(0, 0, 1, 1)], space)

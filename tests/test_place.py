@@ -1,6 +1,6 @@
 import pytest
 
-from rift import netlist, place
+from rift import devices, netlist, place
 from rift.netlist import Device
 from rift.place import PlacementError
 
@@ -83,3 +83,108 @@ def test_sites_follow_the_longer_row(schematic, rules, rows, sites, expected):
 def test_bad_recipe_fails(schematic, rules, rows, message):
     with pytest.raises(PlacementError, match=f"^gen_place: {message}"):
         place.place(schematic, {"rows": rows}, rules)
+
+
+# the contact of a single-use inner series node is left out
+
+def series(n1=0.65, n2=0.65, ports=(), extra=()):
+    """A NAND2 whose n row is XN1 (Y, A, N1) then XN2 (N1, B, VGND); N1 is the inner node."""
+    devices_ = [Device("XN1", "n", "", "Y", "A", "N1", "VNB", n1, 0.15),
+                Device("XN2", "n", "", "N1", "B", "VGND", "VNB", n2, 0.15),
+                Device("XP1", "p", "", "Y", "A", "VPWR", "VPB", 1.0, 0.15),
+                Device("XP2", "p", "", "Y", "B", "VPWR", "VPB", 1.0, 0.15)]
+    devices_ += list(extra)
+    return netlist.Netlist("gen_series", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y", *ports], devices_)
+
+
+SERIES_ROWS = {"n": "XN1 XN2", "p": "XP1 XP2"}
+# a device placed apart from the pair, so that N1 becomes a gate net or gets a second contact
+GATE_USE = Device("XN3", "n", "", "Z", "N1", "VGND", "VNB", 0.42, 0.15)
+SECOND_CONTACT = Device("XN3", "n", "", "N1", "C", "VGND", "VNB", 0.42, 0.15)
+APART_ROWS = {"n": "XN1 XN2 . XN3", "p": "XP1 XP2"}
+
+
+def inner(placement):
+    island = placement.row("n")[0]
+    assert [c.net for c in island.contacts] == ["Y", "N1", "VGND"]
+    return island.contacts[1]
+
+
+def drawn(rules, placement):
+    layout = devices.template(rules, placement.cell, placement.sites)
+    terminals = devices.transistors(layout, placement, rules)
+    return layout, terminals
+
+
+@pytest.fixture(scope="module")
+def dropped(rules):
+    placement = place.place(series(), {"rows": SERIES_ROWS}, rules)
+    return placement, *drawn(rules, placement)
+
+
+def test_single_use_inner_node_loses_its_contact(dropped):
+    placement, _, _ = dropped
+    assert inner(placement).drawn is False
+    # every other contact stays, in both rows
+    others = [c for island in placement.islands for c in island.contacts if c is not inner(placement)]
+    assert others and all(c.drawn for c in others)
+
+
+def test_dropped_contact_draws_no_licon_and_no_terminal(dropped, rules):
+    placement, layout, terminals = dropped
+    contact = inner(placement)
+    x = devices.contact_x(rules, contact)
+    low, high = devices.diff_band(rules, "n", 0.65)
+    licons = [r for r, _ in layout.shapes["licon"] if r.x0 < x < r.x1 and r.y1 > low and r.y0 < high]
+    assert licons == []
+    assert not [r for r, net in layout.shapes["li1"] if net == "N1"]
+    assert not [t for t in terminals if t.net == "N1"]
+    # the n row's other contacts still have their licons
+    for other in (placement.row("n")[0].contacts[0], placement.row("n")[0].contacts[2]):
+        ox = devices.contact_x(rules, other)
+        assert [r for r, net in layout.shapes["licon"] if net == other.net and r.x0 < ox < r.x1]
+
+
+def test_diffusion_still_spans_the_dropped_column(dropped, rules):
+    placement, layout, _ = dropped
+    x = devices.contact_x(rules, inner(placement))
+    low, high = devices.diff_band(rules, "n", 0.65)
+    diff = [r for r, _ in layout.shapes["diff"] if r.y0 <= low + 1e-9 and high - 1e-9 <= r.y1]
+    # the column centre and the whole stretch between the two gates are diffusion, with no slit
+    gates = [r for r, net in layout.shapes["poly"] if net in ("A", "B")]
+    left = max(r.x1 for r in gates if r.x1 < x)
+    right = min(r.x0 for r in gates if r.x0 > x)
+    assert any(r.x0 <= x <= r.x1 for r in diff)
+    pieces = sorted((max(r.x0, left), min(r.x1, right)) for r in diff if r.x1 > left and r.x0 < right)
+    reach = left
+    for x0, x1 in pieces:
+        assert x0 <= reach + 1e-9, (pieces, reach)
+        reach = max(reach, x1)
+    assert reach >= right - 1e-9
+
+
+@pytest.mark.parametrize("schematic, rows", [
+    (series(ports=("N1",)), SERIES_ROWS),
+    (series(extra=[GATE_USE]), APART_ROWS),
+    (series(extra=[SECOND_CONTACT]), APART_ROWS),
+    (series(n1=0.65, n2=0.52), SERIES_ROWS),
+    (series(n1=0.52, n2=0.65), SERIES_ROWS),
+], ids=["port", "gate net", "two contacts", "wider left", "wider right"])
+def test_inner_contact_stays(rules, schematic, rows):
+    placement = place.place(schematic, {"rows": rows}, rules)
+    contact = inner(placement)
+    assert contact.drawn is True
+    layout, terminals = drawn(rules, placement)
+    x = devices.contact_x(rules, contact)
+    assert [r for r, net in layout.shapes["licon"] if net == "N1" and r.x0 < x < r.x1]
+    assert [t for t in terminals if t.net == "N1" and t.column == 2 * contact.column + 1]
+
+
+def test_end_contacts_are_never_dropped(rules):
+    # Q sits on one contact only, is no port and no gate, but ends the island, so it keeps its contact
+    devices_ = [Device("XN1", "n", "", "Q", "A", "N1", "VNB", 0.65, 0.15)] + series().devices[1:]
+    schematic = netlist.Netlist("gen_series", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], devices_)
+    placement = place.place(schematic, {"rows": SERIES_ROWS}, rules)
+    contacts = placement.row("n")[0].contacts
+    assert [c.net for c in contacts] == ["Q", "N1", "VGND"]
+    assert [c.drawn for c in contacts] == [True, False, True]

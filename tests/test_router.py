@@ -1,9 +1,10 @@
 import itertools
+from pathlib import Path
 
 import pytest
 
 from rift import cell, devices, netlist, place, router
-from rift.geometry import Rect
+from rift.geometry import Rect, gaps
 
 
 @pytest.fixture(scope="module")
@@ -85,3 +86,177 @@ def test_unequal_neighbours_apart_route(rules, cases):
                                   {"n": "XN2 XN1 .", "p": "XP2 XP1 ."}])
 def test_unequal_neighbours_route(rules, cases, rows):
     assert draw(rules, cases / "gen_buf.spice", rows)[2].misses == []
+
+
+# poly contacts at two heights, split gate columns, the conflict model
+
+ROUTER_CASES = Path(__file__).resolve().parent / "cases" / "router"
+
+
+def contacts_of(grid, route, column, side):
+    """Contacts of one gate on the column itself (gcon) or on a head into the contact column beside it."""
+    keys = route.resources
+    found = [k for k in keys if k[0] == "gcon" and k[1] == column and k[2] == side]
+    for key in keys:
+        if key[0] == "head" and key[1] == column and key[3] == side:
+            found += [k for k in keys if k[0] == "hcon" and k[1] == column + key[2] and k[2] == side]
+    return found
+
+
+def split_columns(grid):
+    gates = {}
+    for net, terminals in grid.terminals.items():
+        for terminal in terminals:
+            if terminal[0] == "gate":
+                gates[terminal[2], terminal[1]] = net
+    return {column: (gates[column, "n"], gates[column, "p"]) for column, _ in gates
+            if (column, "p") in gates and (column, "n") in gates and gates[column, "n"] != gates[column, "p"]}
+
+
+@pytest.fixture(scope="module")
+def nand3(rules):
+    return cell.generate("rt_nand3", rules, ROUTER_CASES)
+
+
+def test_three_input_chain_contacts_every_gate(nand3):
+    result = nand3.info["router"]
+    assert result.misses == []
+    grid = result.grid
+    gate_columns = {}
+    for net in ("A", "B", "C"):
+        columns = {t[2] for t in grid.terminals[net] if t[0] == "gate"}
+        assert len(columns) == 1, (net, columns)
+        gate_columns[net] = columns.pop()
+        assert any(k[0] in router.CONTACTS for k in result.routes[net].resources), net
+    # the middle gate has a gate on either side; its contact sits on its own column or beside it
+    assert sorted(gate_columns.values()) == [2, 4, 6] and gate_columns["B"] == 4
+    route = result.routes["B"]
+    assert [k for k in route.resources if k[0] in router.CONTACTS]
+    assert contacts_of(grid, route, 4, "n") + contacts_of(grid, route, 4, "p")
+    # every contact of B is B's alone and shows up in the drawn layout as licon of B
+    licons = [rect for rect, net in nand3.shapes["licon"] if net == "B"]
+    assert len(licons) == sum(1 for k in route.resources if k[0] in router.CONTACTS)
+    # the chain's inner nodes have no contact, which leaves their columns to the gates' contacts
+    contacts = nand3.info["placement"].row("n")[0].contacts
+    assert [(c.net, c.drawn) for c in contacts][1:3] == [("N1", False), ("N2", False)]
+    assert not [rect for rect, net in nand3.shapes["licon"] if net in ("N1", "N2")]
+
+
+@pytest.fixture(scope="module")
+def crossed(rules, cases):
+    return cell.generate("gen_tgx", rules, cases)
+
+
+def test_crossed_transmission_gates_route(crossed):
+    result = crossed.info["router"]
+    assert result.misses == []
+    assert set(result.routes) >= {"A0", "A1", "S", "SN", "X"}
+    grid = result.grid
+    split = split_columns(grid)
+    # two split columns side by side, each the other's reverse
+    assert len(split) == 2
+    first, second = sorted(split)
+    assert second - first == 2
+    assert split[first] == split[second][::-1] and set(split[first]) == {"S", "SN"}
+    held = [column for column, (n_net, p_net) in split.items()
+            if contacts_of(grid, result.routes[n_net], column, "n")
+            and contacts_of(grid, result.routes[p_net], column, "p")]
+    assert held, "no split column holds both its contacts on or beside itself"
+    for net in ("S", "SN"):
+        assert len([k for k in result.routes[net].resources if k[0] in router.CONTACTS]) >= 2, net
+
+
+# same-net poly under poly.2 in the conflict model
+
+TWIN_ROWS = {"n": "XN1 XN2", "p": "XP1 XP2"}
+HEAD = ("head", 2, 1, "n", "t")     # gate 2's head reaching right into the contact column
+PARTNER = ("pnode", 4, "n")         # the node of the neighbouring gate of the same net
+
+
+def twin_grid(rules, cases, extra=()):
+    schematic = netlist.read(cases / "gen_twin.spice", rules)
+    placement = place.place(schematic, {"rows": TWIN_ROWS}, rules)
+    layout = devices.template(rules, schematic.name, placement.sites)
+    devices.implants(layout, rules)
+    terminals = devices.transistors(layout, placement, rules)
+    for layer, rect, net in extra:
+        layout.add(layer, rect, net)
+    return router.RoutingGrid(rules, layout, terminals)
+
+
+@pytest.fixture(scope="module")
+def twin(rules, cases):
+    return twin_grid(rules, cases)
+
+
+def poly_of(grid, key):
+    return [rect for layer, rect in grid.resources[key].shapes if layer == "poly"]
+
+
+def test_twin_gates_share_one_net_on_neighbouring_columns(twin):
+    gates = {(t[2], t[1]) for t in twin.terminals["A"] if t[0] == "gate"}
+    assert gates == {(2, "n"), (2, "p"), (4, "n"), (4, "p")}
+
+
+def test_same_net_poly_closer_than_poly_space_is_near(twin, rules):
+    head, partner = twin.resources[HEAD], twin.resources[PARTNER]
+    gap = min(a.gap(b) for a in poly_of(twin, HEAD) for b in poly_of(twin, PARTNER))
+    assert 0 < gap < rules.drc.poly_space
+    assert not head.blocked and not partner.blocked
+    assert head.owner in (None, "A") and partner.owner in (None, "A")
+    assert PARTNER in head.near and HEAD in partner.near
+    assert head.near[PARTNER] == partner.near[HEAD]
+    assert head.near[PARTNER], "the pair should have at least one bridge"
+    assert PARTNER not in head.hard and PARTNER in head.conflicts
+
+
+def test_legal_refuses_the_pair_without_a_bridge(twin):
+    walker = router.Router(twin, ["A"])
+    bridges = sorted(twin.resources[HEAD].near[PARTNER], key=repr)
+    assert not walker._legal("A", HEAD, lambda key: key == PARTNER)
+    assert walker._legal("A", HEAD, lambda key: False)
+    for bridge in bridges:
+        assert walker._legal("A", HEAD, lambda key, bridge=bridge: key in (PARTNER, bridge)), bridge
+    # a resource that joins only one of them is no bridge
+    assert ("polyv", 2) not in bridges
+    assert not walker._legal("A", HEAD, lambda key: key in (PARTNER, ("polyv", 2)))
+
+
+def test_violations_report_the_pair_in_a_finished_tree(twin):
+    walker = router.Router(twin, ["A"])
+    found = walker.violations("A", {HEAD, PARTNER})
+    assert any(set(pair) == {HEAD, PARTNER} for pair in found), found
+    bridge = sorted(twin.resources[HEAD].near[PARTNER], key=repr)[0]
+    found = walker.violations("A", {HEAD, PARTNER, bridge})
+    assert not any(set(pair) == {HEAD, PARTNER} for pair in found), found
+
+
+def test_spacing_faults_find_the_poly_layer(twin, rules):
+    route = router.Route("A", {HEAD, PARTNER}, "")
+    assert "poly" in router.spacing_faults(twin, route)
+    # among the gaps is the one between the head's side and the neighbour's node
+    head, = poly_of(twin, HEAD)
+    node, = poly_of(twin, PARTNER)
+    found = gaps(router.net_shapes(twin, route)["poly"], rules.drc.poly_space)
+    assert any(a[0] == "right" and a[1] == pytest.approx(head.x1) and b[1] == pytest.approx(node.x0)
+               and b[2] <= node.y0 + 1e-9 and node.y1 - 1e-9 <= b[3] for a, b in found), found
+    # with the neighbour's own head and stub the gate's poly closes into one shape with no gap
+    whole = router.Route("A", {HEAD, PARTNER, ("head", 4, -1, "n", "t"), ("stub", 4, "n")}, "")
+    assert router.spacing_faults(twin, whole) == []
+    assert router.Router(twin, ["A"]).violations("A", whole.resources) == []
+
+
+def test_same_net_poly_at_exactly_poly_space_is_not_near(twin, rules, cases):
+    space = rules.drc.poly_space
+    step = rules.grid
+    n_node = poly_of(twin, ("pnode", 4, "n"))[0]
+    p_node = poly_of(twin, ("pnode", 4, "p"))[0]
+    # drawn poly of A to the right of each node, one at the spacing, one a grid step closer
+    at = Rect(round(n_node.x1 + space, 6), n_node.y0, round(n_node.x1 + space + 0.15, 6), n_node.y1)
+    under = Rect(round(p_node.x1 + space - step, 6), p_node.y0, round(p_node.x1 + space - step + 0.15, 6), p_node.y1)
+    grid = twin_grid(rules, cases, [("poly", at, "A"), ("poly", under, "A")])
+    fixed = {poly_of(grid, key)[0]: key for key in grid.fixed["A"] if poly_of(grid, key)}
+    assert at in fixed and under in fixed
+    assert n_node.gap(at) == pytest.approx(space)
+    assert fixed[at] not in grid.resources[("pnode", 4, "n")].near
+    assert fixed[under] in grid.resources[("pnode", 4, "p")].near

@@ -27,8 +27,10 @@ def template_table(rules):
         ("end contacts", f"moved {rules.columns.end_contact_shift:g} um towards their gate"),
         ("li1 pin grid", f"x = {pins.x_offset:g} + {pins.x_pitch:g} k, y = {pins.y_offset:g} + {pins.y_pitch:g} j, "
                          f"at least {pins.min_points} free points a pin"),
-        ("poly contact rows", ", ".join(f"y = {tracks.met1_offset + tracks.met1_pitch * r:g} um"
-                                         for r in tracks.channel_rows)),
+        ("channel li1 rows", ", ".join(f"y = {tracks.met1_offset + tracks.met1_pitch * r:g} um"
+                                        for r in tracks.channel_rows)),
+        ("poly contacts", f"y = {bands.poly_contacts[0]:g} um for the n gate, y = {bands.poly_contacts[1]:g} um "
+                          f"for the p gate, on the gate column or on a head in the contact column beside it"),
         ("npc band", f"y = {_pair(bands.npc)}, across the cell"),
         ("nfet finger", f"w = {_pair(devices.nfet_finger)}, l = {devices.length:g} um"),
         ("pfet finger", f"w = {_pair(devices.pfet_finger)}, l = {devices.length:g} um"),

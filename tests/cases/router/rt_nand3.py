@@ -1,0 +1,2 @@
+rows = {"n": "XN1 XN2 XN3", "p": "XP1 XP2 XP3"}
+function = {"Y": "!(A & B & C)"}

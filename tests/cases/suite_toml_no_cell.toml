@@ -1,0 +1,7 @@
+[[cell]]
+name = "rt_nand3"
+kit = "sky130_fd_sc_hs__nand3_1"
+
+[[cell]]
+name = "rt_nosuch"
+kit = "sky130_fd_sc_hs__nor3_1"

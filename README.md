@@ -47,8 +47,9 @@ Every number below comes from tech/rules.toml, the one rule table of the templat
 | gate pitch | 0.48 um, gates on site edges, diffusion contacts on site centres |
 | end contacts | moved 0.025 um towards their gate |
 | li1 pin grid | x = 0.24 + 0.48 k, y = 0.185 + 0.37 j, at least 2 free points a pin |
-| poly contact rows | y = 1.295 um, y = 1.665 um |
-| npc band | y = 1.11 to 1.85 um, across the cell |
+| channel li1 rows | y = 1.295 um, y = 1.665 um |
+| poly contacts | y = 1.225 um for the n gate, y = 1.71 um for the p gate, on the gate column or on a head in the contact column beside it |
+| npc band | y = 1.04 to 1.895 um, across the cell |
 | nfet finger | w = 0.42 to 0.65 um, l = 0.15 um |
 | pfet finger | w = 0.42 to 1 um, l = 0.15 um |
 | ndiff band | y = 0.3 to 0.95 um at most |
@@ -66,11 +67,29 @@ Changes from the starting values of the plan, with the reason for each:
 | Rule | Change | Reason |
 |---|---|---|
 | end contacts | moved 0.025 um towards their gate | A contact on the site centre leaves 0.115 um from diffusion to the cell side, under the 0.135 um that abutment needs. Moved in, the licon keeps 0.055 um to the gate (licon.11) and two islands on neighbouring contact columns stay 0.28 um apart (difftap.3). |
-| poly contacts | only on the two channel rows, y = 1.295 and 1.665 um, with li1 enclosure along or across the column | Both rows keep 0.19 um to ndiff and 0.235 um to pdiff (licon.14, licon.9). |
+| poly contacts | y = 1.225 um for an n gate and y = 1.71 um for a p gate, either on the gate column with a pad 0.33 um long across it or on a head in the contact column beside it | A head's pad comes within 0.03 um of the next gate's poly, so a gate between two gates of other nets had no contact. On its own column the pad keeps 0.24 um to both neighbouring gates. The two heights lie 0.19 um from the widest ndiff (licon.14) and 0.235 um from the widest pdiff (licon.9), 0.485 um apart, which holds two pads and the poly spacing (0.27 + 0.21 um), so a column whose n and p gates differ takes both of its contacts. |
 | routing near the cell sides | li1, met1 and poly keep half their spacing from each side | A poly contact's li1 reaching 0.075 um from the side failed li.3 when the cell was abutted with its mirror. |
-| npc | one band across the cell, y = 1.11 to 1.85 um, only in cells with a poly contact | Neighbours' bands then merge, so npc.2 cannot fail at a junction. |
+| npc | one band across the cell, y = 1.04 to 1.895 um, only in cells with a poly contact | It encloses both contact heights by 0.1 um, and neighbours' bands merge, so npc.2 cannot fail at a junction. |
+| inner series nodes | no diffusion contact where a node between two fingers of equal width touches nothing else | The contact column's li1 is then free for a net that crosses the channel, as in the series stacks of a three-input NAND or NOR. |
 | nwell of narrow cells | grown past both sides to 0.84 um wide | rs_tap_1 is one site wide, under nwell.1. |
 | implants of rs_tap_1 | psdm around the ptap and nsdm around the ntap end 0.38 um short of the logic cells' implant edge | A neighbour's implant of the same type then stays 0.38 um away (nsdm.1, psdm.1). |
+
+## Router
+
+The router works on the cell's own grid of half-site columns (x = 0.24 k) and met1 tracks (rows). Every resource is a piece of drawn geometry, and two resources conflict when their shapes break a spacing of the rule table.
+
+| Layer | Resources |
+|---|---|
+| poly | a stub from each gate to its contact height, a vertical piece joining the two heights on a gate column, horizontal poly between neighbouring gate columns at either height, and heads into the contact column beside a gate |
+| licon on poly | on the gate column at either height, or at the end of a head, each with its li1 pad long along or across the column |
+| li1 | nodes on every column and row inside the cell, vertical runs, and horizontal runs of half a site |
+| mcon and met1 | on every column and inner row, with horizontal runs of half a site and vertical jogs |
+
+Two shapes of different nets must keep the layer's spacing. Two shapes of one net either touch or keep the spacing as well, unless a third shape of the net fills the gap between them without a notch, so a contact pad close to the net's own gate poly needs the stub between them. Each finished net is checked once more on its merged shapes, edge against facing edge, and a net that still breaks a spacing of its own goes on the miss list rather than into the layout.
+
+Routing runs in a channel phase (left-edge order, with doglegs between two tracks) and then a maze phase with negotiated congestion. When nets are left over, the negotiation starts again up to three more times, each time with another fixed order of the nets (seeds 20261220 to 20261223), and 40 passes in each. Nothing depends on Python's hash seed, so the same netlist and recipe give the same GDS on every run. A missed net stops the cell before any view is written, and `rift cell CELL --show-router` prints the report with its miss list in that case too.
+
+A gate column whose n and p gates belong to different nets needs both contact heights. Its pads then reach 0.165 um to each side, so two such columns next to each other cannot both take their contacts on their own columns. A site left empty between them in the recipe, or a gate net shared with the neighbour through horizontal poly, makes room.
 
 ## Commands
 
