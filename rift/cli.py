@@ -66,8 +66,11 @@ def write_views(layout, rules, build, cells_dir=None, with_mag=True):
 def command_cell(args):
     rules = rule_table.load(args.rules)
     build = Path(args.build)
+    source = Path(args.source) if args.source else CELLS
+    if not (source / f"{args.cell}.spice").is_file():
+        raise ToolError(f"no schematic {args.cell}.spice in {source}")
     try:
-        layout = generate(args.cell, rules)
+        layout = generate(args.cell, rules, source)
     except RouteMiss as miss:
         if args.show_router:
             print(router.report(miss.result))
@@ -75,11 +78,11 @@ def command_cell(args):
     result = layout.info.get("router")
     if args.show_router:
         if result is None:
-            kind = cells.read_recipe(CELLS / f"{args.cell}.py").get("kind")
+            kind = cells.read_recipe(source / f"{args.cell}.py").get("kind")
             print(f"cell {args.cell}: no router run (a {kind} cell)")
         else:
             print(router.report(result))
-    write_views(layout, rules, build, with_mag=not args.no_mag)
+    write_views(layout, rules, build, source, with_mag=not args.no_mag)
     print(f"wrote {build / 'gds' / (args.cell + '.gds')} ({layout.width:.2f} x {layout.height:.2f} um)")
     return 0
 
@@ -155,6 +158,7 @@ def main(argv=None):
     one.add_argument("cell")
     one.add_argument("--show-router", action="store_true")
     one.add_argument("--no-mag", action="store_true")
+    one.add_argument("--from", dest="source", metavar="DIR", help="folder of the schematic and recipe (default cells/)")
     one.set_defaults(func=command_cell)
     every = sub.add_parser("build", help="every cell, view and corner")
     every.add_argument("--corner", action="append")

@@ -190,3 +190,19 @@ def test_views_do_not_depend_on_the_hash_seed(tmp_path, cases):
         data = (first / view).read_bytes()
         assert data, view
         assert data == (second / view).read_bytes(), view
+
+
+def test_cell_from_another_folder_is_drawn(tmp_path, capsys):
+    source = ROOT / "tests" / "cases" / "router"
+    code = cli.main(["--build", str(tmp_path), "cell", "rt_nor3", "--from", str(source), "--show-router", "--no-mag"])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert "routed 6 of 6 nets" in out and "miss list: none" in out
+    assert (tmp_path / "gds" / "rt_nor3.gds").is_file()
+
+
+def test_cell_from_a_folder_without_it_is_named(tmp_path, capsys):
+    code = cli.main(["--build", str(tmp_path), "cell", "rt_nor3", "--from", str(tmp_path), "--no-mag"])
+    assert code == 2
+    assert f"no schematic rt_nor3.spice in {tmp_path}" in capsys.readouterr().err
+    assert not (tmp_path / "gds").exists()

@@ -7,7 +7,7 @@ rift-sentinel is a SKY130 standard-cell library of error-detecting sequentials, 
 On a fresh machine with the tools below, two commands are needed:
 
     make         # installs the Python packages into .venv and builds the library
-    make test    # the same set-up, the unit tests, the build and signoff run
+    make test    # the same set-up, the unit tests, the build, signoff run and the router suite
 
 `make views` copies the built LEF, Liberty, Verilog and datasheets from build/ into their committed folders and refreshes the template table below.
 
@@ -91,43 +91,67 @@ Routing runs in a channel phase (left-edge order, with doglegs between two track
 
 A gate column whose n and p gates belong to different nets needs both contact heights. Its pads then reach 0.165 um to each side, so two such columns next to each other cannot both take their contacts on their own columns. A site left empty between them in the recipe, or a gate net shared with the neighbour through horizontal poly, makes room.
 
+## Router suite
+
+The router suite is a set of test cells, not library cells, in tests/cases/router/: a three-input NAND and NOR, AOI21, OAI21, a transmission-gate mux2, a transmission-gate latch with a clocked feedback inverter, a majority gate, and the three XOR arrangements of the study (cmos12, tg8 and dpl10), with the inverters of their inputs. Each has its own netlist and an ordinary recipe, which pairs every nfet with the pfet on the same gate and shares diffusion where the netlist allows. The recipes of rt_mux2, rt_latch and rt_xor_tg8 leave a site between two gate columns whose n and p gates differ. tests/cases/router/suite.toml names the kit's sky130_fd_sc_hs cell of the same function for each.
+
+`rift suite` routes every suite cell, writes the views of those that route under build/suite/, and runs `signoff run` with `--only drc,lvs,abutment,lef` on build/suite/router_suite.toml, which it writes for them and rs_tap_1. It prints the table below and fails when a cell that misses the aim (routed with no miss, clean in DRC and LVS, at no more sites than the hs cell) has no row `plan:suite:CELL` in signoff/pending, or when such a row stands for a cell that meets it. The hs sites come from the kit's LEF in $FLOW_HOME.
+
+| Cell | Nets | Nets routed | Miss list | Sites | hs sites | DRC | LVS | Router CPU s |
+|---|---|---|---|---|---|---|---|---|
+| rt_nand3 | 6 | 6 | none | 4 | 5 (nand3_1) | pass | pass | 1.3 |
+| rt_nor3 | 6 | 6 | none | 4 | 4 (nor3_1) | pass | pass | 0.8 |
+| rt_aoi21 | 7 | 7 | none | 4 | 4 (a21oi_1) | pass | pass | 1.1 |
+| rt_oai21 | 7 | 7 | none | 4 | 5 (o21ai_1) | pass | pass | 0.9 |
+| rt_mux2 | 7 | 7 | none | 6 | 9 (mux2_1) | pass | pass | 0.9 |
+| rt_latch | 8 | 8 | none | 10 | 16 (dlxtp_1) | pass | pass | 13.9 |
+| rt_maj3 | 9 | 9 | none | 7 | 8 (maj3_1) | pass | pass | 2.7 |
+| rt_xor_cmos12 | 7 | 3 | BN, AN, A (conflict after negotiation); B (fewer than 2 free pin access points) | 7 | 8 (xor2_1) | not run | not run | 24.4 |
+| rt_xor_tg8 | 7 | 7 | none | 8 | 8 (xor2_1) | pass | pass | 10.6 |
+| rt_xor_dpl10 | 8 | 4 | A, B, I, AN (conflict after negotiation) | 7 | 8 (xor2_1) | not run | not run | 33.1 |
+
+Eight of the ten cells route clean, in 47 sites against 59 for the same hs cells. The table comes from the `.ci/run` of commit af3046b in the Run times section. The two XOR arrangements that miss put different n and p gates on neighbouring columns. None of the recipes of 8 sites or fewer that were tried while the router was reworked routed them, so both stand in signoff/pending with their miss lists.
+
 ## Commands
 
 | Command | Does |
 |---|---|
 | rift build --corner tt --corner ss | every cell from source, every view, characterisation, datasheets |
 | rift cell CELL --show-router | one cell drawn, with its router tracks and miss list |
+| rift cell CELL --from DIR --show-router | the same for a cell kept elsewhere, such as tests/cases/router |
+| rift suite | the router suite through the router and signoff's drc, lvs, abutment and lef, with its table |
 | rift views | copies the committed views from build/ and refreshes the template table |
 | make | set-up, `rift build` and `make views` |
-| make test | set-up, unit tests, the build and `signoff run` |
+| make test | set-up, unit tests, the build, `signoff run` and `rift suite` |
 
 A missing tool, model file or input stops the run with a message that names it and leaves earlier results in place.
 
 ## Run times
 
-CI prints the wall and CPU time of each step. The figures below come from one `.ci/run` on a clean clone of commit 77ea489, held to two cores with `taskset -c 0,1` on the 8-core development machine, with an empty HOME. CPU time counts the step's child processes.
+CI prints the wall and CPU time of each step. The figures below come from one `.ci/run` on a clean clone of commit af3046b, held to two cores with `taskset -c 0,1` on the 8-core development machine, with an empty HOME. CPU time counts the step's child processes.
 
 | Step | Wall (s) | CPU (s) |
 |---|---|---|
-| apt (make, python3-venv) | 3.9 | 3.9 |
-| setup (venv and PyPI packages) | 19.4 | 19.2 |
-| unit tests | 13.9 | 13.9 |
-| build (2 cells, views, extraction, tap bench, characterisation at tt and ss) | 26.0 | 40.7 |
-| signoff run | 14.6 | 24.8 |
-| whole .ci/run, from `time` (user CPU only) | 78.9 | 96.9 |
+| apt (make, python3-venv) | 4.3 | 3.5 |
+| setup (venv and PyPI packages) | 14.7 | 13.2 |
+| unit tests (360) | 35.8 | 38.3 |
+| build (2 cells, views, extraction, tap bench, characterisation at tt and ss) | 16.8 | 27.1 |
+| signoff run | 9.4 | 15.8 |
+| router suite (10 cells on 2 workers, then signoff's drc, lvs, abutment and lef) | 74.8 | 113.7 |
+| whole .ci/run, from `time` (user CPU only) | 156.7 | 206.4 |
 
-Characterisation of rs_inv_1 took 18.6 CPU s at tt and 12.0 CPU s at ss in that run, in two ngspice jobs a corner. About 8 s of each job is spent loading the models.
+Characterisation of rs_inv_1 took 10.4 CPU s at tt and 10.3 CPU s at ss in that run, in two ngspice jobs a corner. About 8 s of each job is spent loading the models. The largest suite cell by transistor count, rt_latch, took 13.9 CPU s to route. The two XOR arrangements that miss take longer (24.4 and 33.1 CPU s), because the negotiation runs all four of its attempts before it gives up.
 
 ## Repository
 
 | Folder | Holds |
 |---|---|
-| rift/ | the package: netlist, place, devices, router, views, char, cli |
+| rift/ | the package: netlist, place, devices, router, views, char, suite, cli |
 | cells/ | one schematic and one recipe per cell |
 | tech/ | the rule table |
 | benches/ | the project's own SPICE benches |
 | lef/, lib/, verilog/ | committed views |
 | doc/ | datasheets, design_review.rst |
 | signoff/ | rift.toml, rift.limits.toml, pending |
-| tests/ | unit tests, tests/cases/ for inputs written here, tests/fixtures/ for files from elsewhere, tests/faults/ for patches |
+| tests/ | unit tests, tests/cases/ for inputs written here (the router suite in tests/cases/router/), tests/fixtures/ for files from elsewhere, tests/faults/ for patches |
 | .ci/run | installs what it uses and runs `make test` |
