@@ -63,12 +63,12 @@ def order(keys):
 
 
 class RoutingGrid:
-    def __init__(self, rules, layout, terminals, channel_rows=None):
+    def __init__(self, rules, layout, terminals):
         self.rules = rules
         self.layout = layout
         self.columns = int(round(layout.width / (rules.columns.gate_pitch / 2)))
         self.rows = rules.tracks.met1_count
-        self.channel_rows = tuple(channel_rows or rules.tracks.channel_rows)
+        self.channel_rows = tuple(rules.tracks.channel_rows)
         self.contact_y = dict(zip(SIDES, rules.bands.poly_contacts))
         self.contact_row = {"n": self.channel_rows[0], "p": self.channel_rows[-1]}
         self.resources = {}
@@ -657,7 +657,8 @@ class Router:
 
     def run(self):
         # the negotiation starts again from the channel phase with another fixed order of the nets
-        # until one attempt leaves nothing unrouted
+        # until one attempt leaves nothing unrouted; with none, the attempt that missed least stands
+        best = None
         for attempt in range(ATTEMPTS):
             self.routes, self.misses, self.log = {}, [], []
             self.history.clear()
@@ -669,13 +670,29 @@ class Router:
                 self.history.clear()
                 if not self.maze_phase(left + channel):
                     self._drop_conflicts()
+            self._judge()
             for net in self.nets:
                 if net not in self.routes and not self.missed(net):
                     self.misses.append((net, "no path"))
             self.attempts = attempt + 1
             if not self.misses:
-                break
+                return self.routes
+            if best is None or len(self.misses) < len(best[0]):
+                best = (self.misses, self.routes, self.log, self.seed)
+        self.misses, self.routes, self.log, self.seed = best
         return self.routes
+
+    def _judge(self):
+        # each net's merged shapes once more, then the free pin access points
+        for net in sorted(self.routes):
+            layers = spacing_faults(self.grid, self.routes[net])
+            if layers:
+                del self.routes[net]
+                self.misses.append((net, f"own shapes too close on {', '.join(layers)}"))
+        for net in self.nets:
+            pins = any(t[0] == "pin" for t in self.grid.terminals.get(net, []))
+            if pins and net in self.routes and len(access_points(self.grid, self.routes, net)) < self.wanted_points:
+                self.misses.append((net, f"fewer than {self.wanted_points} free pin access points"))
 
     def missed(self, net):
         return any(name == net for name, _ in self.misses)
@@ -750,14 +767,6 @@ def route_cell(layout, terminals, rules, signal_ports, iterations=40):
     nets = [n for n in nets if any(t[0] != "pin" for t in grid.terminals.get(n, [])) or n in signal_ports]
     router = Router(grid, nets, iterations, rules.pin_grid.min_points)
     router.run()
-    for net in sorted(router.routes):
-        layers = spacing_faults(grid, router.routes[net])
-        if layers:
-            del router.routes[net]
-            router.misses.append((net, f"own shapes too close on {', '.join(layers)}"))
-    for net in signal_ports:
-        if net in router.routes and len(access_points(grid, router.routes, net)) < rules.pin_grid.min_points:
-            router.misses.append((net, f"fewer than {rules.pin_grid.min_points} free pin access points"))
     for net in sorted(router.routes):
         for key in order(router.routes[net].resources):
             resource = grid.resources[key]

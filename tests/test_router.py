@@ -260,3 +260,42 @@ def test_same_net_poly_at_exactly_poly_space_is_not_near(twin, rules, cases):
     assert n_node.gap(at) == pytest.approx(space)
     assert fixed[at] not in grid.resources[("pnode", 4, "n")].near
     assert fixed[under] in grid.resources[("pnode", 4, "p")].near
+
+
+@pytest.mark.parametrize("counts, chosen", [
+    ([3, 1, 2, 2], 1),
+    ([1, 3, 2, 2], 0),
+    ([2, 2, 3, 2], 0),
+    ([3, 2, 2, 1], 3),
+])
+def test_attempt_that_missed_least_stands(twin, monkeypatch, counts, chosen):
+    walker = router.Router(twin, ["A"])
+    script = iter(counts)
+
+    def channel_phase():
+        walker.routes["A"] = router.Route("A", set(), "channel")
+        return []
+
+    def judge():
+        walker.misses = [(f"N{index}", "scripted") for index in range(next(script))]
+
+    monkeypatch.setattr(walker, "channel_phase", channel_phase)
+    monkeypatch.setattr(walker, "_judge", judge)
+    walker.run()
+    assert walker.attempts == router.ATTEMPTS == len(counts)
+    assert len(walker.misses) == counts[chosen]
+    assert walker.seed == router.SEED + chosen
+
+
+def test_first_attempt_without_a_miss_ends_the_run(twin, monkeypatch):
+    walker = router.Router(twin, ["A"])
+    script = iter([2, 0, 1, 1])
+
+    def channel_phase():
+        walker.routes["A"] = router.Route("A", set(), "channel")
+        return []
+
+    monkeypatch.setattr(walker, "channel_phase", channel_phase)
+    monkeypatch.setattr(walker, "_judge", lambda: setattr(walker, "misses", [("N", "scripted")] * next(script)))
+    walker.run()
+    assert walker.attempts == 2 and walker.misses == [] and walker.seed == router.SEED + 1
