@@ -49,6 +49,7 @@ class Resource:
     blocked: bool = False
     virtual: bool = False
     fixed: bool = False
+    guards: frozenset = frozenset()
 
 
 @dataclass
@@ -339,6 +340,12 @@ class RoutingGrid:
                 bridges = self._bridges(a, b, relation["near"], touching)
                 a.near[kb] = bridges
                 b.near[ka] = bridges
+        # a pin access point and the net's own met1 over it exclude each other
+        for key, resource in self.resources.items():
+            if key[0] == "access":
+                resource.guards = frozenset(k for k in resource.conflicts if k[0] in METAL1)
+            elif key[0] in METAL1:
+                resource.guards = frozenset(k for k in resource.conflicts if k[0] == "access")
         # shapes must keep half a spacing from the cell sides, where a neighbour may stand
         table = self.spacing
         for key, resource in self.resources.items():
@@ -403,43 +410,50 @@ class Router:
                 users[key].add(net)
         return users
 
-    def _conflict_count(self, key, users):
-        resource = self.grid.resources[key]
-        count = len(users.get(key, ()))
-        for other in resource.conflicts:
-            count += len(users.get(other, ()))
-        return count
+    def _crowding(self, users):
+        # other nets' use of each resource and of the resources it conflicts with, which are symmetric
+        crowd = defaultdict(int)
+        for key, nets in users.items():
+            crowd[key] += len(nets)
+            for other in self.grid.resources[key].conflicts:
+                crowd[other] += len(nets)
+        return crowd
 
-    def _covers_own_access(self, key, tree):
+    @staticmethod
+    def _covers_own_access(resource, tree):
         # a net's own met1 over its pin access point hides the pin as much as a foreign one
-        resource = self.grid.resources[key]
-        if key[0] == "access":
-            return any(other in tree and other[0] in METAL1 for other in resource.conflicts)
-        if key[0] in METAL1:
-            return any(other in tree and other[0] == "access" for other in resource.conflicts)
-        return False
+        return not resource.guards.isdisjoint(tree)
 
-    def _legal(self, net, key, placed):
+    def _legal(self, net, key, tree, trail=frozenset(), step=()):
         # shapes of one net that come closer than their spacing without touching need a bridge; a drawn
         # shape's bridge may still come later in the path, which the check of the finished tree judges
         grid = self.grid
         resource = grid.resources[key]
-        fixed = grid.fixed[net]
         for other in resource.hard:
-            if placed(other):
+            if other in tree or other in trail or other in step:
                 return False
+        fixed = grid.fixed[net]
         for other, bridges in resource.near.items():
             if other in fixed:
-                if not any(placed(bridge) or grid.usable(bridge, net) for bridge in bridges):
+                for bridge in bridges:
+                    if bridge in tree or bridge in trail or bridge in step or grid.usable(bridge, net):
+                        break
+                else:
                     return False
-            elif placed(other) and not any(placed(bridge) for bridge in bridges):
-                return False
-        for other in self.banned[net].get(key, ()):
-            if placed(other) or other in fixed:
-                return False
+            elif other in tree or other in trail or other in step:
+                for bridge in bridges:
+                    if bridge in tree or bridge in trail or bridge in step:
+                        break
+                else:
+                    return False
+        banned = self.banned.get(net)
+        if banned:
+            for other in banned.get(key, ()):
+                if other in tree or other in trail or other in step or other in fixed:
+                    return False
         return True
 
-    def _path(self, net, tree, targets, allowed, users, pressure, hard):
+    def _path(self, net, tree, targets, allowed, crowd, pressure, hard):
         # multi-source dijkstra over nodes and edges
         grid = self.grid
         best = {}
@@ -463,20 +477,16 @@ class Router:
                 other = resource.ends[0] if resource.ends[1] == node else resource.ends[1]
                 if not grid.usable(other, net):
                     continue
-                if self._covers_own_access(edge, tree):
+                if self._covers_own_access(resource, tree):
                     continue
                 step = (edge, other)
-
-                def placed(key):
-                    return key in tree or key in trail or key in step
-
-                if any(key not in tree and not self._legal(net, key, placed) for key in step):
+                if any(key not in tree and not self._legal(net, key, tree, trail, step) for key in step):
                     continue
                 total = cost
                 for key in step:
                     if key in tree:
                         continue
-                    used = self._conflict_count(key, users)
+                    used = crowd.get(key, 0)
                     if used and hard:
                         total = None
                         break
@@ -541,7 +551,7 @@ class Router:
             return Route(net, set(), "none")
         if not sets:
             return None
-        users = self._users(net)
+        crowd = self._crowding(self._users(net))
         rail = set(self.grid.rail_nodes[net]) if net in RAILS else set()
         if rail:
             # every rail node is joined by the rail itself, so each terminal drops to it on its own
@@ -558,7 +568,7 @@ class Router:
             pending.sort(key=lambda item: (not item[1], min((self._column(k) for k in item[0]), default=0)))
             path = None
             for allowed in options:
-                path = self._path(net, tree, pending[0][0], allowed, users, pressure, hard)
+                path = self._path(net, tree, pending[0][0], allowed, crowd, pressure, hard)
                 if path is not None:
                     break
             if path is None:
@@ -572,7 +582,7 @@ class Router:
                 free = set(targets) - tree
                 path = None
                 for allowed in options:
-                    path = self._path(net, tree, free, allowed, users, pressure, hard)
+                    path = self._path(net, tree, free, allowed, crowd, pressure, hard)
                     if path is not None:
                         break
                 if path is None:

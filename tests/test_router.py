@@ -213,13 +213,13 @@ def test_same_net_poly_closer_than_poly_space_is_near(twin, rules):
 def test_legal_refuses_the_pair_without_a_bridge(twin):
     walker = router.Router(twin, ["A"])
     bridges = sorted(twin.resources[HEAD].near[PARTNER], key=repr)
-    assert not walker._legal("A", HEAD, lambda key: key == PARTNER)
-    assert walker._legal("A", HEAD, lambda key: False)
+    assert not walker._legal("A", HEAD, {PARTNER})
+    assert walker._legal("A", HEAD, set())
     for bridge in bridges:
-        assert walker._legal("A", HEAD, lambda key, bridge=bridge: key in (PARTNER, bridge)), bridge
+        assert walker._legal("A", HEAD, {PARTNER, bridge}), bridge
     # a resource that joins only one of them is no bridge
     assert ("polyv", 2) not in bridges
-    assert not walker._legal("A", HEAD, lambda key: key in (PARTNER, ("polyv", 2)))
+    assert not walker._legal("A", HEAD, {PARTNER, ("polyv", 2)})
 
 
 def test_violations_report_the_pair_in_a_finished_tree(twin):
