@@ -30,7 +30,6 @@ class SuiteError(ToolError):
     pass
 
 
-
 @dataclass
 class Entry:
     name: str
@@ -78,7 +77,6 @@ def read_suite(path, cells_dir=None):
                 raise SuiteError(f"{where}: {cells_dir / (name + suffix)} not found")
         entries.append(Entry(name, table["kit"]))
     return entries
-
 
 
 @dataclass
@@ -180,7 +178,6 @@ def kit_cells(names, lef, tlef):
     return cells
 
 
-
 @dataclass
 class Outcome:
     name: str
@@ -261,7 +258,6 @@ def route_all(entries, cells_dir, build, rules_path=None, jobs=None):
             except Exception as error:
                 raise SuiteError(f"{name}: {error}") from None
     return [outcomes[e.name] for e in entries]
-
 
 
 def config_text(cells, build, cells_dir, root=ROOT):
@@ -366,7 +362,6 @@ def read_report(path, cells):
     return statuses, problems
 
 
-
 def read_pending(path):
     """KEY -> (reason, line number); a line that is not blank needs a key and a reason."""
     path = Path(path)
@@ -422,7 +417,6 @@ def reconcile(outcomes, rows, pending="signoff/pending"):
     return problems
 
 
-
 def _cell(text):
     return str(text).replace("|", "\\|")
 
@@ -449,7 +443,6 @@ def summary(outcomes):
             f"{sum(o.sites for o in clean)} against {sum(o.hs_sites for o in clean)} for the same hs cells",
             f"router time of the largest suite cell ({big.name}, {big.transistors} transistors): "
             f"{big.cpu:.1f} CPU s"]
-
 
 
 @dataclass

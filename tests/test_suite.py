@@ -1,4 +1,3 @@
-import os
 import tomllib
 from decimal import Decimal
 from pathlib import Path
@@ -18,7 +17,6 @@ def outcome(name, sites=4, hs_sites=5, misses=(), drc="pass", lvs="pass", transi
     misses = list(misses)
     return Outcome(name, f"kit_{name}", 6, 6 - len(misses), misses, sites, transistors, cpu, hs_sites,
                    suite.NOT_RUN if misses else drc, suite.NOT_RUN if misses else lvs)
-
 
 
 def test_hs_cell_in_whole_sites():
@@ -70,12 +68,10 @@ def test_missing_flow_home_stops_rift_suite(monkeypatch, capsys):
     assert "FLOW_HOME is not set" in capsys.readouterr().err
 
 
-@pytest.mark.skipif(not os.environ.get("FLOW_HOME"), reason="FLOW_HOME is not set")
 def test_every_kit_cell_of_the_suite_is_in_the_hs_lef():
     entries = suite.read_suite(ROUTER / "suite.toml")
     cells = suite.kit_cells([e.kit for e in entries], *suite.kit_paths())
     assert cells["sky130_fd_sc_hs__nand3_1"].sites == 5
-
 
 
 def test_suite_list_reads():
@@ -94,7 +90,6 @@ def test_suite_list_reads():
 def test_suite_list_errors_name_the_entry(case, message):
     with pytest.raises(SuiteError, match=message):
         suite.read_suite(CASES / case, ROUTER)
-
 
 
 def test_pending_reads_the_project_file():
@@ -147,7 +142,6 @@ def test_cells_off_the_aim():
     assert outcome("rt_a", sites=6, hs_sites=5).shortfalls() == ["6 sites against 5 for the hs cell"]
     assert outcome("rt_a", lvs="fail").shortfalls() == ["LVS fail"]
     assert outcome("rt_a", misses=[("A", "no path")]).shortfalls() == ["missed A (no path)"]
-
 
 
 def test_report_statuses():
@@ -215,7 +209,6 @@ def test_config_lists_the_routed_cells_and_the_tap():
     assert data["cell"] == [{"name": "rs_tap_1", "schematic": "cells/rs_tap_1.spice"}]
 
 
-
 def test_table_and_totals_with_unequal_values():
     cells = [outcome("rt_a", sites=4, hs_sites=5, cpu=1.25),
              outcome("rt_b", sites=7, hs_sites=8, transistors=12, cpu=3.5),
@@ -238,7 +231,6 @@ def test_largest_cell_among_equals_is_the_first_listed():
     assert suite.largest(cells).name == "rt_a"
 
 
-
 def test_worker_writes_only_its_own_cell(tmp_path):
     other = tmp_path / "gds" / "rt_other.gds"
     other.parent.mkdir(parents=True)
@@ -249,3 +241,10 @@ def test_worker_writes_only_its_own_cell(tmp_path):
     written = sorted(str(p.relative_to(tmp_path)) for p in tmp_path.rglob("*") if p.is_file())
     assert written == ["cdl/rt_nor3.cdl", "gds/rt_nor3.gds", "gds/rt_other.gds", "lef/rt_nor3.lef"]
     assert other.read_text() == "not touched"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_cell_is_found_in_either_order(order):
+    cells = [outcome("rt_a", transistors=10, sites=9), outcome("rt_b", transistors=12, sites=7),
+             outcome("rt_c", transistors=12, sites=8)][::order]
+    assert suite.largest(cells).name == "rt_c"
