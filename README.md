@@ -91,6 +91,8 @@ Routing runs in a channel phase (left-edge order, with doglegs between two track
 
 A gate column whose n and p gates belong to different nets needs both contact heights. Its pads then reach 0.165 um to each side, so two such columns next to each other cannot both take their contacts on their own columns. A site left empty between them in the recipe, or a gate net shared with the neighbour through horizontal poly, makes room.
 
+The contact heights were chosen by routing the suite of the next section. With the starting template (contacts on heads at the two channel rows, y = 1.295 and 1.665 um) none of the ten cells routed. On the gate column the channel rows would leave 0.37 um between the pads of a split column, under the 0.48 um that two pads and the poly spacing need. A variant with the heights moved towards each cell's narrowest diffusion, inside a wider npc band (y = 0.98 to 1.99 um) and with pads long along the column as a second shape, was routed on the suite too, in trial runs while this router was written, and was not kept. It routed rt_xor_tg8 in 7 sites with one recipe but missed nets at the present one, and it routed neither of the other two XOR arrangements.
+
 ## Router suite
 
 The router suite is a set of test cells, not library cells, in tests/cases/router/: a three-input NAND and NOR, AOI21, OAI21, a transmission-gate mux2, a transmission-gate latch with a clocked feedback inverter, a majority gate, and the three XOR arrangements of the study (cmos12, tg8 and dpl10), with the inverters of their inputs. Each has its own netlist and an ordinary recipe, which pairs every nfet with the pfet on the same gate and shares diffusion where the netlist allows. The recipes of rt_mux2, rt_latch and rt_xor_tg8 leave a site between two gate columns whose n and p gates differ. tests/cases/router/suite.toml names the kit's sky130_fd_sc_hs cell of the same function for each.
