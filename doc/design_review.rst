@@ -268,3 +268,60 @@ reported. The router suite of the README routes these cells in every CI run.
        checked once more on its merged shapes.
      - The router tests that refuse same-net poly closer than poly.2 and that find
        notches and corner gaps in merged shapes.
+
+Characterisation tests
+----------------------
+
+A mutation draw over the project's own code (seed 20261220, 14 mutants, each planted
+alone in a copy, followed by the unit tests, the build and ``signoff run``) caught 13
+of them. The three cases below are the gaps it showed in the unit tests. Planted
+again as the patches of their faults, the four mutants passed every unit test on the
+code before the fix (the ngspice test left out, since the slew mutant runs it into
+its time-out), and each fails the unit tests named below after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - high
+     - With the input charge multiplied by VDD instead of divided, for the rise or
+       the fall capacitance, every unit test passed and the capacitance of A went
+       from 2.42 fF to 7.85 fF. The tests compared femtofarads with
+       ``pytest.approx``, whose absolute floor of 1e-12 passes any capacitance or
+       energy, even when ``rel=`` is given. The energy, leakage, ramp and ngspice
+       delay tests had the same form.
+     - Every figure is compared through ``close()`` in tests/figures.py, which
+       takes a stated tolerance only and refuses one that passes half, double or
+       the negative of the figure. Each test of a measured figure holds a case just
+       past its tolerance, and the ngspice test compares the capacitances and the
+       rise energy of its point as well.
+     - The faults rise_capacitance_times_vdd and fall_capacitance_times_vdd, and
+       the unit test that fails on any other comparison by tolerance in tests/.
+   * - T2
+     - high
+     - With each slew of the plan divided by 1e-9 instead of multiplied, every fast
+       test passed, and one ngspice test ran a ramp of 1.7e7 s until its 1200 s
+       time-out, with 4.3 GB in use.
+     - The plan checks the slew, ramp, load and stop time of every point, and the
+       samples it takes at its largest step, against bounds stated once in the plan,
+       before any deck is written. The time-out stays as a watchdog that fails the
+       job.
+     - The fault slew_over_nanosecond, and the plan tests of each bound just inside
+       and just past.
+   * - T3
+     - low
+     - With the terminals of a net sorted by their node sets instead of their
+       columns, nothing changed for the cells of the time, because none had an
+       n-side terminal right of its p-side twin on one net, and no test pinned the
+       order.
+     - The sort moved into ``Router.terminal_sets``, which returns the terminals
+       left to right, then the rail, then the pins.
+     - The fault terminal_order_by_nodes, and the router tests on rt_oai21, whose
+       output has its n-side terminal right of the p-side one, and on rt_latch,
+       each with the terminals given in both orders.

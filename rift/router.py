@@ -395,11 +395,11 @@ class Router:
         self.attempts = 0
 
     def terminal_sets(self, net):
-        # (order, nodes): devices left to right, then rails and pins
+        # (order, nodes): devices left to right, then rails and pins; the first device seeds the tree
         sets = [(t[2] if t[0] != "pin" else 10 ** 6, frozenset(t[3])) for t in self.grid.terminals.get(net, [])]
         if net in RAILS:
             sets.append((10 ** 5, frozenset(self.grid.rail_nodes[net])))
-        return sets
+        return sorted(sets, key=lambda item: (item[0], order(item[1])))
 
     def _users(self, exclude):
         users = defaultdict(set)
@@ -543,7 +543,7 @@ class Router:
 
     def _route_net(self, net, options, pressure, hard):
         # options: edge filters tried in turn for each connection to the tree
-        ordered = sorted(self.terminal_sets(net), key=lambda item: (item[0], order(item[1])))
+        ordered = self.terminal_sets(net)
         pins = [nodes for position, nodes in ordered if position >= 10 ** 6]
         # rail sets list alternatives, a device terminal is one piece of metal
         sets = [(nodes, position < 10 ** 5) for position, nodes in ordered if position < 10 ** 6]

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from figures import close
 from rift.char import measure
 
 CASES = Path(__file__).parent / "cases"
@@ -12,36 +13,59 @@ PROBES = measure.Probes("v(a)", "v(y)", "i(va)", {"i(vvpwr)": 1.8, "i(vvpb)": 1.
 PS = 1e-12
 
 
-def wave_file(path, end_level=0.0, times=None):
-    """A falling inverter edge on a 1 ps grid: A ramps from 100 to 200 ps, Y falls linearly from 110 to 350 ps.
+def wave_file(path, end_level=0.0, times=None, output=(110, 350), supply=1e-3, gate=2e-15):
+    """A falling inverter edge on a 1 ps grid: A ramps from 100 to 200 ps, Y falls linearly over output (in ps).
 
-    VPWR delivers 1 mA from 110 to 210 ps over a standing 1 nA; A takes 2 fF worth of charge during its ramp.
+    VPWR delivers supply (in A) from 110 to 210 ps over a standing 1 nA; A takes gate (in F) worth of charge
+    during its ramp.
     """
     time = np.arange(0, 601) * PS if times is None else times
     a = np.interp(time, [0, 100 * PS, 200 * PS, 1], [0, 0, 1.8, 1.8])
-    y = np.interp(time, [0, 110 * PS, 350 * PS, 500 * PS, 1], [1.8, 1.8, 0, end_level, end_level])
-    supply = np.where((time >= 110 * PS) & (time < 210 * PS), -1e-3, 0.0) - 1e-9
-    gate = np.where((time >= 100 * PS) & (time < 200 * PS), -2e-15 * 1.8 / (100 * PS), 0.0)
+    begin, end = output
+    y = np.interp(time, [0, begin * PS, end * PS, 500 * PS, 1], [1.8, 1.8, 0, end_level, end_level])
+    current = np.where((time >= 110 * PS) & (time < 210 * PS), -supply, 0.0) - 1e-9
+    charge = np.where((time >= 100 * PS) & (time < 200 * PS), -gate * 1.8 / (100 * PS), 0.0)
     zero = np.zeros_like(time)
-    rows = np.column_stack([time, a, y, zero, zero, zero, supply, gate])
+    rows = np.column_stack([time, a, y, zero, zero, zero, current, charge])
     lines = ["time " + " ".join(COLUMNS)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
+# delay from 50 % of A to 50 % of Y, slew over 20 to 80 % of the 240 ps fall, and the charges drawn
+EXPECTED = {"delay": (80 * PS, {"abs": 0.01 * PS}), "slew": (144 * PS, {"abs": 0.01 * PS}),
+            "energy": (1.8 * 1e-3 * 100 * PS, {"rel": 1e-3}), "input_charge": (2e-15 * 1.8, {"rel": 1e-3})}
+
+# each changes one figure by just past its tolerance and leaves the others
+PAST = {"delay": {"output": (110.02, 350.02)}, "slew": {"output": (109.99, 350.01)},
+        "energy": {"supply": 1.0015e-3}, "input_charge": {"gate": 2.003e-15}}
+
+
+def edge_of(path, **changes):
+    waves = measure.read_waves(wave_file(path, **changes), COLUMNS)
+    return measure.output_edge(waves, PROBES, True, False, 1.8, THRESHOLDS, (0, 600 * PS))
+
+
 def test_falling_edge_figures(tmp_path):
-    waves = measure.read_waves(wave_file(tmp_path / "fall.txt"), COLUMNS)
-    edge = measure.output_edge(waves, PROBES, True, False, 1.8, THRESHOLDS, (0, 600 * PS))
-    assert edge.delay == pytest.approx(80 * PS, abs=0.01 * PS)
-    assert edge.slew == pytest.approx(144 * PS, abs=0.01 * PS)
-    assert edge.energy == pytest.approx(1.8 * 1e-3 * 100 * PS, rel=0.02)
-    assert edge.input_charge == pytest.approx(2e-15 * 1.8, rel=0.02)
+    edge = edge_of(tmp_path / "fall.txt")
+    for name, (expected, tolerance) in EXPECTED.items():
+        assert getattr(edge, name) == close(expected, **tolerance), name
     assert edge.input_rising
+
+
+@pytest.mark.parametrize("changed", PAST)
+def test_figure_just_past_its_tolerance_is_told_apart(tmp_path, changed):
+    edge = edge_of(tmp_path / "fall.txt", **PAST[changed])
+    for name, (expected, tolerance) in EXPECTED.items():
+        if name == changed:
+            assert getattr(edge, name) != close(expected, **tolerance), name
+        else:
+            assert getattr(edge, name) == close(expected, **tolerance), name
 
 
 def test_standing_current_is_not_counted(tmp_path):
     waves = measure.read_waves(wave_file(tmp_path / "fall.txt"), COLUMNS)
-    assert measure.charge(waves, "i(vvpwr)", 300 * PS, 600 * PS) == pytest.approx(0, abs=1e-22)
+    assert measure.charge(waves, "i(vvpwr)", 300 * PS, 600 * PS) == close(0.0, abs=1e-22)
 
 
 def test_output_just_inside_the_settling_limit_passes(tmp_path):
@@ -113,11 +137,23 @@ def test_time_that_does_not_rise_fails(tmp_path):
         measure.read_waves(wave_file(tmp_path / "fall.txt", times=times), COLUMNS)
 
 
+LEAKAGE = {"0": 1.2166361668e-13, "1": 5.0441221200e-10}
+
+
 def test_leakage_from_a_real_log():
     text = measure.read_log(CASES / "char_leakage_log.txt")
     watts = measure.leakage(text, "char_leakage_log.txt", ["0", "1"])
-    assert watts["0"] == pytest.approx(1.2166361668e-13)
-    assert watts["1"] == pytest.approx(5.0441221200e-10)
+    for state, expected in LEAKAGE.items():
+        assert watts[state] == close(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("state, printed", [("0", "1.2166361683e-13"), ("1", "5.0441221261e-10")])
+def test_leakage_just_past_its_tolerance_is_told_apart(state, printed):
+    text = measure.read_log(CASES / "char_leakage_log.txt").replace(f"{LEAKAGE[state]:.10e}", printed)
+    watts = measure.leakage(text, "log", ["0", "1"])
+    assert watts[state] != close(LEAKAGE[state], rel=1e-9)
+    other = "1" if state == "0" else "0"
+    assert watts[other] == close(LEAKAGE[other], rel=1e-9)
 
 
 def test_leakage_state_missing_fails():

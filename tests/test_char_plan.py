@@ -1,5 +1,10 @@
+import dataclasses
+import math
+import subprocess
+
 import pytest
 
+from figures import close
 from rift.char import deck, plan
 from rift.tools import ToolError
 
@@ -8,13 +13,82 @@ PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 
 
 def test_ramp_is_the_slew_over_the_thresholds():
-    assert plan.ramp(60e-12) == pytest.approx(100e-12)
+    assert plan.ramp(60e-12) == close(100e-12, rel=1e-9)
+    assert plan.ramp(60e-12 * (1 + 2e-9)) != close(100e-12, rel=1e-9)
 
 
 def test_window_grows_with_the_load():
     light, heavy = plan.point("a", 10e-12, 0.5e-15), plan.point("b", 10e-12, 60e-15)
     assert heavy.window > light.window > light.ramp
-    assert heavy.stop == pytest.approx(heavy.start + 2 * heavy.window)
+    assert heavy.stop == close(heavy.start + 2 * heavy.window, rel=1e-12)
+
+
+def test_every_point_of_the_grid_lies_within_the_limits():
+    points = plan.grid()
+    assert plan.check("rs_inv_1", points) is points
+    assert points[0].slew == close(10e-12, rel=1e-9)
+    assert points[-1].load == close(60e-15, rel=1e-9)
+    assert points[-1].slew != close(1.5e-9 * (1 + 2e-9), rel=1e-9)
+
+
+BASE = plan.point("base", 0.12e-9, 5.5e-15)
+
+
+def with_figure(name, value):
+    if name == "stop":
+        # the time step follows the stop time, so the sample count stays where it was
+        samples = BASE.stop / BASE.step
+        return dataclasses.replace(BASE, window=(value - BASE.start) / 2, step=value / samples)
+    if name == "samples":
+        return dataclasses.replace(BASE, step=BASE.stop / value)
+    return dataclasses.replace(BASE, **{name: value})
+
+
+LIMIT_CASES = [(name, end) for name in plan.LIMITS for end in (0, 1)]
+
+
+@pytest.mark.parametrize("name, end", LIMIT_CASES)
+def test_figure_just_inside_a_limit_passes(name, end):
+    limit = plan.LIMITS[name][end]
+    plan.check("rs_inv_1", [with_figure(name, limit * (1 + 1e-6 if end == 0 else 1 - 1e-6))])
+
+
+@pytest.mark.parametrize("name, end", LIMIT_CASES)
+def test_figure_just_past_a_limit_fails(name, end):
+    limit = plan.LIMITS[name][end]
+    point = with_figure(name, limit * (1 - 1e-6 if end == 0 else 1 + 1e-6))
+    with pytest.raises(plan.PlanError, match=f"rs_inv_1, point base: {name} .* lies outside"):
+        plan.check("rs_inv_1", [point])
+
+
+def test_slew_in_nanoseconds_read_as_seconds_fails_before_a_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(plan, "point", lambda name, slew, load, original=plan.point: original(name, slew * 1e18, load))
+    with pytest.raises(plan.PlanError, match="point s0l0: slew 1e\\+07 s lies outside"):
+        plan.jobs("rs_inv_1", TT, PORTS, {"Y": "!A"}, tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("name, value", [("slew", math.nan), ("load", None), ("ramp", "1e-10"), ("window", math.inf),
+                                         ("step", True)])
+def test_garbled_figure_fails(name, value):
+    with pytest.raises(plan.PlanError, match=f"point base: {name} .* not a finite number"):
+        plan.check("rs_inv_1", [dataclasses.replace(BASE, **{name: value})])
+
+
+@pytest.mark.parametrize("step", [0.0, -8e-12])
+def test_time_step_of_zero_or_less_fails(step):
+    with pytest.raises(plan.PlanError, match="time step .* not positive"):
+        plan.check("rs_inv_1", [dataclasses.replace(BASE, step=step)])
+
+
+def test_prepare_checks_a_point_set_by_hand(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt rs_inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    job = plan.jobs("rs_inv_1", TT, PORTS, {"Y": "!A"}, tmp_path / "run")[0]
+    job.points = [dataclasses.replace(BASE, load=60e-12)]
+    with pytest.raises(plan.PlanError, match="load 6e-11 F lies outside"):
+        deck.prepare(job, netlist)
+    assert not job.deck.exists()
 
 
 def test_inverter_is_one_timing_job_and_one_leakage_job(tmp_path):
@@ -65,3 +139,14 @@ def test_missing_netlist_fails(tmp_path):
     job = plan.jobs("rs_inv_1", TT, PORTS, {"Y": "!A"}, tmp_path)[0]
     with pytest.raises(ToolError, match="absent.spice"):
         deck.prepare(job, tmp_path / "absent.spice")
+
+
+def test_ngspice_time_out_fails_the_job(tmp_path, monkeypatch):
+    job = plan.jobs("rs_inv_1", TT, PORTS, {"Y": "!A"}, tmp_path)[0]
+
+    def hang(command, timeout, **options):
+        raise subprocess.TimeoutExpired(command, timeout)
+
+    monkeypatch.setattr(deck.subprocess, "run", hang)
+    with pytest.raises(ToolError, match="ngspice timed out after 1200 s"):
+        deck.run(job)

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from figures import close
 from rift.char import logic, measure, plan, tables
 from rift.char.measure import Edge
 
@@ -28,8 +29,20 @@ def test_worst_takes_the_slowest_state_for_each_edge(order):
 def test_capacitance_takes_the_largest_state(order):
     measured = [{"s0l0": pair(1e-11, 1e-11, charge=3.6e-15)}, {"s0l0": pair(1e-11, 1e-11, charge=5.4e-15)}][::order]
     rise, fall = tables.capacitance(measured, 1.8)
-    assert rise == pytest.approx(3e-15)
-    assert fall == pytest.approx(3e-15)
+    assert rise == close(3e-15, rel=1e-9)
+    assert fall == close(3e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_capacitance_just_past_its_tolerance_is_told_apart(edge):
+    rise, fall = pair(1e-11, 1e-11, charge=5.4e-15)
+    if edge == "rise":
+        fall = Edge(fall.delay, fall.slew, fall.energy, fall.input_charge * (1 + 2e-9), True)
+    else:
+        rise = Edge(rise.delay, rise.slew, rise.energy, rise.input_charge * (1 + 2e-9), False)
+    capacitance = dict(zip(("rise", "fall"), tables.capacitance([{"s0l0": (rise, fall)}], 1.8)))
+    assert capacitance[edge] != close(3e-15, rel=1e-9)
+    assert capacitance["fall" if edge == "rise" else "rise"] == close(3e-15, rel=1e-9)
 
 
 def test_capacitance_of_a_wrong_sign_fails():
@@ -39,8 +52,8 @@ def test_capacitance_of_a_wrong_sign_fails():
         tables.capacitance(measured, 1.8)
 
 
-def grid(rise_delay=20e-12, fall_delay=15e-12):
-    return {f"s{row}l{column}": pair(rise_delay, fall_delay, energy=5e-15)
+def grid(rise_delay=20e-12, fall_delay=15e-12, energy=5e-15):
+    return {f"s{row}l{column}": pair(rise_delay, fall_delay, energy=energy)
             for row, column in itertools.product(range(len(plan.SLEWS)), range(len(plan.LOADS)))}
 
 
@@ -48,10 +61,21 @@ def test_rise_energy_loses_the_load_charge():
     arc = logic.arcs({"Y": "!A"}, ["A"])[0]
     result = tables.arc_tables(arc, [grid()], 1.8)
     load = plan.LOADS[-1] * 1e-12
-    assert result["rise_power"][0][-1] == pytest.approx(5e-15 - load * 1.8 ** 2)
-    assert result["fall_power"][0][-1] == pytest.approx(5e-16)
+    assert result["rise_power"][0][-1] == close(5e-15 - load * 1.8 ** 2, rel=1e-9)
+    assert result["fall_power"][0][-1] == close(5e-16, rel=1e-9)
     assert result["cell_rise"][2][3] == 20e-12
     assert result["fall_transition"][4][0] == 30e-12
+
+
+@pytest.mark.parametrize("table", ["rise_power", "fall_power"])
+def test_energy_just_past_its_tolerance_is_told_apart(table):
+    load = plan.LOADS[-1] * 1e-12
+    expected = {"rise_power": 5e-15 - load * 1.8 ** 2, "fall_power": 5e-16}[table]
+    # the rise table is the difference of two larger terms, so its step is set from its own size
+    step = {"rise_power": 2e-9 * abs(expected), "fall_power": 2e-9 * 5e-15}[table]
+    arc = logic.arcs({"Y": "!A"}, ["A"])[0]
+    result = tables.arc_tables(arc, [grid(energy=5e-15 + step)], 1.8)
+    assert result[table][0][-1] != close(expected, rel=1e-9)
 
 
 def test_zero_delay_fails():

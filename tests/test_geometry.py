@@ -3,6 +3,7 @@ import math
 
 import pytest
 
+from figures import close
 from rift import geometry
 from rift.geometry import Rect, decompose, gaps
 
@@ -36,7 +37,7 @@ def test_union_keeps_area_without_overlap(name, order):
     for a, b in itertools.combinations(pieces, 2):
         assert not a.overlaps(b), (a, b)
     assert covered(pieces) == covered(rects)
-    assert sum(p.width * p.height for p in pieces) == pytest.approx(len(covered(rects)) * GRID * GRID)
+    assert sum(p.width * p.height for p in pieces) == close(len(covered(rects)) * GRID * GRID, rel=1e-9)
 
 
 def test_stacked_equal_spans_merge():
@@ -60,8 +61,8 @@ def test_inverted_rectangle_is_refused():
     (Rect(0, 0, 0.2, 0.2), Rect(0.1, 0.1, 0.3, 0.3), 0.0),
 ])
 def test_gap_is_symmetric(a, b, gap):
-    assert a.gap(b) == pytest.approx(gap)
-    assert b.gap(a) == pytest.approx(gap)
+    assert a.gap(b) == close(gap, abs=1e-9)
+    assert b.gap(a) == close(gap, abs=1e-9)
 
 
 # gaps(): facing edges of a union closer than a spacing
@@ -87,7 +88,7 @@ def test_bars_a_grid_step_closer_are_a_gap(rects, kinds):
         assert len(found) == 1, found
         (a, b), = found
         assert (a[0], b[0]) == kinds
-        assert b[1] - a[1] == pytest.approx(SPACE - GRID)
+        assert b[1] - a[1] == close(SPACE - GRID, abs=1e-9)
 
 
 def test_notch_of_a_u_is_a_gap():
@@ -95,7 +96,7 @@ def test_notch_of_a_u_is_a_gap():
     for found in both_orders(narrow):
         assert [(a[0], a[1], b[0], b[1]) for a, b in found] == [("right", 0.2, "left", 0.3)]
         (a, b), = found
-        assert (a[2], a[3]) == pytest.approx((0.2, 1.0))
+        assert a[2] == close(0.2, abs=1e-9) and a[3] == close(1.0, abs=1e-9)
     wide = [Rect(0, 0, 0.2, 1), Rect(0.37, 0, 0.57, 1), Rect(0, 0, 0.57, 0.2)]
     assert both_orders(wide) == [[], []]
 
@@ -129,8 +130,8 @@ def test_hole_narrower_than_the_spacing_is_a_gap(order):
     # a slot 0.1 um tall inside a ring: its two long sides face each other
     slot = [Rect(0, 0, 1, 0.3), Rect(0, 0.4, 1, 1), Rect(0, 0.3, 0.3, 0.4), Rect(0.7, 0.3, 1, 0.4)][::order]
     found = gaps(slot, SPACE)
-    assert any(a[0] == "up" and a[1] == pytest.approx(0.3) and b[1] == pytest.approx(0.4)
-               and a[2] == pytest.approx(0.3) and a[3] == pytest.approx(0.7) for a, b in found), found
+    assert any(a[0] == "up" and a[1] == close(0.3, abs=1e-9) and b[1] == close(0.4, abs=1e-9)
+               and a[2] == close(0.3, abs=1e-9) and a[3] == close(0.7, abs=1e-9) for a, b in found), found
 
 
 def test_one_rectangle_and_touching_rectangles_have_no_gap():

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from figures import close
 from rift import cell, devices, netlist, place, router
 from rift.geometry import Rect, gaps
 
@@ -238,7 +239,7 @@ def test_spacing_faults_find_the_poly_layer(twin, rules):
     head, = poly_of(twin, HEAD)
     node, = poly_of(twin, PARTNER)
     found = gaps(router.net_shapes(twin, route)["poly"], rules.drc.poly_space)
-    assert any(a[0] == "right" and a[1] == pytest.approx(head.x1) and b[1] == pytest.approx(node.x0)
+    assert any(a[0] == "right" and a[1] == close(head.x1, abs=1e-9) and b[1] == close(node.x0, abs=1e-9)
                and b[2] <= node.y0 + 1e-9 and node.y1 - 1e-9 <= b[3] for a, b in found), found
     # with the neighbour's own head and stub the gate's poly closes into one shape with no gap
     whole = router.Route("A", {HEAD, PARTNER, ("head", 4, -1, "n", "t"), ("stub", 4, "n")}, "")
@@ -257,7 +258,7 @@ def test_same_net_poly_at_exactly_poly_space_is_not_near(twin, rules, cases):
     grid = twin_grid(rules, cases, [("poly", at, "A"), ("poly", under, "A")])
     fixed = {poly_of(grid, key)[0]: key for key in grid.fixed["A"] if poly_of(grid, key)}
     assert at in fixed and under in fixed
-    assert n_node.gap(at) == pytest.approx(space)
+    assert n_node.gap(at) == close(space, abs=1e-9)
     assert fixed[at] not in grid.resources[("pnode", 4, "n")].near
     assert fixed[under] in grid.resources[("pnode", 4, "p")].near
 
@@ -299,3 +300,42 @@ def test_first_attempt_without_a_miss_ends_the_run(twin, monkeypatch):
     monkeypatch.setattr(walker, "_judge", lambda: setattr(walker, "misses", [("N", "scripted")] * next(script)))
     walker.run()
     assert walker.attempts == 2 and walker.misses == [] and walker.seed == router.SEED + 1
+
+
+# order in which a net's terminals join its tree
+
+def suite_grid(rules, cases, name):
+    folder = cases / "router"
+    schematic = netlist.read(folder / f"{name}.spice", rules)
+    placement = place.place(schematic, cell.read_recipe(folder / f"{name}.py"), rules)
+    layout = devices.template(rules, schematic.name, placement.sites)
+    devices.implants(layout, rules)
+    return router.RoutingGrid(rules, layout, devices.transistors(layout, placement, rules))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_n_side_right_of_its_p_twin_joins_after_it(rules, cases, order):
+    grid = suite_grid(rules, cases, "rt_oai21")
+    sides = sorted((t[2], t[1]) for t in grid.terminals["Y"] if t[0] == "diff")
+    assert sides == [(5, "p"), (7, "n")]
+    grid.terminals["Y"] = grid.terminals["Y"][::order]
+    found = router.Router(grid, ["Y"]).terminal_sets("Y")
+    by_side = {t[1]: frozenset(t[3]) for t in grid.terminals["Y"]}
+    assert found == [(5, by_side["p"]), (7, by_side["n"])]
+
+
+def test_terminals_join_left_to_right_with_rail_and_pins_last(rules, cases):
+    # the latch puts gates and contacts of one net on columns 7 and 11, whose keys do not sort by column
+    grid = suite_grid(rules, cases, "rt_latch")
+    router.add_pins(grid, ["GN", "M", "VGND"])
+    for net in ("GN", "M", "VGND"):
+        found = []
+        for order in (1, -1):
+            grid.terminals[net] = grid.terminals[net][::order]
+            found.append(router.Router(grid, [net]).terminal_sets(net))
+        assert found[0] == found[1], net
+        positions = [position for position, _ in found[0]]
+        columns = [t[2] for t in grid.terminals[net] if t[0] != "pin"]
+        assert positions == sorted(positions) and positions[0] == min(columns), net
+        assert positions[-1] == 10 ** 6 and positions.count(10 ** 6) == 1, net
+    assert positions[-2] == 10 ** 5

@@ -3,6 +3,7 @@ import re
 
 import pytest
 
+from figures import close
 from rift import rules as rule_table
 from rift.rules import RuleError
 
@@ -115,10 +116,10 @@ def test_real_poly_contacts_sit_on_every_limit(rules):
     low, high = bands.poly_contacts
     half = drc.licon_size / 2
     assert (low, high) == (1.225, 1.71)
-    assert low - half - bands.ndiff[1] == pytest.approx(drc.poly_licon_diff_space)
-    assert bands.pdiff[0] - high - half == pytest.approx(drc.poly_licon_pdiff_space)
-    assert low - half - bands.npc[0] == pytest.approx(drc.npc_enclosure)
-    assert bands.npc[1] - high - half == pytest.approx(drc.npc_enclosure)
+    assert low - half - bands.ndiff[1] == close(drc.poly_licon_diff_space, abs=1e-9)
+    assert bands.pdiff[0] - high - half == close(drc.poly_licon_pdiff_space, abs=1e-9)
+    assert low - half - bands.npc[0] == close(drc.npc_enclosure, abs=1e-9)
+    assert bands.npc[1] - high - half == close(drc.npc_enclosure, abs=1e-9)
 
 
 @pytest.mark.parametrize("edits", [

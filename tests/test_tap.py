@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from figures import close
 from rift import cell
 from rift.geometry import Rect, box
 from rift.views import gds
@@ -99,7 +100,7 @@ def test_ties_of_the_drawn_tap(drawn, rules, tmp_path):
         assert len(found[name].contacts) == 2
         assert len(found[name].mcons) == 1
         assert found[name].kind.rail == rail
-        assert found[name].column == pytest.approx(rules.site.width / 2)
+        assert found[name].column == close(rules.site.width / 2, abs=1e-9)
 
 
 def test_hand_calculation_at_tt(drawn, rules, tmp_path):
@@ -111,7 +112,8 @@ def test_hand_calculation_at_tt(drawn, rules, tmp_path):
         rail = tie.mcons[0][1]
         run = min(abs(y - rail) for _, y in tie.contacts)
         hand = contact / len(tie.contacts) + KIT["li1_sheet"] * run / rules.drc.li1_width + KIT["rcl1"]
-        assert figures[f"{name}_ohm"] == pytest.approx(hand, rel=0.05)
+        assert figures[f"{name}_ohm"] == close(hand, rel=0.05)
+        assert figures[f"{name}_ohm"] != close(hand * 1.1, rel=0.05)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
@@ -193,7 +195,9 @@ def test_pieces_follow_the_width_and_stop_at_a_gap():
     strip = np.array([(0.155, 0), (0.325, 0), (0.325, 1.0), (0.155, 1.0)])
     for polygons in ([rail, strip], [strip, rail]):
         found = tap.pieces(polygons, 0.24, 0.0, 0.5)
-        assert np.allclose(found, [(0.085, 0.48), (0.415, 0.17)])
+        assert len(found) == 2
+        for piece, expected in zip(found, [(0.085, 0.48), (0.415, 0.17)]):
+            assert [close(value, abs=1e-9) for value in expected] == list(piece)
     short = np.array([(0.155, 0.2), (0.325, 0.2), (0.325, 1.0), (0.155, 1.0)])
     assert tap.pieces([rail, short], 0.24, 0.0, 0.5) is None
 
@@ -202,8 +206,8 @@ def test_span_picks_the_interval_under_the_column_in_either_order():
     left = np.array([(0, 0), (0.2, 0), (0.2, 1), (0, 1)])
     right = np.array([(0.3, 0), (0.9, 0), (0.9, 1), (0.3, 1)])
     for polygons in ([left, right], [right, left]):
-        assert tap.span(polygons, 0.5, 1, 0.1) == pytest.approx(0.2)
-        assert tap.span(polygons, 0.5, 1, 0.5) == pytest.approx(0.6)
+        assert tap.span(polygons, 0.5, 1, 0.1) == close(0.2, abs=1e-9)
+        assert tap.span(polygons, 0.5, 1, 0.5) == close(0.6, abs=1e-9)
         assert tap.span(polygons, 0.5, 1, 0.25) == 0.0
 
 

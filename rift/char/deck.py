@@ -140,6 +140,9 @@ def prepare(job, netlist):
     (job.folder / ".spiceinit").write_text(SPICEINIT)
     (job.folder / "cell.spice").write_text(text)
     if job.kind == "timing":
+        # plan imports this module, so its check is imported here
+        from .plan import check
+        check(job.cell, job.points)
         (job.folder / WAVES).mkdir(exist_ok=True)
         for old in (job.folder / WAVES).glob("*.txt"):
             old.unlink()

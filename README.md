@@ -114,6 +114,23 @@ The router suite is a set of test cells, not library cells, in tests/cases/route
 
 Eight of the ten cells route clean, in 47 sites against 59 for the same hs cells. The table comes from the `.ci/run` of commit 5236eb4 in the Run times section, and the miss lists are those of the attempt that missed least. The two XOR arrangements that miss put different n and p gates on neighbouring columns. None of the recipes of 8 sites or fewer that were tried while the router was reworked routed them, so both stand in signoff/pending with their miss lists.
 
+## Characterisation
+
+`rift build` characterises the extracted netlist of each logic cell in ngspice, with one job for each arc and side state and one for leakage, each on one thread. Each table point is one transient in which the related input rises and then falls through a straight ramp while a capacitor loads the output. The plan is checked before any deck is written. The slew, ramp, load and stop time of every point, and the number of samples it takes at its largest time step, must lie within `LIMITS` of rift/char/plan.py, so a unit slip in the plan fails at once with a message that names the point and the figure. The time-out of 1200 s on each ngspice job is only a watchdog, and a job that reaches it fails.
+
+## Tests
+
+The unit tests compare figures through `close()` in tests/figures.py, which needs a stated `rel=` or `abs=`. Note that `pytest.approx` given only `rel=` still passes anything within 1e-12, which covers every capacitance and energy of a cell. `close()` therefore takes an unstated tolerance as zero, and it refuses a tolerance wide enough to pass half, double or the negative of the figure. A unit test fails on any other comparison by tolerance under tests/. Each test of a measured figure also holds a case moved just past its tolerance.
+
+Each `[[fault]]` of signoff/rift.toml is a patch in tests/cases/faults/ that `signoff run` applies to a copy of the project, where the named unit tests must fail.
+
+| Fault | Planted bug | Unit tests that fail |
+|---|---|---|
+| rise_capacitance_times_vdd | the rise capacitance multiplies the input charge by VDD | tests/test_char_tables.py |
+| fall_capacitance_times_vdd | the fall capacitance multiplies the input charge by VDD | tests/test_char_tables.py |
+| slew_over_nanosecond | the plan divides each slew by 1e-9, so 10 ps becomes 1e7 s | tests/test_char_plan.py |
+| terminal_order_by_nodes | a net's terminals join its tree in the order of their node sets, not of their columns | tests/test_router.py |
+
 ## Commands
 
 | Command | Does |
@@ -155,5 +172,5 @@ Characterisation of rs_inv_1 took 8.0 CPU s at tt and 8.3 CPU s at ss in that ru
 | lef/, lib/, verilog/ | committed views |
 | doc/ | datasheets, design_review.rst |
 | signoff/ | rift.toml, rift.limits.toml, pending |
-| tests/ | unit tests, tests/cases/ for inputs written here (the router suite in tests/cases/router/), tests/fixtures/ for files from elsewhere, tests/faults/ for patches |
+| tests/ | unit tests, tests/cases/ for inputs written here (the router suite in tests/cases/router/), tests/cases/faults/ for the fault patches, tests/fixtures/ for files from elsewhere |
 | .ci/run | installs what it uses and runs `make test` |
