@@ -308,10 +308,10 @@ its time-out), and each fails the unit tests named below after it.
      - With each slew of the plan divided by 1e-9 instead of multiplied, every fast
        test passed, and one ngspice test ran a ramp of 1.7e7 s until its 1200 s
        time-out, with 4.3 GB in use.
-     - The plan checks the slew, ramp, load and stop time of every point, and the
-       samples it takes at its largest step, against bounds stated once in the plan,
-       before any deck is written. The time-out stays as a watchdog that fails the
-       job.
+     - The deck writer checks the slew, ramp, load and stop time of every point,
+       and the samples it takes at its largest step, against bounds stated once,
+       before the job's deck is written. Every deck is written before the first job
+       runs. The time-out stays as a watchdog that fails the job.
      - The fault slew_over_nanosecond, and the plan tests of each bound just inside
        and just past.
    * - T3

@@ -36,8 +36,8 @@ def loose(source, name):
             function = node.func
             called = function.attr if isinstance(function, ast.Attribute) else getattr(function, "id", "")
             if called in LOOSE:
-                found.append(f"{name}:{node.lineno}: {called}")
-    return sorted(found, key=lambda text: int(text.split(":")[1]))
+                found.append((node.lineno, called))
+    return [f"{name}:{line}: {called}" for line, called in sorted(found)]
 
 
 def loose_in(folder, own=("figures.py", "test_figures.py")):

@@ -25,7 +25,7 @@ def test_window_grows_with_the_load():
 
 def test_every_point_of_the_grid_lies_within_the_limits():
     points = plan.grid()
-    assert plan.check("rs_inv_1", points) is points
+    assert deck.check("rs_inv_1", points) is points
     assert points[0].slew == close(10e-12, rel=1e-9)
     assert points[-1].load == close(60e-15, rel=1e-9)
     assert points[-1].slew != close(1.5e-9 * (1 + 2e-9), rel=1e-9)
@@ -44,41 +44,44 @@ def with_figure(name, value):
     return dataclasses.replace(BASE, **{name: value})
 
 
-LIMIT_CASES = [(name, end) for name in plan.LIMITS for end in (0, 1)]
+LIMIT_CASES = [(name, end) for name in deck.LIMITS for end in (0, 1)]
 
 
 @pytest.mark.parametrize("name, end", LIMIT_CASES)
 def test_figure_just_inside_a_limit_passes(name, end):
-    limit = plan.LIMITS[name][end]
-    plan.check("rs_inv_1", [with_figure(name, limit * (1 + 1e-6 if end == 0 else 1 - 1e-6))])
+    limit = deck.LIMITS[name][end]
+    deck.check("rs_inv_1", [with_figure(name, limit * (1 + 1e-6 if end == 0 else 1 - 1e-6))])
 
 
 @pytest.mark.parametrize("name, end", LIMIT_CASES)
 def test_figure_just_past_a_limit_fails(name, end):
-    limit = plan.LIMITS[name][end]
+    limit = deck.LIMITS[name][end]
     point = with_figure(name, limit * (1 - 1e-6 if end == 0 else 1 + 1e-6))
-    with pytest.raises(plan.PlanError, match=f"rs_inv_1, point base: {name} .* lies outside"):
-        plan.check("rs_inv_1", [point])
+    with pytest.raises(deck.PlanError, match=f"rs_inv_1, point base: {name} .* lies outside"):
+        deck.check("rs_inv_1", [point])
 
 
 def test_slew_in_nanoseconds_read_as_seconds_fails_before_a_deck(tmp_path, monkeypatch):
     monkeypatch.setattr(plan, "point", lambda name, slew, load, original=plan.point: original(name, slew * 1e18, load))
-    with pytest.raises(plan.PlanError, match="point s0l0: slew 1e\\+07 s lies outside"):
-        plan.jobs("rs_inv_1", TT, PORTS, {"Y": "!A"}, tmp_path)
-    assert not list(tmp_path.iterdir())
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt rs_inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    job = plan.jobs("rs_inv_1", TT, PORTS, {"Y": "!A"}, tmp_path / "run")[0]
+    with pytest.raises(deck.PlanError, match="point s0l0: slew 1e\\+07 s lies outside"):
+        deck.prepare(job, netlist)
+    assert not (tmp_path / "run").exists()
 
 
 @pytest.mark.parametrize("name, value", [("slew", math.nan), ("load", None), ("ramp", "1e-10"), ("window", math.inf),
                                          ("step", True)])
 def test_garbled_figure_fails(name, value):
-    with pytest.raises(plan.PlanError, match=f"point base: {name} .* not a finite number"):
-        plan.check("rs_inv_1", [dataclasses.replace(BASE, **{name: value})])
+    with pytest.raises(deck.PlanError, match=f"point base: {name} .* not a finite number"):
+        deck.check("rs_inv_1", [dataclasses.replace(BASE, **{name: value})])
 
 
 @pytest.mark.parametrize("step", [0.0, -8e-12])
 def test_time_step_of_zero_or_less_fails(step):
-    with pytest.raises(plan.PlanError, match="time step .* not positive"):
-        plan.check("rs_inv_1", [dataclasses.replace(BASE, step=step)])
+    with pytest.raises(deck.PlanError, match="time step .* not positive"):
+        deck.check("rs_inv_1", [dataclasses.replace(BASE, step=step)])
 
 
 def test_prepare_checks_a_point_set_by_hand(tmp_path):
@@ -86,9 +89,9 @@ def test_prepare_checks_a_point_set_by_hand(tmp_path):
     netlist.write_text(".subckt rs_inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
     job = plan.jobs("rs_inv_1", TT, PORTS, {"Y": "!A"}, tmp_path / "run")[0]
     job.points = [dataclasses.replace(BASE, load=60e-12)]
-    with pytest.raises(plan.PlanError, match="load 6e-11 F lies outside"):
+    with pytest.raises(deck.PlanError, match="load 6e-11 F lies outside"):
         deck.prepare(job, netlist)
-    assert not job.deck.exists()
+    assert not job.folder.exists()
 
 
 def test_inverter_is_one_timing_job_and_one_leakage_job(tmp_path):

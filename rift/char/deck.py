@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 from dataclasses import dataclass, field
@@ -9,6 +10,17 @@ from ..tools import ToolError, pdk_root, require
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 OPTIONS = ".option klu method=gear reltol=1e-4 trtol=0.2 chgtol=1e-16 abstol=1e-13 vntol=1e-7 itl4=100 seed=1"
 WAVES = "waves"
+
+# Bounds of every transient, in s and F, and the samples it takes at its largest time step. A unit
+# slip in the plan lands far outside them and fails before its deck is written. The ngspice time-out is
+# only a watchdog.
+LIMITS = {"slew": (1e-12, 5e-9), "ramp": (1e-12, 10e-9), "load": (0.1e-15, 1e-12), "stop": (0.5e-9, 100e-9),
+          "samples": (50, 5000)}
+UNITS = {"slew": "s", "ramp": "s", "load": "F", "stop": "s", "samples": ""}
+
+
+class PlanError(ToolError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -94,10 +106,30 @@ def probes(job):
     return names + [f"i(v{node(job.related)})"]
 
 
+def check(cell, points):
+    """Each point's figures against LIMITS."""
+    for point in points:
+        where = f"{cell}, point {point.name}"
+        for name in ("slew", "ramp", "load", "start", "window", "step"):
+            value = getattr(point, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise PlanError(f"{where}: {name} {value!r} is not a finite number")
+        if point.step <= 0:
+            raise PlanError(f"{where}: time step {point.step:.4g} s is not positive")
+        figures = {"slew": point.slew, "ramp": point.ramp, "load": point.load, "stop": point.stop,
+                   "samples": point.stop / point.step}
+        for name, (low, high) in LIMITS.items():
+            if not low <= figures[name] <= high:
+                unit = f" {UNITS[name]}" if UNITS[name] else ""
+                raise PlanError(f"{where}: {name} {figures[name]:.4g}{unit} lies outside {low:g}{unit} to {high:g}{unit}")
+    return points
+
+
 def timing_deck(job):
     """One transient for each point: the related input rises, then falls, with the output loaded."""
     if not job.points:
         raise ToolError(f"job {job.name} of {job.cell} has no points")
+    check(job.cell, job.points)
     vdd, first = job.corner.vdd, job.points[0]
     related = node(job.related)
     inputs = [f".param ramp={first.ramp:.12g} load={first.load:.12g} rise_at={first.start:.12g} fall_at={first.start + first.window:.12g}",
@@ -136,21 +168,19 @@ def prepare(job, netlist):
         text = Path(netlist).read_text()
     except OSError as error:
         raise ToolError(f"cannot read netlist {netlist}: {error.strerror}") from None
-    job.folder.mkdir(parents=True, exist_ok=True)
-    (job.folder / ".spiceinit").write_text(SPICEINIT)
-    (job.folder / "cell.spice").write_text(text)
     if job.kind == "timing":
-        # plan imports this module, so its check is imported here
-        from .plan import check
-        check(job.cell, job.points)
-        (job.folder / WAVES).mkdir(exist_ok=True)
-        for old in (job.folder / WAVES).glob("*.txt"):
-            old.unlink()
         body = timing_deck(job)
     elif job.kind == "leakage":
         body = leakage_deck(job)
     else:
         raise ToolError(f"job {job.name}: unknown kind {job.kind}")
+    job.folder.mkdir(parents=True, exist_ok=True)
+    (job.folder / ".spiceinit").write_text(SPICEINIT)
+    (job.folder / "cell.spice").write_text(text)
+    if job.kind == "timing":
+        (job.folder / WAVES).mkdir(exist_ok=True)
+        for old in (job.folder / WAVES).glob("*.txt"):
+            old.unlink()
     job.log.unlink(missing_ok=True)
     job.deck.write_text(body)
     return job.deck

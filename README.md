@@ -116,7 +116,7 @@ Eight of the ten cells route clean, in 47 sites against 59 for the same hs cells
 
 ## Characterisation
 
-`rift build` characterises the extracted netlist of each logic cell in ngspice, with one job for each arc and side state and one for leakage, each on one thread. Each table point is one transient in which the related input rises and then falls through a straight ramp while a capacitor loads the output. The plan is checked before any deck is written. The slew, ramp, load and stop time of every point, and the number of samples it takes at its largest time step, must lie within `LIMITS` of rift/char/plan.py, so a unit slip in the plan fails at once with a message that names the point and the figure. The time-out of 1200 s on each ngspice job is only a watchdog, and a job that reaches it fails.
+`rift build` characterises the extracted netlist of each logic cell in ngspice, with one job for each arc and side state and one for leakage, each on one thread. Each table point is one transient in which the related input rises and then falls through a straight ramp while a capacitor loads the output. Every deck is written before the first job runs, and each is checked as it is written. The slew, ramp, load and stop time of every point, and the number of samples it takes at its largest time step, must lie within `LIMITS` of rift/char/deck.py, so a unit slip in the plan fails at once with a message that names the point and the figure, and nothing of that job is written. The time-out of 1200 s on each ngspice job is only a watchdog, and a job that reaches it fails.
 
 ## Tests
 
