@@ -7,9 +7,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup build views unit signoff suite test clean
+.PHONY: all setup build study views unit signoff suite test clean
 
-all: build views
+all: build study views
 
 setup: $(VENV)/.installed
 
@@ -19,6 +19,9 @@ $(VENV)/.installed: pyproject.toml
 
 build: setup
 	$(TIMED) build -- $(RIFT) build $(CORNERS)
+
+study: setup
+	$(TIMED) study -- $(RIFT) xor-study --topologies cmos12,tg8,dpl10
 
 views:
 	$(RIFT) views
@@ -32,7 +35,7 @@ signoff:
 suite: setup
 	$(TIMED) suite -- $(RIFT) suite
 
-test: unit build signoff suite
+test: unit build study signoff suite
 
 clean:
 	rm -rf build

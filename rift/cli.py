@@ -14,7 +14,7 @@ from .views import cdl, gds, lef, mag
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
-LIBRARY = ["rs_inv_1", "rs_tap_1"]
+LIBRARY = ["rs_inv_1", "rs_tap_1", "rs_xor2_1"]
 CORNERS = {"tt": {"process": "tt", "vdd": 1.8, "temp": 25.0},
            "ss": {"process": "ss", "vdd": 1.6, "temp": 100.0}}
 CELL_CLASS = {"tap": "CORE WELLTAP"}
@@ -121,7 +121,8 @@ def command_build(args):
 
 
 VIEWS = (("lef", "*.lef", "lef"), ("lib", "*.lib", "lib"), ("verilog", "*.v", "verilog"),
-         ("doc/datasheets", "*.md", "doc/datasheets"))
+         ("doc/datasheets", "*.md", "doc/datasheets"), ("study", "xor_study.csv", "doc"),
+         ("study", "xor_study.md", "doc"))
 
 
 def command_views(args):
@@ -131,7 +132,8 @@ def command_views(args):
     for source, pattern, target in VIEWS:
         files = sorted((build / source).glob(pattern))
         if not files:
-            raise ToolError(f"no built views in {build / source}; run rift build first")
+            step = "rift xor-study" if source == "study" else "rift build"
+            raise ToolError(f"no built {pattern} in {build / source}; run {step} first")
         (ROOT / target).mkdir(parents=True, exist_ok=True)
         for path in files:
             (ROOT / target / path.name).write_bytes(path.read_bytes())
@@ -147,6 +149,12 @@ def command_suite(args):
     from . import suite
     options = suite.Options(build=Path(args.build), rules_path=args.rules, jobs=args.jobs, timeout=args.timeout)
     return suite.run(options)
+
+
+def command_study(args):
+    from . import study
+    return study.run(args.topologies, args.build, args.jobs, log=lambda text: print(text, flush=True),
+                     rules_path=args.rules)
 
 
 def main(argv=None):
@@ -172,6 +180,10 @@ def main(argv=None):
     routed.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)) or 1)
     routed.add_argument("--timeout", type=float, default=900, help="seconds signoff may take")
     routed.set_defaults(func=command_suite)
+    xor = sub.add_parser("xor-study", help="the XOR study and its report")
+    xor.add_argument("--topologies", default="cmos12,tg8,dpl10")
+    xor.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)) or 1)
+    xor.set_defaults(func=command_study)
     args = parser.parse_args(argv)
     try:
         return args.func(args)

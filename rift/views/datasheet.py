@@ -53,7 +53,7 @@ def page(cell, schematic, results, points, verilog_point):
     lines += ["", "## Transistors", "",
               f"The sizes are those of the schematic, cells/{cell}.spice.", ""]
     rows = [[device.name, device.model, device.drain, device.gate, device.source, device.body,
-             f"{device.w:.2f}", f"{device.l:.2f}"] for device in schematic.devices]
+             f"{device.w:.3f}", f"{device.l:.2f}"] for device in schematic.devices]
     lines += _table(["Device", "Model", "Drain", "Gate", "Source", "Body", "W (um)", "L (um)"], rows)
 
     lines += ["", "## Characteristics", ""]

@@ -1,0 +1,2 @@
+rows = {"n": "XN2 XN1 . XN8 . XN6 .", "p": "XP2_0 XP2_1 XP1_0 XP1_1 . XP7_0 XP7_1 . XP5_0 XP5_1 ."}
+function = {"X": "A ^ B"}

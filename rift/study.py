@@ -1,0 +1,551 @@
+import math
+import os
+import re
+import shutil
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .char import deck, measure
+from .netlist import SUPPLIES
+from .rules import snap
+from .study_report import StudyError
+from .tools import ToolError, run as run_tool
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ROOT / "cells" / "study"
+BENCHES = ROOT / "benches"
+NAME = "xor_study"
+KIT = "sky130_fd_sc_hd__xor2_1"
+KIT_LEF = Path("libs.ref") / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+TAP = "rs_tap_1"
+LIBRARY_CELL = "rs_xor2_1"
+CORNERS = ("tt", "ss")
+
+
+@dataclass(frozen=True)
+class Topology:
+    name: str
+    cell: str
+    source: str
+    restoring: bool
+
+
+TOPOLOGIES = {
+    "cmos12": Topology("cmos12", "xs_cmos12", "xor_cmos12", False),
+    "tg8": Topology("tg8", "xs_tg8", "xor_tg8", False),
+    "dpl10": Topology("dpl10", "xs_dpl10", "xor_dpl10", False),
+}
+
+# pfet widths of the ratio sweep, as multiples of the nfet, in 10 nm steps
+SWEEP = (2.5, 3.3)
+SWEEP_STEP = 0.01
+WIDTHS = ("wn", "wp", "wn2", "wp2")
+
+# one entry per transition of the stimulus: time, input, input rises, output rises
+EDGES = ((2e-9, "b", True, True), (4e-9, "a", True, False), (6e-9, "b", False, True), (8e-9, "b", True, False),
+         (10e-9, "a", False, True), (12e-9, "b", False, False), (14e-9, "a", True, True), (16e-9, "a", False, False))
+STATES = ((0.0, "00"), (2e-9, "01"), (4e-9, "11"), (6e-9, "10"), (8e-9, "11"), (10e-9, "01"), (12e-9, "00"),
+          (14e-9, "10"), (16e-9, "00"))
+STOP = 18e-9
+ENERGY_FROM = 1e-9
+SIM_STEP = 2e-12
+SWINGS = ((0.1, 0.9), (0.2, 0.8), (0.3, 0.7))
+PROBES = ["v(a)", "v(b)", "v(out)", "i(vddxor)", "i(vddi)"]
+
+
+def parse_topologies(text):
+    names = [name.strip() for name in str(text).split(",") if name.strip()]
+    if not names:
+        raise StudyError(f"no topology named (known: {', '.join(TOPOLOGIES)})")
+    unknown = [name for name in names if name not in TOPOLOGIES]
+    if unknown:
+        raise StudyError(f"unknown topology {', '.join(unknown)} (known: {', '.join(TOPOLOGIES)})")
+    if len(set(names)) != len(names):
+        raise StudyError(f"a topology is named twice in {text}")
+    return names
+
+
+def fill(template, values):
+    text = Path(template).read_text() if isinstance(template, Path) else template
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = sorted(set(re.findall(r"@[A-Z_]+@", text)))
+    if left:
+        raise StudyError(f"bench template leaves {', '.join(left)} unfilled")
+    return text
+
+
+def corner_values(name):
+    from .char import corner_data
+    corner = corner_data(name)
+    return corner, {"MODELS": deck.models(corner.process).split('"')[1], "PROCESS": corner.process,
+                    "TEMP": f"{corner.temp:g}", "VDD": f"{corner.vdd:g}"}
+
+
+# ratio
+
+def ratio_deck(wn, corner="tt"):
+    _, values = corner_values(corner)
+    first = round(SWEEP[0] * wn, 2)
+    steps = int(round((SWEEP[1] - SWEEP[0]) * wn / SWEEP_STEP)) + 1
+    vdd = float(values["VDD"])
+    values |= {"WN": f"{wn:g}", "WP_FIRST": f"{first:g}", "WP_STEP": f"{SWEEP_STEP:g}", "STEPS": steps,
+               "LOWER": f"{0.2 * vdd:g}", "UPPER": f"{0.8 * vdd:g}"}
+    return fill(BENCHES / "pn_ratio.sp", values), steps
+
+
+def read_sweep(text, source, steps):
+    points = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] != "sweep":
+            continue
+        try:
+            width, rise, fall = (float(word) for word in words[1:])
+        except ValueError:
+            raise StudyError(f"{source}, line {number}: cannot read {line.strip()!r}") from None
+        if not all(map(math.isfinite, (width, rise, fall))) or rise <= 0 or fall <= 0:
+            raise StudyError(f"{source}, line {number}: {line.strip()!r} holds a transition time that is not positive")
+        points.append({"wp_um": round(width, 4), "rise_ps": rise * 1e12, "fall_ps": fall * 1e12})
+    if len(points) != steps:
+        raise StudyError(f"{source}: {len(points)} sweep points, expected {steps}")
+    return points
+
+
+def pick(points, wn):
+    """The sweep point whose rise and fall times are closest; the narrower pfet among equals."""
+    if len(points) < 3:
+        raise StudyError(f"a sweep of {len(points)} points cannot bracket the ratio")
+    ordered = sorted(points, key=lambda point: point["wp_um"])
+    best = min(ordered, key=lambda point: (abs(point["rise_ps"] - point["fall_ps"]), point["wp_um"]))
+    if best is ordered[0] or best is ordered[-1]:
+        raise StudyError(f"rise and fall are closest at wp {best['wp_um']:g} um, the end of the sweep "
+                         f"{ordered[0]['wp_um']:g} to {ordered[-1]['wp_um']:g} um, so the ratio is not bracketed")
+    return {"ratio": best["wp_um"] / wn, "wn_um": wn, "wp_um": best["wp_um"], "corner": "tt",
+            "points": [dict(point, chosen=point is best) for point in ordered]}
+
+
+# sizing
+
+def widths(wn, wp):
+    return {"wn": wn, "wp": wp, "wn2": 2 * wn, "wp2": 2 * wp}
+
+
+def size(source, cell, wn, wp, rules):
+    """The schematic of one arrangement with its widths filled in and each device folded to its band.
+
+    A folded series stack becomes parallel stacks, so its inner nodes need no contact."""
+    values = widths(wn, wp)
+    lines = Path(source).read_text().splitlines()
+    title = f"* {cell}: generated by rift xor-study from cells/study/{Path(source).name}, wn {wn:g} um, wp {wp:g} um"
+    devices, ports, head = [], None, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            if words[1] != cell:
+                raise StudyError(f"{source}: the subcircuit is {words[1]}, expected {cell}")
+            ports, head = words[2:], line
+        elif words[0].lower() == ".ends":
+            break
+        elif words[0][0] in "xX":
+            params = dict(word.split("=", 1) for word in words[6:])
+            if params.get("w") not in values:
+                raise StudyError(f"{source}: device {words[0]} has w={params.get('w')}, not one of {', '.join(WIDTHS)}")
+            devices.append({"name": words[0], "nets": words[1:5], "model": words[5], "symbol": params["w"],
+                            "w": values[params["w"]], "l": params.get("l", "0.15")})
+        else:
+            raise StudyError(f"{source}: cannot read line: {line}")
+    if ports is None:
+        raise StudyError(f"{source}: no .subckt line")
+
+    kinds = {rules.devices.nfet: "n", rules.devices.pfet: "p"}
+    diffusion = {}
+    for device in devices:
+        if device["model"] not in kinds:
+            raise StudyError(f"{source}: device {device['name']} uses model {device['model']}")
+        device["kind"] = kinds[device["model"]]
+        for net in (device["nets"][0], device["nets"][2]):
+            diffusion.setdefault(net, []).append(device)
+    gates = {device["nets"][1] for device in devices}
+    inner = {net for net, users in diffusion.items()
+             if net not in ports and net not in gates and len(users) == 2 and users[0]["kind"] == users[1]["kind"]}
+
+    out, sizes = [title, head], []
+    for device in devices:
+        low, high = rules.devices.nfet_finger if device["kind"] == "n" else rules.devices.pfet_finger
+        fingers = max(1, math.ceil(round(device["w"] / high, 9)))
+        finger = snap(device["w"] / fingers, rules.grid)
+        if finger < low - 1e-9 or finger > high + 1e-9:
+            raise StudyError(f"{cell}: device {device['name']} of {device['w']:g} um folds into {fingers} "
+                             f"fingers of {finger:g} um, outside {low:g} to {high:g} um")
+        drain, gate, source_net, body = device["nets"]
+        stacked = [net for net in (drain, source_net) if net in inner]
+        if len(stacked) > 1:
+            raise StudyError(f"{cell}: device {device['name']} sits inside a stack of three, which is not folded")
+        sizes.append({"device": device["name"], "kind": device["kind"], "w_um": round(fingers * finger, 4),
+                      "fingers": fingers, "finger_um": finger, "stack": bool(stacked)})
+        for index in range(fingers):
+            name = device["name"] if fingers == 1 else f"{device['name']}_{index}"
+            nets = [f"{net}_{index}" if net in inner and fingers > 1 else net for net in (drain, gate, source_net)]
+            out.append(f"{name} {' '.join(nets)} {body} {device['model']} w={finger:g} l={device['l']}")
+    fingers_of = {entry["device"]: entry["fingers"] for entry in sizes}
+    for net in sorted(inner):
+        if len({fingers_of[user["name"]] for user in diffusion[net]}) != 1:
+            raise StudyError(f"{cell}: the stack on {net} folds its devices into different finger counts")
+    out.append(".ends")
+    return "\n".join(out) + "\n", sizes
+
+
+def channels(path):
+    """(drain, source) of every transistor of a SPICE netlist, and its .subckt ports."""
+    pairs, ports = [], None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+        elif words[0][0] in "xXmM" and len(words) > 5 and "fet" in words[5]:
+            pairs.append((words[1], words[3]))
+    if ports is None:
+        raise StudyError(f"{path}: no .subckt line")
+    if not pairs:
+        raise StudyError(f"{path}: no transistor")
+    return pairs, ports
+
+
+def output_driver(pairs, ports, output="X"):
+    """What drives the output through a channel: 'supply', or the inputs reached without passing a gate."""
+    inputs = [port for port in ports if port != output and port not in SUPPLIES]
+    seen, queue, reached = {output}, [output], set()
+    while queue:
+        net = queue.pop()
+        for drain, source in pairs:
+            for here, there in ((drain, source), (source, drain)):
+                if here != net or there in seen:
+                    continue
+                seen.add(there)
+                if there in inputs:
+                    reached.add(there)
+                elif there not in SUPPLIES:
+                    queue.append(there)
+    if reached:
+        return "input " + " and ".join(sorted(reached))
+    if not seen & {"VPWR", "VGND"}:
+        raise StudyError(f"{output} reaches no supply and no input through a channel")
+    return "supply"
+
+
+# drawing and extraction
+
+def draw(topology, wn, wp, build, rules_path=None):
+    """One worker: sizes, draws and writes the views of one study cell."""
+    from . import cli, rules as rule_table
+    rules = rule_table.load(rules_path) if rules_path else rule_table.load()
+    entry = TOPOLOGIES[topology]
+    cells_dir = Path(build) / "cells"
+    text, sizes = size(SOURCES / f"{entry.source}.spice", entry.cell, wn, wp, rules)
+    (cells_dir / f"{entry.cell}.spice").write_text(text)
+    shutil.copy(SOURCES / f"{entry.cell}.py", cells_dir / f"{entry.cell}.py")
+    start = time.process_time()
+    layout = cli.generate(entry.cell, rules, cells_dir)
+    cli.write_views(layout, rules, build, cells_dir, with_mag=False)
+    pairs, ports = channels(cells_dir / f"{entry.cell}.spice")
+    return {"topology": topology, "cell": entry.cell, "sizes": sizes, "driver": output_driver(pairs, ports),
+            "sites": layout.info["placement"].sites, "width": layout.width, "height": layout.height,
+            "cpu": time.process_time() - start}
+
+
+def config_text(cells, build):
+    def rel(path):
+        return os.path.relpath(Path(path), ROOT)
+
+    names = ", ".join(f'"{name}"' for name in list(cells) + [TAP])
+    return "\n".join([
+        'kind = "cells"', 'kit = "sky130"', f'name = "{NAME}"', "",
+        "[library]", f"cells = [{names}]",
+        f'layout = "{rel(Path(build) / "gds")}/{{cell}}.gds"',
+        f'schematic = "{rel(Path(build) / "cells")}/{{cell}}.spice"',
+        f'lef = ["{rel(Path(build) / "lef")}/{{cell}}.lef", "{rel(Path(build) / "lef")}/rs_site.lef"]',
+        f'tap = "{TAP}"', "",
+        "[[cell]]", f'name = "{TAP}"', f'schematic = "cells/{TAP}.spice"', "",
+    ])
+
+
+def extract(cells, build, log):
+    config = Path(build) / f"{NAME}.toml"
+    config.write_text(config_text(cells, build))
+    names = list(cells) + [KIT]
+    for name in names:
+        (ROOT / "build" / "extracted" / f"{name}.spice").unlink(missing_ok=True)
+    log(f"extract {' '.join(names)} with signoff")
+    run_tool(["signoff", "extract", os.path.relpath(config, ROOT), *names], cwd=ROOT, timeout=1800)
+    found = {}
+    for name in names:
+        path = ROOT / "build" / "extracted" / f"{name}.spice"
+        if not path.is_file():
+            raise StudyError(f"signoff extract wrote no {path}")
+        found[name] = path
+    return found
+
+
+def kit_area(path, name):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise StudyError(f"cannot read the kit's LEF {path}: {error.strerror}") from None
+    block = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", text, re.M | re.S)
+    if not block:
+        raise StudyError(f"{path}: no MACRO {name}")
+    found = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", block.group(1), re.M)
+    if not found:
+        raise StudyError(f"{path}: MACRO {name} has no SIZE")
+    return float(found.group(1)) * float(found.group(2))
+
+
+def library_match(sized_text, library_path, rules):
+    """How the library cell's schematic differs from the winner as sized; empty when they agree."""
+    from .netlist import NetlistError, parse, read
+    try:
+        library = read(library_path, rules)
+        sized = parse(sized_text, rules, "the winner as sized")
+    except NetlistError as error:
+        raise StudyError(str(error)) from None
+
+    def devices(netlist):
+        return {device.name: (device.model, device.drain, device.gate, device.source, device.body,
+                              round(device.w, 4), round(device.l, 4)) for device in netlist.devices}
+
+    found, wanted = devices(library), devices(sized)
+    differences = [f"{name} is missing" for name in sorted(set(wanted) - set(found))]
+    differences += [f"{name} is not in the winner" for name in sorted(set(found) - set(wanted))]
+    for name in sorted(set(found) & set(wanted)):
+        if found[name] != wanted[name]:
+            differences.append(f"{name} is {' '.join(map(str, found[name][1:]))}, "
+                               f"the winner's {' '.join(map(str, wanted[name][1:]))}")
+    if library.ports != sized.ports:
+        differences.append(f"ports {' '.join(library.ports)} against {' '.join(sized.ports)}")
+    return differences
+
+
+# bench
+
+@dataclass
+class Job:
+    cell: str
+    corner: str
+    folder: Path
+
+    @property
+    def deck(self):
+        return self.folder / "deck.sp"
+
+    @property
+    def log(self):
+        return self.folder / "deck.log"
+
+
+def states_text(vdd):
+    lines = []
+    for state in ("00", "01", "10", "11"):
+        lines += [f"alterparam a00={state[0]}", f"alterparam b00={state[1]}", "reset", "op",
+                  f"let leak_xor_{state} = {vdd:g} * -i(vddxor)", f"let leak_in_{state} = {vdd:g} * -i(vddi)",
+                  f"print leak_xor_{state} leak_in_{state}", "destroy all"]
+    return "\n".join(lines) + "\n"
+
+
+def prepare(cell, corner, netlist, wn, wp, folder):
+    corner_data, values = corner_values(corner)
+    text = fill(BENCHES / "xor_study.sp", values | {"CELL": cell, "CORNER": corner, "WN": f"{wn:g}",
+                                                    "WP": f"{wp:g}", "STEP": f"{SIM_STEP:g}",
+                                                    "STATES": states_text(corner_data.vdd)})
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(deck.SPICEINIT)
+    shutil.copy(netlist, folder / "dut.spice")
+    job = Job(cell, corner, folder)
+    job.deck.write_text(text)
+    return job
+
+
+def _run(job):
+    return deck.run(job)
+
+
+def levels(waves, vdd):
+    """(highest low, lowest high) of the output, each taken just before the next edge."""
+    lows, highs = [], []
+    for (start, state), end in zip(STATES, [time for time, _ in STATES[1:]] + [STOP]):
+        value = float(np.interp(end - 0.02e-9, waves.time, waves["v(out)"]))
+        (highs if state[0] != state[1] else lows).append(value)
+    return max(lows), min(highs)
+
+
+def energy(waves, vdd, leak, start=ENERGY_FROM, stop=STOP):
+    """Energy from the gate's and the input drivers' supplies over the sequence, less their leakage."""
+    inside = (waves.time >= start) & (waves.time <= stop)
+    time = waves.time[inside]
+    if len(time) < 3:
+        raise measure.MeasureError(f"{waves.source}: fewer than 3 samples between {start:g} and {stop:g} s")
+    delivered = -(waves["i(vddxor)"][inside] + waves["i(vddi)"][inside])
+    drawn = vdd * float(np.sum((delivered[1:] + delivered[:-1]) / 2 * np.diff(time)))
+    standing = 0.0
+    for (begin, state), end in zip(STATES, [time for time, _ in STATES[1:]] + [STOP]):
+        overlap = min(end, stop) - max(begin, start)
+        if overlap > 0:
+            standing += leak[state] * overlap
+    return drawn - standing
+
+
+def figures(waves, vdd, leak_xor, leak_in):
+    delays, slews = [], []
+    low, high = levels(waves, vdd)
+    reached = [low <= lower * vdd and high >= upper * vdd for lower, upper in SWINGS]
+    for at, pin, input_rising, output_rising in EDGES:
+        stop = at + 2e-9
+        cause = measure.crossing(waves, f"v({pin})", vdd / 2, input_rising, at, stop)
+        effect = measure.crossing(waves, "v(out)", vdd / 2, output_rising, at, stop, last=True)
+        delays.append(effect - cause)
+        if reached[1]:
+            first, second = (0.2 * vdd, 0.8 * vdd) if output_rising else (0.8 * vdd, 0.2 * vdd)
+            begin = measure.crossing(waves, "v(out)", first, output_rising, at, stop, last=True)
+            end = measure.crossing(waves, "v(out)", second, output_rising, at, stop, last=True)
+            slews.append(end - begin)
+    if min(delays) <= 0:
+        raise measure.MeasureError(f"{waves.source}: the output moves before its input, a delay of {min(delays):g} s")
+    leak = {state: leak_xor[state] + leak_in[state] for state in leak_xor}
+    return {"delays": delays, "delay_worst": max(delays), "delay_mean": sum(delays) / len(delays),
+            "transition_worst": max(slews) if slews else None, "swings": reached, "high": high, "low": low,
+            "energy": energy(waves, vdd, leak), "leakage": dict(leak_xor)}
+
+
+def measure_job(job, vdd):
+    text = measure.read_log(job.log)
+    values = measure.printed(text, str(job.log))
+    leak_xor, leak_in = {}, {}
+    for state in ("00", "01", "10", "11"):
+        for prefix, found in (("leak_xor_", leak_xor), ("leak_in_", leak_in)):
+            name = prefix + state
+            if len(values.get(name, [])) != 1:
+                raise measure.MeasureError(f"{job.log}: {len(values.get(name, []))} values of {name}, expected 1")
+            found[state] = values[name][0]
+    waves = measure.read_waves(job.folder / "waves.txt", PROBES)
+    if waves.time[-1] < STOP * (1 - 1e-9):
+        raise measure.MeasureError(f"{waves.source}: ends at {waves.time[-1]:g} s, before {STOP:g} s")
+    return figures(waves, vdd, leak_xor, leak_in)
+
+
+def row(cell, topology, corner, vdd, count, area, driver, restoring, found):
+    def significant(value, digits=4):
+        return float(f"{value:.{digits}g}")
+
+    swings = ["yes" if flag else "no" for flag in found["swings"]]
+    transition = found["transition_worst"]
+    return {"cell": cell, "topology": topology, "corner": corner, "vdd_v": vdd, "transistors": count,
+            "area_um2": round(area, 4), "output_driver": driver, "restoring": "yes" if restoring else "no",
+            "delay_worst_ps": round(found["delay_worst"] * 1e12, 1),
+            "delay_mean_ps": round(found["delay_mean"] * 1e12, 1),
+            "transition_worst_ps": "" if transition is None else round(transition * 1e12, 1),
+            "swing_10_90": swings[0], "swing_20_80": swings[1], "swing_30_70": swings[2],
+            "high_v": round(found["high"], 3), "low_v": round(found["low"], 3),
+            "energy_fj": round(found["energy"] * 1e15, 2),
+            **{f"leakage_{state}_nw": significant(found["leakage"][state] * 1e9, 3) for state in ("00", "01", "10", "11")}}
+
+
+# the whole study
+
+def run(topologies, build, jobs, log, rules_path=None):
+    from . import cli, rules as rule_table
+    from .study_report import rank, read_csv, report, write_csv, write_report
+    from .views import lef
+
+    names = parse_topologies(topologies)
+    rules = rule_table.load(rules_path) if rules_path else rule_table.load()
+    build = Path(build) / "study"
+    if build.exists():
+        shutil.rmtree(build)
+    (build / "cells").mkdir(parents=True)
+    (build / "ratio").mkdir()
+    start = time.time()
+    wn = rules.devices.nfet_finger[0]
+
+    log(f"[{time.time() - start:6.1f} s] P to N ratio at tt, wn {wn:g} um")
+    text, steps = ratio_deck(wn)
+    ratio_job = Job("pn_ratio", "tt", build / "ratio")
+    (ratio_job.folder / ".spiceinit").write_text(deck.SPICEINIT)
+    ratio_job.deck.write_text(text)
+    deck.run(ratio_job)
+    sweep = pick(read_sweep(measure.read_log(ratio_job.log), str(ratio_job.log), steps), wn)
+    wp = sweep["wp_um"]
+    log(f"[{time.time() - start:6.1f} s] ratio {sweep['ratio']:.2f} (wp {wp:g} um)")
+
+    lef.write(lef.site(rules), build / "lef" / "rs_site.lef")
+    cli.write_views(cli.generate(TAP, rules), rules, build, with_mag=False)
+    drawn = {}
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(names))), max_tasks_per_child=1) as pool:
+        futures = {name: pool.submit(draw, name, wn, wp, str(build), rules_path) for name in names}
+        for name, future in futures.items():
+            try:
+                drawn[name] = future.result()
+            except cli.RouteMiss as miss:
+                raise StudyError(f"{name}: {miss}; see rift cell {TOPOLOGIES[name].cell} --show-router") from None
+            log(f"[{time.time() - start:6.1f} s] drew {drawn[name]['cell']} in {drawn[name]['sites']} sites "
+                f"({drawn[name]['cpu']:.1f} CPU s)")
+
+    netlists_found = extract([drawn[name]["cell"] for name in names], build, log)
+    log(f"[{time.time() - start:6.1f} s] extracted")
+
+    cells = [(TOPOLOGIES[name].cell, name) for name in names] + [(KIT, "kit")]
+    planned = {(cell, corner): prepare(cell, corner, netlists_found[cell], wn, wp, build / "sim" / f"{cell}_{corner}")
+               for cell, _ in cells for corner in CORNERS}
+    seconds = {}
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {key: pool.submit(_run, job) for key, job in planned.items()}
+        for key, future in futures.items():
+            seconds[key] = future.result()
+    log(f"[{time.time() - start:6.1f} s] {len(planned)} bench runs, {sum(seconds.values()):.1f} CPU s")
+
+    kit_lef = Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "sky130A") / KIT_LEF
+    rows = []
+    for cell, topology in cells:
+        if topology == "kit":
+            pairs, ports = channels(netlists_found[KIT])
+            area, count, driver, restoring = kit_area(kit_lef, KIT), len(pairs), output_driver(pairs, ports), False
+        else:
+            info = drawn[topology]
+            area = info["width"] * info["height"]
+            count, driver, restoring = len(info["sizes"]), info["driver"], TOPOLOGIES[topology].restoring
+        for corner in CORNERS:
+            corner_data, _ = corner_values(corner)
+            found = measure_job(planned[cell, corner], corner_data.vdd)
+            rows.append(row(cell, topology, corner, corner_data.vdd, count, area, driver, restoring, found))
+
+    csv_path = build / f"{NAME}.csv"
+    write_csv(rows, csv_path)
+    sizes = {name: drawn[name]["sizes"] for name in names}
+    rows = read_csv(csv_path)
+    write_report(report(rows, sweep, sizes), build / f"{NAME}.md")
+    log(f"[{time.time() - start:6.1f} s] wrote {csv_path} and {build / (NAME + '.md')}")
+
+    if set(names) != set(TOPOLOGIES):
+        log(f"only {', '.join(names)} were run, so {LIBRARY_CELL} is not compared with the winner")
+        return 0
+    winner = rank(rows).winner
+    if winner is None:
+        raise StudyError(f"no topology is ranked, so {LIBRARY_CELL} has no winner to follow")
+    cell = TOPOLOGIES[winner].cell
+    sized = (build / "cells" / f"{cell}.spice").read_text().replace(cell, LIBRARY_CELL)
+    differences = library_match(sized, ROOT / "cells" / f"{LIBRARY_CELL}.spice", rules)
+    if differences:
+        raise StudyError(f"cells/{LIBRARY_CELL}.spice is not {winner}, the winner, as sized: "
+                         + "; ".join(differences))
+    log(f"{LIBRARY_CELL} is {winner}, the winner, as sized")
+    return 0

@@ -20,8 +20,8 @@ The sizes are those of the schematic, cells/rs_inv_1.spice.
 
 | Device | Model | Drain | Gate | Source | Body | W (um) | L (um) |
 |---|---|---|---|---|---|---|---|
-| XMN | sky130_fd_pr__nfet_01v8 | Y | A | VGND | VNB | 0.52 | 0.15 |
-| XMP | sky130_fd_pr__pfet_01v8 | Y | A | VPWR | VPB | 1.00 | 0.15 |
+| XMN | sky130_fd_pr__nfet_01v8 | Y | A | VGND | VNB | 0.520 | 0.15 |
+| XMP | sky130_fd_pr__pfet_01v8 | Y | A | VPWR | VPB | 1.000 | 0.15 |
 
 ## Characteristics
 
