@@ -8,9 +8,9 @@ is not built yet, the row names the later work that covers it, and the case stan
 signoff/pending until then.
 
 The library currently holds the template, the generator (netlist, placement with
-folding, device primitives, channel and maze router, views), rs_inv_1 and rs_tap_1
-through signoff, rs_inv_1 characterised at tt and ss, and a router suite of ten
-test cells.
+folding, device primitives, channel and maze router, views), rs_inv_1, rs_tap_1 and
+rs_xor2_1 through signoff, rs_inv_1 and rs_xor2_1 characterised at tt and ss, the
+XOR study, and a router suite of ten test cells.
 
 First review
 ------------
@@ -101,8 +101,9 @@ First review
        prints the measured ratio, rs_inv_1's sizes are stated as chosen, and every
        area is taken from the cell's own boundary.
      - The placement test that folds a device just over its band into two fingers
-       and leaves one at the band whole. The step 1 figure in the XOR study report
-       comes with the study.
+       and leaves one at the band whole. Step 1 of the study, in doc/xor_study.md,
+       measures 2.93 (wn 0.42 um, wp 1.23 um), and the study's device table gives
+       the folded sizes.
    * - R8
      - medium
      - The window bench as a plain deck with fixed times. An edge case 20 ps outside
@@ -268,6 +269,59 @@ reported. The router suite of the README routes these cells in every CI run.
        checked once more on its merged shapes.
      - The router tests that refuse same-net poly closer than poly.2 and that find
        notches and corner gaps in merged shapes.
+
+XOR study
+---------
+
+These cases came up while the study was built. X1 was reproduced with the placer as
+it stood. X2 was seen by running the ratio sweep at two time steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - high
+     - cmos12 at the study's sizes has its nfet stacks at 0.84 um and its pfet stacks
+       at 2.46 um, so each device folds into two or three fingers. The placer keeps
+       a device's fingers together, which ends both sides of a folded device on the
+       same net, so the two devices of a stack could not share diffusion in any
+       order and placement stopped with "share no net".
+     - The study folds a series stack into parallel stacks, each with an inner node
+       of its own that needs no contact, and writes every finger as a device of its
+       own, so the recipe can interleave them.
+     - The sizing test on cmos12, the study's drawing of xs_cmos12 in every CI run
+       (17 sites, no miss), and lvs of rs_xor2_1.
+   * - X2
+     - medium
+     - The ratio lies between two sweep points. With the transient's largest step
+       at 5 ps instead of 1 ps, rise and fall are closest at a pfet of 1.24 um
+       instead of 1.23 um (0.18 ps apart against 0.33 ps).
+     - The sweep keeps its 1 ps step, and the report prints every sweep point, so
+       a move of the chosen point shows.
+     - [[rebuilt]] on doc/xor_study.md. The study fails when cells/rs_xor2_1.spice
+       is no longer the winner at the sizes measured.
+   * - X3
+     - medium
+     - tg8 connects its output to input A through a transmission gate. Its delay
+       then depends on the strength of whatever drives A, and part of its energy
+       is drawn through the input drivers.
+     - The study walks the channels of each sized netlist from the output and
+       records the inputs it reaches. An arrangement whose output reaches an input
+       is listed with that reason and not ranked.
+     - The unit tests of the channel walk on all three arrangements and of the
+       ranking's exclusions.
+   * - X4
+     - low
+     - The datasheet printed widths to 10 nm, so a 0.615 um finger of rs_xor2_1
+       read as 0.61 um.
+     - Widths are printed to 1 nm.
+     - The datasheet test with a 0.615 um device.
 
 Characterisation tests
 ----------------------

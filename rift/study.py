@@ -13,7 +13,7 @@ from .char import deck, measure
 from .netlist import SUPPLIES
 from .rules import snap
 from .study_report import StudyError
-from .tools import ToolError, run as run_tool
+from .suite import config_text
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ROOT / "cells" / "study"
@@ -154,11 +154,15 @@ def size(source, cell, wn, wp, rules):
         elif words[0].lower() == ".ends":
             break
         elif words[0][0] in "xX":
-            params = dict(word.split("=", 1) for word in words[6:])
+            positional, sizes_given = words[1:6], words[6:]
+            if (len(words) < 7 or any("=" in word for word in positional)
+                    or any("=" not in word for word in sizes_given)):
+                raise StudyError(f"{source}: device line is not drain, gate, source, body, model and sizes: {line}")
+            params = dict(word.split("=", 1) for word in sizes_given)
             if params.get("w") not in values:
                 raise StudyError(f"{source}: device {words[0]} has w={params.get('w')}, not one of {', '.join(WIDTHS)}")
-            devices.append({"name": words[0], "nets": words[1:5], "model": words[5], "symbol": params["w"],
-                            "w": values[params["w"]], "l": params.get("l", "0.15")})
+            devices.append({"name": words[0], "nets": words[1:5], "model": words[5], "w": values[params["w"]],
+                            "l": params.get("l", "0.15")})
         else:
             raise StudyError(f"{source}: cannot read line: {line}")
     if ports is None:
@@ -262,37 +266,11 @@ def draw(topology, wn, wp, build, rules_path=None):
             "cpu": time.process_time() - start}
 
 
-def config_text(cells, build):
-    def rel(path):
-        return os.path.relpath(Path(path), ROOT)
-
-    names = ", ".join(f'"{name}"' for name in list(cells) + [TAP])
-    return "\n".join([
-        'kind = "cells"', 'kit = "sky130"', f'name = "{NAME}"', "",
-        "[library]", f"cells = [{names}]",
-        f'layout = "{rel(Path(build) / "gds")}/{{cell}}.gds"',
-        f'schematic = "{rel(Path(build) / "cells")}/{{cell}}.spice"',
-        f'lef = ["{rel(Path(build) / "lef")}/{{cell}}.lef", "{rel(Path(build) / "lef")}/rs_site.lef"]',
-        f'tap = "{TAP}"', "",
-        "[[cell]]", f'name = "{TAP}"', f'schematic = "cells/{TAP}.spice"', "",
-    ])
-
-
 def extract(cells, build, log):
     config = Path(build) / f"{NAME}.toml"
-    config.write_text(config_text(cells, build))
-    names = list(cells) + [KIT]
-    for name in names:
-        (ROOT / "build" / "extracted" / f"{name}.spice").unlink(missing_ok=True)
-    log(f"extract {' '.join(names)} with signoff")
-    run_tool(["signoff", "extract", os.path.relpath(config, ROOT), *names], cwd=ROOT, timeout=1800)
-    found = {}
-    for name in names:
-        path = ROOT / "build" / "extracted" / f"{name}.spice"
-        if not path.is_file():
-            raise StudyError(f"signoff extract wrote no {path}")
-        found[name] = path
-    return found
+    config.write_text(config_text(cells, build, Path(build) / "cells", name=NAME))
+    from .char import extract as extract_cells
+    return extract_cells(list(cells) + [KIT], log, os.path.relpath(config, ROOT))
 
 
 def kit_area(path, name):
@@ -336,19 +314,8 @@ def library_match(sized_text, library_path, rules):
 
 # bench
 
-@dataclass
-class Job:
-    cell: str
-    corner: str
-    folder: Path
-
-    @property
-    def deck(self):
-        return self.folder / "deck.sp"
-
-    @property
-    def log(self):
-        return self.folder / "deck.log"
+def job(cell, corner, folder):
+    return deck.Job(f"{cell}_{corner.name}", cell, corner, "bench", Path(folder), [])
 
 
 def states_text(vdd):
@@ -371,9 +338,9 @@ def prepare(cell, corner, netlist, wn, wp, folder):
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(deck.SPICEINIT)
     shutil.copy(netlist, folder / "dut.spice")
-    job = Job(cell, corner, folder)
-    job.deck.write_text(text)
-    return job
+    planned = job(cell, corner_data, folder)
+    planned.deck.write_text(text)
+    return planned
 
 
 def _run(job):
@@ -427,17 +394,17 @@ def figures(waves, vdd, leak_xor, leak_in):
             "energy": energy(waves, vdd, leak), "leakage": dict(leak_xor)}
 
 
-def measure_job(job, vdd):
-    text = measure.read_log(job.log)
-    values = measure.printed(text, str(job.log))
+def measure_job(bench, vdd):
+    text = measure.read_log(bench.log)
+    values = measure.printed(text, str(bench.log))
     leak_xor, leak_in = {}, {}
     for state in ("00", "01", "10", "11"):
         for prefix, found in (("leak_xor_", leak_xor), ("leak_in_", leak_in)):
             name = prefix + state
             if len(values.get(name, [])) != 1:
-                raise measure.MeasureError(f"{job.log}: {len(values.get(name, []))} values of {name}, expected 1")
+                raise measure.MeasureError(f"{bench.log}: {len(values.get(name, []))} values of {name}, expected 1")
             found[state] = values[name][0]
-    waves = measure.read_waves(job.folder / "waves.txt", PROBES)
+    waves = measure.read_waves(bench.folder / "waves.txt", PROBES)
     if waves.time[-1] < STOP * (1 - 1e-9):
         raise measure.MeasureError(f"{waves.source}: ends at {waves.time[-1]:g} s, before {STOP:g} s")
     return figures(waves, vdd, leak_xor, leak_in)
@@ -456,7 +423,7 @@ def row(cell, topology, corner, vdd, count, area, driver, restoring, found):
             "transition_worst_ps": "" if transition is None else round(transition * 1e12, 1),
             "swing_10_90": swings[0], "swing_20_80": swings[1], "swing_30_70": swings[2],
             "high_v": round(found["high"], 3), "low_v": round(found["low"], 3),
-            "energy_fj": round(found["energy"] * 1e15, 2),
+            "energy_fj": round(found["energy"] * 1e15, 1),
             **{f"leakage_{state}_nw": significant(found["leakage"][state] * 1e9, 3) for state in ("00", "01", "10", "11")}}
 
 
@@ -479,7 +446,7 @@ def run(topologies, build, jobs, log, rules_path=None):
 
     log(f"[{time.time() - start:6.1f} s] P to N ratio at tt, wn {wn:g} um")
     text, steps = ratio_deck(wn)
-    ratio_job = Job("pn_ratio", "tt", build / "ratio")
+    ratio_job = job("pn_ratio", corner_values("tt")[0], build / "ratio")
     (ratio_job.folder / ".spiceinit").write_text(deck.SPICEINIT)
     ratio_job.deck.write_text(text)
     deck.run(ratio_job)

@@ -308,7 +308,7 @@ def _figures_section(corner, rows):
         transition = row["transition_worst_ps"]
         table.append([row["cell"], f"{row['delay_worst_ps']:.1f}", f"{row['delay_mean_ps']:.1f}",
                       "n/a" if transition is None else f"{transition:.1f}", _swing(row),
-                      f"{row['high_v']:.3f}", f"{row['low_v']:.3f}", f"{row['energy_fj']:.2f}",
+                      f"{row['high_v']:.3f}", f"{row['low_v']:.3f}", f"{row['energy_fj']:.1f}",
                       *[figure(row[f"leakage_{state}_nw"]) for state in STATES],
                       f"{row['area_um2']:.2f}", row["transistors"]])
     head = ["Cell", "Worst delay (ps)", "Mean delay (ps)", "Worst transition (ps)", "Swing (%)", "High (V)",
@@ -325,7 +325,7 @@ def _ranking_section(ranking, grouped):
     rows = []
     for place, topology in enumerate(ranking.ranked, 1):
         tt = grouped[topology]["tt"]
-        rows.append([place, topology, tt["cell"], f"{tt['delay_worst_ps']:.1f}", f"{tt['energy_fj']:.2f}",
+        rows.append([place, topology, tt["cell"], f"{tt['delay_worst_ps']:.1f}", f"{tt['energy_fj']:.1f}",
                      f"{ranking.products[topology]:.1f}", f"{tt['area_um2']:.2f}"])
     if rows:
         lines += _table(["Rank", "Topology", "Cell", "Worst delay at tt (ps)", "Energy at tt (fJ)",

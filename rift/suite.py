@@ -260,7 +260,7 @@ def route_all(entries, cells_dir, build, rules_path=None, jobs=None):
     return [outcomes[e.name] for e in entries]
 
 
-def config_text(cells, build, cells_dir, root=ROOT):
+def config_text(cells, build, cells_dir, root=ROOT, name=NAME):
     def rel(path):
         return os.path.relpath(Path(path), root)
 
@@ -268,7 +268,7 @@ def config_text(cells, build, cells_dir, root=ROOT):
     return "\n".join([
         'kind = "cells"',
         'kit = "sky130"',
-        f'name = "{NAME}"',
+        f'name = "{name}"',
         "",
         "[library]",
         f"cells = [{names}]",

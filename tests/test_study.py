@@ -98,6 +98,8 @@ def test_stack_of_three_and_unknown_width_fail(rules):
         study.size(CASES / "plain_width.spice", "xs_plain", 0.42, 1.23, rules)
     with pytest.raises(StudyError, match="the subcircuit is xs_stack3, expected xs_other"):
         study.size(CASES / "stack3.spice", "xs_other", 0.42, 1.23, rules)
+    with pytest.raises(StudyError, match="device line is not drain, gate, source, body, model and sizes"):
+        study.size(CASES / "garbled_device.spice", "xs_garbled", 0.42, 1.23, rules)
 
 
 def test_output_driver(tmp_path, rules):
@@ -248,7 +250,7 @@ def test_swing_just_inside_and_outside(high, reached, transition):
 
 
 def test_missing_or_repeated_leakage_fails(tmp_path):
-    job = study.Job("xs_tg8", "tt", tmp_path)
+    job = study.job("xs_tg8", study.corner_values("tt")[0], tmp_path)
     text = "".join(f"leak_xor_{state} = 1e-9\nleak_in_{state} = 1e-9\n" for state in ("00", "01", "10"))
     job.log.write_text(text)
     with pytest.raises(MeasureError, match="0 values of leak_xor_11, expected 1"):
@@ -259,3 +261,12 @@ def test_missing_or_repeated_leakage_fails(tmp_path):
     job.log.write_text(text + "leak_xor_11 = 1e-9\nleak_in_11 = 1e-9\n")
     with pytest.raises(MeasureError, match="cannot read waveform"):
         study.measure_job(job, VDD)
+
+
+def test_command_line_refuses_an_unknown_topology_before_touching_the_build(tmp_path, capsys):
+    from rift import cli
+    (tmp_path / "study").mkdir()
+    (tmp_path / "study" / "xor_study.csv").write_text("kept\n")
+    assert cli.main(["--build", str(tmp_path), "xor-study", "--topologies", "cmos13"]) == 2
+    assert "unknown topology cmos13 (known: cmos12, tg8, dpl10)" in capsys.readouterr().err
+    assert (tmp_path / "study" / "xor_study.csv").read_text() == "kept\n"

@@ -39,7 +39,7 @@ def runs(tmp_path_factory, rules):
     deck.run(job)
     found = study.measure_job(job, VDD)
 
-    second = study.Job("xs_cmos12", "tt", folder / "second")
+    second = study.job("xs_cmos12", study.corner_values("tt")[0], folder / "second")
     shutil.copytree(job.folder, second.folder)
     second.deck.write_text(second_deck(job.deck.read_text()))
     deck.run(second)

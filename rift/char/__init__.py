@@ -29,11 +29,13 @@ def corner_data(name):
     return deck.Corner(name, values["process"], float(values["vdd"]), float(values["temp"]))
 
 
-def extract(names, log):
+def extract(names, log, config=CONFIG):
     if not shutil.which("signoff"):
         raise CharError("signoff not found on PATH; it extracts the netlists that are characterised")
+    for name in names:
+        (ROOT / "build" / "extracted" / f"{name}.spice").unlink(missing_ok=True)
     log(f"extract {' '.join(names)} with signoff")
-    run_tool(["signoff", "extract", CONFIG, *names], cwd=ROOT, timeout=1800)
+    run_tool(["signoff", "extract", str(config), *names], cwd=ROOT, timeout=1800)
     found = {}
     for name in names:
         path = ROOT / "build" / "extracted" / f"{name}.spice"

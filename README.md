@@ -7,9 +7,9 @@ rift-sentinel is a SKY130 standard-cell library of error-detecting sequentials, 
 On a fresh machine with the tools below, two commands are needed:
 
     make         # installs the Python packages into .venv and builds the library
-    make test    # the same set-up, the unit tests, the build, signoff run and the router suite
+    make test    # the same set-up, the unit tests, the build, the XOR study, signoff run and the router suite
 
-`make views` copies the built LEF, Liberty, Verilog and datasheets from build/ into their committed folders and refreshes the template table below.
+`make views` copies the built LEF, Liberty, Verilog, datasheets and the XOR study report from build/ into their committed folders and refreshes the template table below.
 
 ## Tools
 
@@ -30,8 +30,9 @@ The Python packages are installed from PyPI into .venv: gdstk (layout database a
 |---|---|---|---|
 | rs_inv_1 | Y = !A | A, Y | 0.96 x 3.33 um (3.20 um2) |
 | rs_tap_1 | well and substrate tap, no logic | VGND, VPWR | 0.48 x 3.33 um (1.60 um2) |
+| rs_xor2_1 | X = A ^ B | A, B, X | 8.16 x 3.33 um (27.17 um2) |
 
-The areas are those of each cell's boundary, as signoff's lvs check reported them (rs_inv_1.area_um2 = 3.1968, rs_tap_1.area_um2 = 1.5984) in the run of the Run times section. Each row cell has the supply ports VGND, VNB, VPB and VPWR in the kit's order (inputs, VGND, VNB, VPB, VPWR, outputs). Wells and substrate are not tied inside a logic cell. rs_tap_1 ties the nwell to VPWR and the substrate to VGND, so the library is tapless like the kit's. Like the kit's tapvpwrvgnd_1 it has only the ports VGND and VPWR, because its wells are tied inside. The cells still to come are listed in signoff/pending.
+The areas are those of each cell's boundary, as signoff's lvs check reported them (rs_inv_1.area_um2 = 3.1968, rs_tap_1.area_um2 = 1.5984, rs_xor2_1.area_um2 = 27.173) in the run of the Run times section. rs_xor2_1 is cmos12, the winner of the XOR study below, at the study's sizes. Each row cell has the supply ports VGND, VNB, VPB and VPWR in the kit's order (inputs, VGND, VNB, VPB, VPWR, outputs). Wells and substrate are not tied inside a logic cell. rs_tap_1 ties the nwell to VPWR and the substrate to VGND, so the library is tapless like the kit's. Like the kit's tapvpwrvgnd_1 it has only the ports VGND and VPWR, because its wells are tied inside. The cells still to come are listed in signoff/pending.
 
 ## Template
 
@@ -112,7 +113,46 @@ The router suite is a set of test cells, not library cells, in tests/cases/route
 | rt_xor_tg8 | 7 | 7 | none | 8 | 8 (xor2_1) | pass | pass | 5.4 |
 | rt_xor_dpl10 | 8 | 5 | A, BN, AN (conflict after negotiation) | 7 | 8 (xor2_1) | not run | not run | 14.4 |
 
-Eight of the ten cells route clean, in 47 sites against 59 for the same hs cells. The table comes from the `.ci/run` of commit 8fa71d2 in the Run times section, and the miss lists are those of the attempt that missed least. The two XOR arrangements that miss put different n and p gates on neighbouring columns. None of the recipes of 8 sites or fewer that were tried while the router was reworked routed them, so both stand in signoff/pending with their miss lists.
+Eight of the ten cells route clean, in 47 sites against 59 for the same hs cells. The table comes from the `.ci/run` of commit 8fa71d2 in the Run times section, and the miss lists are those of the attempt that missed least. The two XOR arrangements that miss put different n and p gates on neighbouring columns. None of the recipes of 8 sites or fewer that were tried while the router was reworked routed them, so both stand in signoff/pending with their miss lists. At the study's sizes, where each pfet takes two or three fingers and the recipe places every finger, xs_cmos12 and xs_dpl10 route in 17 and 15 sites.
+
+## XOR study
+
+`rift xor-study --topologies cmos12,tg8,dpl10` sizes three XOR arrangements of the Comparison of Different XOR Gate Topologies in a 45-nm Technology for SKY130, draws each with the generator, extracts it with `signoff extract` and measures it in the dissertation's test circuit beside the kit's sky130_fd_sc_hd__xor2_1. It writes build/study/xor_study.csv and xor_study.md, which `make views` copies to doc/. The report is written from the CSV, and [[rebuilt]] holds both committed files to the fresh ones.
+
+| Name | Arrangement in the dissertation | Transistors | Schematic |
+|---|---|---|---|
+| cmos12 | XOR 1, static CMOS with input inverters | 12 | cells/study/xor_cmos12.spice |
+| tg8 | XOR 14, transmission gates with input inverters | 8 | cells/study/xor_tg8.spice |
+| dpl10 | XOR 8, pass transistors with an output inverter | 10 | cells/study/xor_dpl10.spice |
+
+The P to N ratio is measured first, at tt, as in section 4.3.1 of the dissertation. In benches/pn_ratio.sp an inverter is driven by an equal inverter and loaded by four more. The nfet is 0.42 um, the narrowest finger of the template, and the pfet is widened from 2.5 to 3.3 times that in 10 nm steps. The ratio is taken where the 20 % to 80 % rise and fall times are closest. A minimum at either end of the sweep fails, because the ratio is then not bracketed.
+
+The schematics in cells/study/ are those of Appendix A, with the widths wn, wp, wn2 and wp2 (series devices doubled). The study fills in the measured widths and folds every device wider than its band into fingers. A folded series stack becomes parallel stacks, each with an inner node of its own that needs no contact. Every finger is written as a device of its own, so the recipes in cells/study/ can interleave them.
+
+benches/xor_study.sp is the test circuit of section 4.5. Two inverter pairs drive A and B, and four inverters load X, all with the ratio's sizes. The first driver stage, the second driver stage (which drives the gate's inputs), the gate and the load each have their own supply. The stimulus is the eight transitions of Appendix A, 2 ns apart, and the transient runs for 18 ns with a 2 ps step. An operating point in each of the four input states follows in the same ngspice job, and there is one job for each cell and corner.
+
+| Figure | Definition |
+|---|---|
+| delay | 50 % of the input at the gate to 50 % of X, for each of the eight transitions; worst and mean |
+| transition | 20 % to 80 % of X, worst of the eight; given only where X reaches 20 % and 80 % |
+| high and low level | the lowest high and highest low value of X, each taken just before the next transition |
+| swing | whether X reaches 10 %/90 %, 20 %/80 % and 30 %/70 % of VDD |
+| energy | VDD times the charge from the gate's supply and the second driver stage from 1 ns to 18 ns, less the leakage power of each input state over its time |
+| leakage | power from the gate's supply in each of the four input states |
+| area | the cell's own boundary, from its LEF (for the kit cell, the kit's LEF) |
+
+An arrangement is ranked only if X reaches 10 % and 90 % at both corners and is driven from a supply through a channel. The study finds the second rule by walking the channels of the sized netlist from X; tg8 reaches input A that way and is listed with that reason. The ranked ones are ordered by worst delay times energy at tt, then by area. The dissertation's 45 nm figures are printed in the report as context only.
+
+In the `.ci/run` of the Run times section the ratio was 2.93 (wp 1.23 um), and the ranking at tt was as follows.
+
+| Place | Arrangement | Cell | Worst delay (ps) | Energy (fJ) | Area (um2) |
+|---|---|---|---|---|---|
+| 1 | cmos12 | xs_cmos12 | 192.4 | 464.5 | 27.17 |
+| 2 | dpl10 | xs_dpl10 | 225.4 | 420.7 | 23.98 |
+| not ranked | tg8 | xs_tg8 | 136.2 | 306.4 | 19.18 |
+| kit cell | | sky130_fd_sc_hd__xor2_1 | 236.4 | 267.6 | 8.76 |
+
+rs_xor2_1 is cmos12 at the study's sizes. Its schematic is written out in cells/rs_xor2_1.spice, and a full study run fails when that schematic is no longer the winner as sized. The sizing rule makes it large: its stacks are twice the ratio's widths on a 0.42 um nfet, and it takes 27.17 um2 against 8.76 um2 for sky130_fd_sc_hd__xor2_1 and 12.79 um2 for sky130_fd_sc_hs__xor2_1.
 
 ## Characterisation
 
@@ -121,6 +161,8 @@ Eight of the ten cells route clean, in 47 sites against 59 for the same hs cells
 ## Tests
 
 The unit tests compare figures through `close()` in tests/figures.py, which needs a stated `rel=` or `abs=`. Note that `pytest.approx` given only `rel=` still passes anything within 1e-12, which covers every capacitance and energy of a cell. `close()` therefore takes an unstated tolerance as zero, and it refuses a tolerance wide enough to pass half, double or the negative of the figure. A unit test fails on any other comparison by tolerance under tests/. Each test of a measured figure also holds a case moved just past its tolerance.
+
+The study's measurements are compared twice. tests/test_study.py feeds them waveforms drawn by hand, with known delays in both senses and a known charge at each rising output, so a swapped edge, a lost factor or a wrong leakage term fails. tests/test_study_ngspice.py simulates cmos12 in the test circuit again at a 1 ps step and compares each of the eight delays (within 1 ps) and the energy (within 1 %) with ngspice's own `meas` and `integ` on that run.
 
 Each `[[fault]]` of signoff/rift.toml is a patch in tests/cases/faults/ that `signoff run` applies to a copy of the project, where the named unit tests must fail.
 
@@ -139,9 +181,10 @@ Each `[[fault]]` of signoff/rift.toml is a patch in tests/cases/faults/ that `si
 | rift cell CELL --show-router | one cell drawn, with its router tracks and miss list |
 | rift cell CELL --from DIR --show-router | the same for a cell kept elsewhere, such as tests/cases/router |
 | rift suite | the router suite through the router and signoff's drc, lvs, abutment and lef, with its table |
+| rift xor-study --topologies cmos12,tg8,dpl10 | the XOR study, build/study/xor_study.csv and xor_study.md |
 | rift views | copies the committed views from build/ and refreshes the template table |
-| make | set-up, `rift build` and `make views` |
-| make test | set-up, unit tests, the build, `signoff run` and `rift suite` |
+| make | set-up, `rift build`, `rift xor-study` and `make views` |
+| make test | set-up, unit tests, the build, the study, `signoff run` and `rift suite` |
 
 A missing tool, model file or input stops the run with a message that names it and leaves earlier results in place.
 
@@ -165,12 +208,12 @@ Characterisation of rs_inv_1 took 9.6 CPU s at tt and 9.1 CPU s at ss in that ru
 
 | Folder | Holds |
 |---|---|
-| rift/ | the package: netlist, place, devices, router, views, char, suite, cli |
-| cells/ | one schematic and one recipe per cell |
+| rift/ | the package: netlist, place, devices, router, views, char, suite, study, study_report, cli |
+| cells/ | one schematic and one recipe per cell; cells/study/ holds the study's schematics and recipes |
 | tech/ | the rule table |
 | benches/ | the project's own SPICE benches |
 | lef/, lib/, verilog/ | committed views |
-| doc/ | datasheets, design_review.rst |
+| doc/ | datasheets, the XOR study (xor_study.csv and xor_study.md), design_review.rst |
 | signoff/ | rift.toml, rift.limits.toml, pending |
 | tests/ | unit tests, tests/cases/ for inputs written here (the router suite in tests/cases/router/), tests/cases/faults/ for the fault patches, tests/fixtures/ for files from elsewhere |
 | .ci/run | installs what it uses and runs `make test` |

@@ -88,10 +88,10 @@ VDD is 1.80 V at tt. The swing column gives the widest pair of levels, in percen
 
 | Cell | Worst delay (ps) | Mean delay (ps) | Worst transition (ps) | Swing (%) | High (V) | Low (V) | Energy (fJ) | Leakage 00 (nW) | Leakage 01 (nW) | Leakage 10 (nW) | Leakage 11 (nW) | Area (um2) | Transistors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| xs_cmos12 | 192.4 | 144.7 | 115.7 | 10/90 | 1.800 | 0.000 | 464.48 | 1.63 | 0.372 | 0.372 | 2.32 | 27.17 | 12 |
-| xs_dpl10 | 225.4 | 202.0 | 104.0 | 10/90 | 1.800 | 0.000 | 420.70 | 0.708 | 0.380 | 0.711 | 1.05 | 23.98 | 10 |
-| xs_tg8 | 136.2 | 117.3 | 191.8 | 10/90 | 1.800 | 0.000 | 306.38 | 0.369 | 0.705 | 0.360 | 0.716 | 19.18 | 8 |
-| sky130_fd_sc_hd__xor2_1 | 236.4 | 178.7 | 253.6 | 10/90 | 1.800 | 0.000 | 267.63 | 0.0128 | 0.0178 | 0.0149 | 0.0164 | 8.76 | 10 |
+| xs_cmos12 | 192.4 | 144.7 | 115.7 | 10/90 | 1.800 | 0.000 | 464.5 | 1.63 | 0.372 | 0.372 | 2.32 | 27.17 | 12 |
+| xs_dpl10 | 225.4 | 202.0 | 104.0 | 10/90 | 1.800 | 0.000 | 420.7 | 0.708 | 0.380 | 0.711 | 1.05 | 23.98 | 10 |
+| xs_tg8 | 136.2 | 117.3 | 191.8 | 10/90 | 1.800 | 0.000 | 306.4 | 0.369 | 0.705 | 0.360 | 0.716 | 19.18 | 8 |
+| sky130_fd_sc_hd__xor2_1 | 236.4 | 178.7 | 253.6 | 10/90 | 1.800 | 0.000 | 267.6 | 0.0128 | 0.0178 | 0.0149 | 0.0164 | 8.76 | 10 |
 
 ## Figures at ss
 
@@ -99,10 +99,10 @@ VDD is 1.60 V at ss. The swing column gives the widest pair of levels, in percen
 
 | Cell | Worst delay (ps) | Mean delay (ps) | Worst transition (ps) | Swing (%) | High (V) | Low (V) | Energy (fJ) | Leakage 00 (nW) | Leakage 01 (nW) | Leakage 10 (nW) | Leakage 11 (nW) | Area (um2) | Transistors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| xs_cmos12 | 308.8 | 229.8 | 197.6 | 10/90 | 1.600 | 0.000 | 370.04 | 10.7 | 2.60 | 2.60 | 15.8 | 27.17 | 12 |
-| xs_dpl10 | 364.1 | 324.9 | 164.6 | 10/90 | 1.600 | 0.000 | 335.19 | 5.17 | 2.61 | 5.17 | 7.73 | 23.98 | 10 |
-| xs_tg8 | 228.1 | 186.2 | 304.6 | 10/90 | 1.600 | 0.000 | 244.18 | 2.60 | 5.16 | 2.58 | 5.17 | 19.18 | 8 |
-| sky130_fd_sc_hd__xor2_1 | 341.6 | 267.1 | 361.8 | 10/90 | 1.600 | 0.000 | 212.18 | 0.0220 | 0.0288 | 0.0289 | 0.0221 | 8.76 | 10 |
+| xs_cmos12 | 308.8 | 229.8 | 197.6 | 10/90 | 1.600 | 0.000 | 370.0 | 10.7 | 2.60 | 2.60 | 15.8 | 27.17 | 12 |
+| xs_dpl10 | 364.1 | 324.9 | 164.6 | 10/90 | 1.600 | 0.000 | 335.2 | 5.17 | 2.61 | 5.17 | 7.73 | 23.98 | 10 |
+| xs_tg8 | 228.1 | 186.2 | 304.6 | 10/90 | 1.600 | 0.000 | 244.2 | 2.60 | 5.16 | 2.58 | 5.17 | 19.18 | 8 |
+| sky130_fd_sc_hd__xor2_1 | 341.6 | 267.1 | 361.8 | 10/90 | 1.600 | 0.000 | 212.2 | 0.0220 | 0.0288 | 0.0289 | 0.0221 | 8.76 | 10 |
 
 ## Ranking
 
@@ -110,16 +110,16 @@ A topology is ranked when its output is driven from a supply and reaches 10 % an
 
 | Rank | Topology | Cell | Worst delay at tt (ps) | Energy at tt (fJ) | Product (ps*fJ) | Area (um2) |
 |---|---|---|---|---|---|---|
-| 1 | cmos12 | xs_cmos12 | 192.4 | 464.48 | 89366.0 | 27.17 |
-| 2 | dpl10 | xs_dpl10 | 225.4 | 420.70 | 94825.8 | 23.98 |
+| 1 | cmos12 | xs_cmos12 | 192.4 | 464.5 | 89369.8 | 27.17 |
+| 2 | dpl10 | xs_dpl10 | 225.4 | 420.7 | 94825.8 | 23.98 |
 
-The winner is cmos12 (xs_cmos12), with a product of 89366.0 ps*fJ at tt.
+The winner is cmos12 (xs_cmos12), with a product of 89369.8 ps*fJ at tt.
 
 These topologies are not ranked:
 
 - tg8 (xs_tg8), because its output is driven from input A through a channel, not from a supply.
 
-The kit cell sky130_fd_sc_hd__xor2_1 is shown for comparison and is not ranked. Its product at tt is 63267.7 ps*fJ and its area 8.76 um2, against 89366.0 ps*fJ and 27.17 um2 for cmos12.
+The kit cell sky130_fd_sc_hd__xor2_1 is shown for comparison and is not ranked. Its product at tt is 63260.6 ps*fJ and its area 8.76 um2, against 89369.8 ps*fJ and 27.17 um2 for cmos12.
 
 ## Published 45 nm figures
 
