@@ -268,7 +268,8 @@ def _sweep_section(sweep):
         raise StudyError(f"the chosen pfet width {sweep['wp_um']:g} um is not one of the sweep points")
     lines = ["## P to N ratio", ""]
     lines.append(f"The pfets are sized from one P to N width ratio, measured at {sweep['corner']} on an inverter "
-                 f"with an nfet of {sweep['wn_um']:.3f} um. Its pfet is widened in 10 nm steps until the rise and "
+                 f"with an nfet of {sweep['wn_um']:.3f} um, driven by an inverter of its own size and loaded by "
+                 f"four. Its pfet is widened in 10 nm steps until the rise and "
                  f"fall times are closest, as in section 4.3.1 of *{THESIS}*. They are closest at a pfet of "
                  f"{sweep['wp_um']:.3f} um, a ratio of {sweep['ratio']:.2f}.")
     lines.append("")
@@ -387,7 +388,9 @@ def report(rows, sweep, sizes):
     intro = f"The study compares the XOR2 arrangements {arrangements}"
     if KIT in grouped:
         intro += f" with the kit cell {grouped[KIT]['tt']['cell']}"
-    intro += ". Each was measured at tt and ss, and the ranking below is recomputed from those figures."
+    intro += (". Each arrangement was drawn by the generator, extracted with `signoff extract` and measured at tt "
+              "and ss in the test circuit of section 4.5 of the dissertation, as was the kit cell. The ranking below "
+              "is recomputed from those figures.")
     if ranking.winner:
         intro += f" The ranking puts {ranking.winner} first."
     lines.append(intro)
