@@ -102,18 +102,18 @@ The router suite is a set of test cells, not library cells, in tests/cases/route
 
 | Cell | Nets | Nets routed | Miss list | Sites | hs sites | DRC | LVS | Router CPU s |
 |---|---|---|---|---|---|---|---|---|
-| rt_nand3 | 6 | 6 | none | 4 | 5 (nand3_1) | pass | pass | 1.0 |
-| rt_nor3 | 6 | 6 | none | 4 | 4 (nor3_1) | pass | pass | 0.6 |
-| rt_aoi21 | 7 | 7 | none | 4 | 4 (a21oi_1) | pass | pass | 0.7 |
-| rt_oai21 | 7 | 7 | none | 4 | 5 (o21ai_1) | pass | pass | 0.8 |
-| rt_mux2 | 7 | 7 | none | 6 | 9 (mux2_1) | pass | pass | 0.7 |
-| rt_latch | 8 | 8 | none | 10 | 16 (dlxtp_1) | pass | pass | 8.4 |
-| rt_maj3 | 9 | 9 | none | 7 | 8 (maj3_1) | pass | pass | 1.8 |
-| rt_xor_cmos12 | 7 | 3 | BN, X, AN, A (conflict after negotiation) | 7 | 8 (xor2_1) | not run | not run | 12.6 |
-| rt_xor_tg8 | 7 | 7 | none | 8 | 8 (xor2_1) | pass | pass | 5.4 |
-| rt_xor_dpl10 | 8 | 5 | A, BN, AN (conflict after negotiation) | 7 | 8 (xor2_1) | not run | not run | 14.4 |
+| rt_nand3 | 6 | 6 | none | 4 | 5 (nand3_1) | pass | pass | 1.3 |
+| rt_nor3 | 6 | 6 | none | 4 | 4 (nor3_1) | pass | pass | 0.9 |
+| rt_aoi21 | 7 | 7 | none | 4 | 4 (a21oi_1) | pass | pass | 1.1 |
+| rt_oai21 | 7 | 7 | none | 4 | 5 (o21ai_1) | pass | pass | 1.0 |
+| rt_mux2 | 7 | 7 | none | 6 | 9 (mux2_1) | pass | pass | 1.2 |
+| rt_latch | 8 | 8 | none | 10 | 16 (dlxtp_1) | pass | pass | 10.0 |
+| rt_maj3 | 9 | 9 | none | 7 | 8 (maj3_1) | pass | pass | 2.5 |
+| rt_xor_cmos12 | 7 | 3 | BN, X, AN, A (conflict after negotiation) | 7 | 8 (xor2_1) | not run | not run | 17.1 |
+| rt_xor_tg8 | 7 | 7 | none | 8 | 8 (xor2_1) | pass | pass | 7.3 |
+| rt_xor_dpl10 | 8 | 5 | A, BN, AN (conflict after negotiation) | 7 | 8 (xor2_1) | not run | not run | 19.3 |
 
-Eight of the ten cells route clean, in 47 sites against 59 for the same hs cells. The table comes from the `.ci/run` of commit 8fa71d2 in the Run times section, and the miss lists are those of the attempt that missed least. The two XOR arrangements that miss put different n and p gates on neighbouring columns. None of the recipes of 8 sites or fewer that were tried while the router was reworked routed them, so both stand in signoff/pending with their miss lists. At the study's sizes, where each pfet takes two or three fingers and the recipe places every finger, xs_cmos12 and xs_dpl10 route in 17 and 15 sites.
+Eight of the ten cells route clean, in 47 sites against 59 for the same hs cells. The table comes from the `.ci/run` of commit 65693ad in the Run times section, and the miss lists are those of the attempt that missed least. The two XOR arrangements that miss put different n and p gates on neighbouring columns. None of the recipes of 8 sites or fewer that were tried while the router was reworked routed them, so both stand in signoff/pending with their miss lists. At the study's sizes, where each pfet takes two or three fingers and the recipe places every finger, xs_cmos12 and xs_dpl10 route in 17 and 15 sites.
 
 ## XOR study
 
@@ -190,19 +190,20 @@ A missing tool, model file or input stops the run with a message that names it a
 
 ## Run times
 
-CI prints the wall and CPU time of each step. The figures below come from one `.ci/run` on a clean clone of commit 8fa71d2, held to two cores with `taskset -c 0,1` on the 8-core development machine, with an empty HOME. CPU time counts the step's child processes.
+CI prints the wall and CPU time of each step. The figures below come from one `.ci/run` on a clean clone of commit 65693ad, held to two cores with `taskset -c 0,1` on the 8-core development machine, with an empty HOME. CPU time counts the step's child processes.
 
 | Step | Wall (s) | CPU (s) |
 |---|---|---|
-| apt (make, python3-venv) | 3.0 | 2.5 |
-| setup (venv and PyPI packages) | 13.8 | 12.3 |
-| unit tests (440) | 32.5 | 34.5 |
-| build (2 cells, views, extraction, tap bench, characterisation at tt and ss) | 15.1 | 24.5 |
-| signoff run (with its 4 faults, 10 s) | 18.0 | 27.9 |
-| router suite (10 cells on 2 workers, then signoff's drc, lvs, abutment and lef) | 42.5 | 66.4 |
-| whole .ci/run, from `time` (user CPU only) | 125.5 | 162.6 |
+| apt (make, python3-venv) | 3.1 | 2.6 |
+| setup (venv and PyPI packages) | 17.1 | 14.4 |
+| unit tests (494) | 67.7 | 59.9 |
+| build (3 cells, views, extraction, tap bench, characterisation at tt and ss) | 92.4 | 146.1 |
+| XOR study (ratio, 3 cells drawn, extraction, 8 bench runs, report) | 91.6 | 148.1 |
+| signoff run (with its 4 faults) | 24.5 | 39.2 |
+| router suite (10 cells on 2 workers, then signoff's drc, lvs, abutment and lef) | 53.7 | 86.5 |
+| whole .ci/run, from `time` (user CPU only) | 351.0 | 485.7 |
 
-Characterisation of rs_inv_1 took 9.6 CPU s at tt and 9.1 CPU s at ss in that run, in two ngspice jobs a corner. Loading the combined models takes about 3 CPU s in each job (one ngspice run of an operating point at tt, on the development machine). The largest suite cell by transistor count, rt_latch, took 8.4 CPU s to route. The two XOR arrangements that miss take longer (12.6 and 14.4 CPU s), because the negotiation runs all four of its attempts before it gives up.
+In that run rs_inv_1 took 10.4 CPU s to characterise at tt and 10.3 CPU s at ss, in two ngspice jobs a corner, and rs_xor2_1 took 48.8 and 48.2 CPU s in five jobs a corner. Loading the combined models takes about 3 CPU s in each job (one ngspice run of an operating point at tt, on the development machine). In the study, the ratio sweep took 19 s, the router took 20.3, 29.3 and 20.5 CPU s on xs_cmos12, xs_tg8 and xs_dpl10, and the eight bench runs took 54.4 CPU s. The study's whole 148 CPU s is over the plan's estimate of 120 CPU s, mostly because of the router, so it stands in signoff/pending as plan:budget:study. The largest suite cell by transistor count, rt_latch, took 10.0 CPU s to route.
 
 ## Repository
 
