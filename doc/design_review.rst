@@ -102,8 +102,8 @@ First review
        area is taken from the cell's own boundary.
      - The placement test that folds a device just over its band into two fingers
        and leaves one at the band whole. Step 1 of the study, in doc/xor_study.md,
-       measures 2.93 (wn 0.42 um, wp 1.23 um), and the study's device table gives
-       the folded sizes.
+       measured 2.93 (wn 0.42 um, wp 1.23 um) in the ``.ci/run`` of 65693ad, and
+       the study's device table gives the folded sizes.
    * - R8
      - medium
      - The window bench as a plain deck with fixed times. An edge case 20 ps outside
@@ -274,7 +274,8 @@ XOR study
 ---------
 
 These cases came up while the study was built. X1 was reproduced with the placer as
-it stood. X2 was seen by running the ratio sweep at two time steps.
+it stood. X2 was seen by running the ratio deck of commit 3a4dec7 once more, on the
+development machine, with the transient's largest step at 5 ps.
 
 .. list-table::
    :header-rows: 1

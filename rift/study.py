@@ -350,7 +350,7 @@ def _run(job):
 def levels(waves, vdd):
     """(highest low, lowest high) of the output, each taken just before the next edge."""
     lows, highs = [], []
-    for (start, state), end in zip(STATES, [time for time, _ in STATES[1:]] + [STOP]):
+    for (_, state), end in zip(STATES, [moment for moment, _ in STATES[1:]] + [STOP]):
         value = float(np.interp(end - 0.02e-9, waves.time, waves["v(out)"]))
         (highs if state[0] != state[1] else lows).append(value)
     return max(lows), min(highs)
@@ -359,13 +359,13 @@ def levels(waves, vdd):
 def energy(waves, vdd, leak, start=ENERGY_FROM, stop=STOP):
     """Energy from the gate's and the input drivers' supplies over the sequence, less their leakage."""
     inside = (waves.time >= start) & (waves.time <= stop)
-    time = waves.time[inside]
-    if len(time) < 3:
+    moments = waves.time[inside]
+    if len(moments) < 3:
         raise measure.MeasureError(f"{waves.source}: fewer than 3 samples between {start:g} and {stop:g} s")
     delivered = -(waves["i(vddxor)"][inside] + waves["i(vddi)"][inside])
-    drawn = vdd * float(np.sum((delivered[1:] + delivered[:-1]) / 2 * np.diff(time)))
+    drawn = vdd * float(np.sum((delivered[1:] + delivered[:-1]) / 2 * np.diff(moments)))
     standing = 0.0
-    for (begin, state), end in zip(STATES, [time for time, _ in STATES[1:]] + [STOP]):
+    for (begin, state), end in zip(STATES, [moment for moment, _ in STATES[1:]] + [STOP]):
         overlap = min(end, stop) - max(begin, start)
         if overlap > 0:
             standing += leak[state] * overlap
@@ -475,7 +475,7 @@ def run(topologies, build, jobs, log, rules_path=None):
                for cell, _ in cells for corner in CORNERS}
     seconds = {}
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {key: pool.submit(_run, job) for key, job in planned.items()}
+        futures = {key: pool.submit(_run, bench) for key, bench in planned.items()}
         for key, future in futures.items():
             seconds[key] = future.result()
     log(f"[{time.time() - start:6.1f} s] {len(planned)} bench runs, {sum(seconds.values()):.1f} CPU s")
