@@ -47,7 +47,7 @@ def generate(name, rules, cells_dir=CELLS):
         terminals = devices.transistors(layout, placement, rules)
         result = router.route_cell(layout, terminals, rules, schematic.signal_ports())
         if any(k[0] in router.CONTACTS for r in result.routes.values() for k in r.resources):
-            layout.add("npc", Rect(0, rules.bands.npc[0], layout.width, rules.bands.npc[1]))
+            npc(layout, rules)
         layout.info["placement"] = placement
     else:
         raise CellError(f"{name}: unknown cell kind {kind!r}")
@@ -56,6 +56,19 @@ def generate(name, rules, cells_dir=CELLS):
     layout.info["router"] = result
     pins_and_labels(layout, rules, schematic)
     return layout
+
+
+def npc(layout, rules):
+    pieces = devices.npc_band(rules, layout)
+    licons = set(devices.diffusion_licons(layout))
+    contacts = [rect for rect, _ in layout.shapes["licon"] if rect not in licons]
+    loose = devices.unenclosed(rules, pieces, contacts)
+    if loose:
+        where = ", ".join(f"({(r.x0 + r.x1) / 2:g}, {(r.y0 + r.y1) / 2:g})" for r in loose)
+        raise CellError(f"{layout.name}: npc cannot enclose the poly contacts at {where} by "
+                        f"{rules.drc.npc_enclosure:g} um")
+    for piece in pieces:
+        layout.add("npc", piece)
 
 
 def pins_and_labels(layout, rules, schematic):

@@ -2,7 +2,9 @@ import math
 from dataclasses import dataclass
 
 from .geometry import Layout, Rect, box
-from .rules import snap, track_y
+from .rules import pad_pitch, snap, track_y
+
+SIDES = ("n", "p")
 
 
 @dataclass
@@ -171,3 +173,132 @@ def tap(layout, rules):
 
 def channel_y(rules, row):
     return track_y(rules, row)
+
+
+# poly contacts and npc
+
+def diffusion(layout, rules):
+    edge = rules.bands.implant_edge
+    return [(rect, "n" if rect.y1 < edge else "p") for rect, _ in layout.shapes.get("diff", [])]
+
+
+def contact_space(rules, kind):
+    drc = rules.drc
+    return max(drc.poly_licon_diff_space, drc.poly_licon_pdiff_space) if kind == "p" else drc.poly_licon_diff_space
+
+
+def contact_height(rules, shapes, x, side):
+    """The height of a poly contact at x for the n or p gate, as near that row's diffusion as
+    licon.14 and the p-side spacing allow against every diffusion shape drawn; None if none fits."""
+    drc = rules.drc
+    size = drc.licon_size
+    reach = size / 2 + max(contact_space(rules, kind) for kind in SIDES)
+    near = [(rect, contact_space(rules, kind)) for rect, kind in shapes
+            if rect.x0 - reach < x < rect.x1 + reach]
+    low, high = rules.bands.channel
+    steps = int(round((high - low - size) / rules.grid))
+    heights = [snap(low + size / 2 + step * rules.grid, rules.grid) for step in range(steps + 1)]
+    if side == "p":
+        heights.reverse()
+    for y in heights:
+        licon = box(x, y, size)
+        if all(licon.gap(rect) >= space - 1e-9 for rect, space in near):
+            return y
+    return None
+
+
+def gates(layout):
+    result = []
+    for poly, _ in layout.shapes.get("poly", []):
+        for diff, _ in layout.shapes.get("diff", []):
+            if poly.overlaps(diff):
+                result.append(Rect(max(poly.x0, diff.x0), max(poly.y0, diff.y0),
+                                   min(poly.x1, diff.x1), min(poly.y1, diff.y1)))
+    return result
+
+
+def diffusion_licons(layout):
+    diffs = [rect for rect, _ in layout.shapes.get("diff", [])]
+    return [rect for rect, _ in layout.shapes.get("licon", []) if any(rect.overlaps(d) for d in diffs)]
+
+
+def npc_band(rules, layout):
+    """One npc piece a gate column, reaching down and up as far as npc.4 (to gates) and licon.4 (to
+    diffusion contacts) allow, so that it follows the contact heights; the end pieces reach the cell sides."""
+    drc = rules.drc
+    pitch = rules.columns.gate_pitch
+    middle = sum(rules.bands.channel) / 2
+    keep = [(rect, drc.npc_gate_space) for rect in gates(layout)]
+    keep += [(rect, drc.npc_licon_space) for rect in diffusion_licons(layout)]
+    count = int(round(layout.width / pitch))
+    pieces = []
+    for gate in range(1, count):
+        x = snap(gate * pitch, rules.grid)
+        x0 = 0.0 if gate == 1 else snap(x - pitch / 2, rules.grid)
+        x1 = layout.width if gate == count - 1 else snap(x + pitch / 2, rules.grid)
+        bottom, top = rules.bands.ndiff[0], rules.bands.pdiff[1]
+        for rect, space in keep:
+            apart = max(rect.x0 - x1, x0 - rect.x1, 0.0)
+            if apart >= space - 1e-9:
+                continue
+            rise = math.sqrt(space * space - apart * apart)
+            if rect.y1 < middle:
+                bottom = max(bottom, rect.y1 + rise)
+            else:
+                top = min(top, rect.y0 - rise)
+        bottom = math.ceil(round(bottom / rules.grid, 6)) * rules.grid
+        top = math.floor(round(top / rules.grid, 6)) * rules.grid
+        pieces.append(Rect(x0, snap(bottom, rules.grid), x1, snap(top, rules.grid)))
+    return pieces
+
+
+def unenclosed(rules, pieces, licons):
+    """Poly contacts that the npc pieces do not enclose by npc_enclosure."""
+    margin = rules.drc.npc_enclosure
+    found = []
+    for licon in licons:
+        need = licon.grow(margin)
+        under = [piece for piece in pieces if piece.x0 < need.x1 - 1e-9 and need.x0 < piece.x1 - 1e-9]
+        covered = sum(min(piece.x1, need.x1) - max(piece.x0, need.x0) for piece in under)
+        if (covered < need.width - 1e-9
+                or any(piece.y0 > need.y0 + 1e-9 or piece.y1 < need.y1 - 1e-9 for piece in under)):
+            found.append(licon)
+    return found
+
+
+def strip_end(rules, kind, width):
+    """How far the li1 of a diffusion contact reaches towards the channel between fingers of one width."""
+    drc = rules.drc
+    low, high = diff_band(rules, kind, width)
+    centres = contact_licons(rules, low, high, drc.licon_diff_enclosure_end)
+    reach = drc.licon_size / 2 + drc.li1_licon_enclosure_end
+    return centres[-1] + reach if kind == "n" else centres[0] - reach
+
+
+def split_fingers(rules):
+    """The widest nfet and pfet of a run of split columns that each take both contacts on their own
+    column: pads long along the column, in poly and li1, beside the diffusion contacts' li1."""
+    drc = rules.drc
+    long = drc.licon_size + 2 * drc.li1_licon_enclosure_end
+    aside = rules.columns.gate_pitch / 2 - drc.li1_width
+    clear = math.sqrt(drc.li1_space ** 2 - aside ** 2)
+    widest = {}
+    for kind, (low, high) in (("n", rules.devices.nfet_finger), ("p", rules.devices.pfet_finger)):
+        width = high
+        while width >= low - 1e-9:
+            bottom, top = diff_band(rules, kind, width)
+            y = contact_height(rules, [(Rect(-1.0, bottom, 1.0, top), kind)], 0.0, kind)
+            end = strip_end(rules, kind, width)
+            if y is not None:
+                gap = (y - long / 2) - end if kind == "n" else end - (y + long / 2)
+                if gap >= clear - 1e-9:
+                    widest[kind] = (width, y)
+                    break
+            width = snap(width - rules.grid, rules.grid)
+        else:
+            raise ValueError(f"no {kind}fet finger leaves room for a pad long along a split column")
+    (nfet, low), (pfet, high) = widest["n"], widest["p"]
+    if high - low < pad_pitch(rules, True) - 1e-9:
+        raise ValueError(f"split column contacts at y = {low:g} and {high:g} um lie under "
+                         f"{pad_pitch(rules, True):g} um apart")
+    return nfet, pfet

@@ -4,16 +4,16 @@ import random
 from collections import defaultdict
 from dataclasses import dataclass, field
 
-from .devices import DiffTerminal, GateTerminal, half_x
+from . import devices
+from .devices import SIDES, DiffTerminal, GateTerminal, half_x
 from .geometry import Rect, box, gaps
 from .rules import track_y
 
 RAILS = {"VGND": 0, "VPWR": -1}
-METAL1 = ("met1", "met1h", "met1v", "mcon")
+METAL1 = ("met1", "met1h", "met1v", "mcon", "gvia")
 # shapes of one net merge on these layers; on the others every pair keeps its spacing
 MERGING = ("li1", "met1", "poly")
-CONTACTS = ("gcon", "hcon")
-SIDES = ("n", "p")
+CONTACTS = ("gcon", "gvia", "hcon")
 RETRIES = 6
 SEED = 20261220
 ATTEMPTS = 4
@@ -70,7 +70,6 @@ class RoutingGrid:
         self.columns = int(round(layout.width / (rules.columns.gate_pitch / 2)))
         self.rows = rules.tracks.met1_count
         self.channel_rows = tuple(rules.tracks.channel_rows)
-        self.contact_y = dict(zip(SIDES, rules.bands.poly_contacts))
         self.contact_row = {"n": self.channel_rows[0], "p": self.channel_rows[-1]}
         self.resources = {}
         self.adjacent = defaultdict(list)
@@ -78,6 +77,7 @@ class RoutingGrid:
         self.rail_nodes = {}
         self.fixed = defaultdict(set)
         self.spacing = spacing_table(rules)
+        self.heights = self._heights()
         self._build()
         self._build_poly()
         self._attach(terminals)
@@ -154,10 +154,46 @@ class RoutingGrid:
                     self._add(("met1h", column, row), [("met1", Rect(x, y - met1 / 2, x2, y + met1 / 2))], 0.5,
                               (("met1", column, row), ("met1", column + 1, row)))
 
-    def _li1_pads(self, x, y):
+    def _heights(self):
+        # every gate column takes its own contact heights from the diffusion drawn around it
+        shapes = devices.diffusion(self.layout, self.rules)
+        heights = {}
+        for column in self.even_columns():
+            for side in SIDES:
+                y = devices.contact_height(self.rules, shapes, self.x(column), side)
+                if y is None:
+                    raise ValueError(f"{self.layout.name}: no room for a poly contact of the {side} gate "
+                                     f"at x = {self.x(column):g}")
+                heights[column, side] = y
+        return heights
+
+    def contact_rows(self, side, y):
+        # the channel row of the side, and the nearest row where the contact lies far from it
+        rows = [self.contact_row[side]]
+        nearest = min(range(1, self.rows - 1), key=lambda row: (abs(self.y(row) - y), row))
+        if nearest not in rows:
+            rows.append(nearest)
+        return rows
+
+    def _li1_pads(self, x, y, row):
         drc = self.rules.drc
         long = drc.licon_size + 2 * drc.li1_licon_enclosure_end
-        return (("w", box(x, y, long, drc.li1_width)), ("t", box(x, y, drc.li1_width, long)))
+        width = drc.li1_width
+        pads = []
+        for variant, pad in (("w", box(x, y, long, width)), ("t", box(x, y, width, long))):
+            shapes = [("li1", pad)]
+            target = None if row is None else self.y(row)
+            if target is not None and (target - width / 2 < pad.y0 - 1e-9 or target + width / 2 > pad.y1 + 1e-9):
+                shapes.append(("li1", Rect(x - width / 2, min(y, target), x + width / 2, max(y, target))))
+            pads.append((variant, shapes))
+        return pads
+
+    def _via(self, x, y, row):
+        drc = self.rules.drc
+        pad = box(x, y, drc.mcon_size + 2 * drc.met1_mcon_enclosure_end, drc.mcon_size + 2 * drc.met1_mcon_enclosure)
+        track = self.y(row)
+        bar = Rect(x - drc.met1_width / 2, min(y, track), x + drc.met1_width / 2, max(y, track))
+        return [("mcon", box(x, y, drc.mcon_size)), ("met1", pad), ("met1", bar)]
 
     def _build_poly(self):
         drc = self.rules.drc
@@ -165,17 +201,24 @@ class RoutingGrid:
         half = drc.licon_size / 2
         across = half + drc.licon_poly_enclosure
         along = half + drc.licon_poly_enclosure_end
+        pads = (("across", along, across), ("along", across, along))
         for column in self.even_columns():
             x = self.x(column)
-            for side, y in self.contact_y.items():
-                row = self.contact_row[side]
+            for side in SIDES:
+                y = self.heights[column, side]
                 self._add(("pnode", column, side), [("poly", box(x, y, width))], 0.2)
-                # a contact on the gate column itself; its pad is long across the column
-                pad = Rect(x - along, y - across, x + along, y + across)
-                for variant, li1 in self._li1_pads(x, y):
-                    self._add(("gcon", column, side, variant),
-                              [("pcon", box(x, y, drc.licon_size)), ("poly", pad), ("li1", li1)], 1.5,
-                              (("pnode", column, side), ("li1", column, row)))
+                # a contact on the gate column itself, its pad long across or along the column, joined
+                # by li1 to a row or by an mcon stacked on it and met1 to a track
+                for pad, reach, rise in pads:
+                    poly = [("pcon", box(x, y, drc.licon_size)), ("poly", Rect(x - reach, y - rise, x + reach, y + rise))]
+                    for row in self.contact_rows(side, y):
+                        for variant, li1 in self._li1_pads(x, y, row):
+                            self._add(("gcon", column, side, pad, variant, row), poly + li1, 1.5,
+                                      (("pnode", column, side), ("li1", column, row)))
+                    for row in self.contact_rows(side, y):
+                        for variant, li1 in self._li1_pads(x, y, None):
+                            self._add(("gvia", column, side, pad, variant, row), poly + li1 + self._via(x, y, row),
+                                      3.0, (("pnode", column, side), ("met1", column, row)))
                 # or on a head in the contact column beside it, long along the column where it meets no
                 # gate beyond, so that a split gate can take both heads
                 for step in (-1, 1):
@@ -183,21 +226,34 @@ class RoutingGrid:
                     for variant, reach, rise in (("t", across, along), ("w", along, across)):
                         head = Rect(min(x, xh - reach), y - rise, max(x, xh + reach), y + rise)
                         self._add(("head", column, step, side, variant), [("poly", head)], 1.5,
-                                  (("pnode", column, side), ("hpad", column + step, side)))
+                                  (("pnode", column, side), ("hpad", column + step, side, column)))
+                    self._add(("hpad", column + step, side, column), [], 0.0)
+                    for row in self.contact_rows(side, y):
+                        for variant, li1 in self._li1_pads(xh, y, row):
+                            self._add(("hcon", column + step, side, column, variant, row),
+                                      [("pcon", box(xh, y, drc.licon_size))] + li1, 0.5,
+                                      (("hpad", column + step, side, column), ("li1", column + step, row)))
                 if column + 2 < self.columns - 1:
-                    self._add(("polyh", column, side),
-                              [("poly", Rect(x, y - width / 2, self.x(column + 2), y + width / 2))], 1.5,
+                    # joined at the height nearer the side's diffusion, with a jog on the other column
+                    other = self.heights[column + 2, side]
+                    level = min(y, other) if side == "n" else max(y, other)
+                    x2 = self.x(column + 2)
+                    shapes = [("poly", Rect(x, level - width / 2, x2, level + width / 2))]
+                    for xj, yj in ((x, y), (x2, other)):
+                        if abs(yj - level) > 1e-9:
+                            shapes.append(("poly", Rect(xj - width / 2, min(yj, level) - width / 2,
+                                                        xj + width / 2, max(yj, level) + width / 2)))
+                    self._add(("polyh", column, side), shapes, 1.5,
                               (("pnode", column, side), ("pnode", column + 2, side)))
-            low, high = self.contact_y["n"], self.contact_y["p"]
+            low, high = self.heights[column, "n"], self.heights[column, "p"]
             self._add(("polyv", column), [("poly", Rect(x - width / 2, low - width / 2, x + width / 2, high + width / 2))],
                       0.5, (("pnode", column, "n"), ("pnode", column, "p")))
-        for column in self.odd_columns():
-            x = self.x(column)
-            for side, y in self.contact_y.items():
-                self._add(("hpad", column, side), [], 0.0)
-                for variant, li1 in self._li1_pads(x, y):
-                    self._add(("hcon", column, side, variant), [("pcon", box(x, y, drc.licon_size)), ("li1", li1)],
-                              0.5, (("hpad", column, side), ("li1", column, self.contact_row[side])))
+
+    def contact_point(self, key):
+        # (x, y) of the licon of a gcon or hcon
+        if key[0] in ("gcon", "gvia"):
+            return self.x(key[1]), self.heights[key[1], key[2]]
+        return self.x(key[1]), self.heights[key[3], key[2]]
 
     def _attach(self, terminals):
         drc = self.rules.drc
@@ -225,7 +281,7 @@ class RoutingGrid:
                 if key not in self.resources:
                     self._add(key, [], 0.0)
                 x = self.x(terminal.column)
-                y = self.contact_y[terminal.kind]
+                y = self.heights[terminal.column, terminal.kind]
                 if terminal.kind == "n":
                     stub = Rect(x - drc.poly_width / 2, terminal.poly.y1, x + drc.poly_width / 2, y + drc.poly_width / 2)
                 else:
@@ -609,7 +665,7 @@ class Router:
             columns = [t[2] for t in grid.terminals.get(net, []) if t[0] != "pin"]
             return (net not in RAILS, min(columns, default=0), max(columns, default=0), net)
 
-        vertical = {"li1v", "mcon", "polyv", "stub", "head", "gcon", "hcon", "link", "access"}
+        vertical = {"li1v", "mcon", "polyv", "stub", "head", "gcon", "gvia", "hcon", "link", "access"}
         track_of = {"li1s": "li1h", "met1h": "met1h", "polyh": "polyh"}
         tracks = [("polyh", side) for side in SIDES]
         tracks += [(layer, row) for row in rows for layer in ("li1h", "met1h")
@@ -798,11 +854,16 @@ def _runs(rows):
     return ("rows " if len(rows) > 1 else "row ") + text
 
 
+def _heights(grid, side):
+    values = sorted({grid.heights[key] for key in grid.heights if key[1] == side})
+    return "y = " + ", ".join(f"{y:g}" for y in values)
+
+
 def report(router):
     grid = router.grid
     routed = sum(1 for net in router.nets if net in router.routes and not router.missed(net))
     lines = [f"cell {grid.layout.name}: {grid.columns // 2} sites, channel rows {list(grid.channel_rows)}, "
-             f"poly contacts at y = {', '.join(f'{y:g}' for y in grid.contact_y.values())}"]
+             f"poly contact heights n {_heights(grid, 'n')}, p {_heights(grid, 'p')}"]
     for row in reversed(range(1, grid.rows - 1)):
         spans = []
         for kind, layer, reach in (("li1s", "li1", 1), ("met1h", "met1", 1)):
@@ -822,7 +883,7 @@ def report(router):
             if columns:
                 spans.append(f"{net} {grid.x(columns[0]):.2f}-{grid.x(columns[-1] + 2):.2f}")
         if spans:
-            lines.append(f"  poly y={grid.contact_y[side]:g}: " + "; ".join(spans))
+            lines.append(f"  poly {side}: " + "; ".join(spans))
     for column in grid.odd_columns():
         runs = []
         for net, route in sorted(router.routes.items()):
@@ -832,7 +893,7 @@ def report(router):
         lines.append(f"  column x={grid.x(column):.2f} li1: " + ("; ".join(runs) if runs else "free"))
     for net in sorted(router.routes):
         route = router.routes[net]
-        contacts = sorted(f"({grid.x(k[1]):.2f},{grid.contact_y[k[2]]:g})" for k in route.resources
+        contacts = sorted("({:.2f},{:g})".format(*grid.contact_point(k)) for k in route.resources
                           if k[0] in CONTACTS)
         vias = sum(1 for k in route.resources if k[0] == "mcon")
         points = access_points(grid, router.routes, net)

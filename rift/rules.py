@@ -25,7 +25,7 @@ SCHEMA = {
     "columns": {"gate_pitch": NUMBER, "end_contact_shift": NUMBER},
     "bands": {"ndiff": PAIR, "pdiff": PAIR, "channel": PAIR, "nwell": PAIR,
               "implant_edge": NUMBER, "nsdm_bottom": NUMBER, "psdm_top": NUMBER,
-              "npc": PAIR, "poly_contacts": PAIR, "diff_to_side": NUMBER},
+              "diff_to_side": NUMBER},
     "taps": {"distance": NUMBER, "spacing": NUMBER},
     "devices": {"nfet": TEXT, "pfet": TEXT, "length": NUMBER,
                 "nfet_finger": PAIR, "pfet_finger": PAIR},
@@ -34,7 +34,7 @@ SCHEMA = {
         "sd_extension licon_size licon_space licon_gate_space licon_diff_enclosure "
         "licon_diff_enclosure_end licon_tap_enclosure_end licon_poly_enclosure "
         "licon_poly_enclosure_end poly_licon_diff_space poly_licon_pdiff_space "
-        "npc_enclosure li1_width li1_space li1_licon_enclosure_end li1_area mcon_size "
+        "npc_enclosure npc_gate_space npc_licon_space li1_width li1_space li1_licon_enclosure_end li1_area mcon_size "
         "mcon_space met1_width met1_space met1_mcon_enclosure met1_mcon_enclosure_end "
         "met1_area nwell_width nwell_pdiff_enclosure nwell_ndiff_space nwell_ntap_enclosure "
         "implant_enclosure implant_width").split()},
@@ -126,24 +126,37 @@ def parse(data, source="rules"):
     return rules
 
 
-def _check_poly_contacts(rules, source):
-    # both contacts of a split gate column sit on the column itself, so their pads must fit between the bands
-    drc = rules.drc
-    bands = rules.bands
-    low, high = bands.poly_contacts
+def full_heights(rules):
+    """The poly contact heights of a gate column between fingers that fill their bands."""
+    drc, bands = rules.drc, rules.bands
     half = drc.licon_size / 2
-    where = f"{source}: bands.poly_contacts {list(bands.poly_contacts)}"
+    pdiff = max(drc.poly_licon_diff_space, drc.poly_licon_pdiff_space)
+    return (snap(bands.ndiff[1] + drc.poly_licon_diff_space + half, rules.grid),
+            snap(bands.pdiff[0] - pdiff - half, rules.grid))
+
+
+def pad_pitch(rules, along):
+    """Least distance between the centres of the two contacts of one gate column; pads long along
+    the column need more than pads long across it."""
+    drc = rules.drc
+    enclosure = drc.licon_poly_enclosure_end if along else drc.licon_poly_enclosure
+    return snap(drc.licon_size + 2 * enclosure + drc.poly_space, rules.grid)
+
+
+def _check_poly_contacts(rules, source):
+    # a split column between full fingers still takes both contacts on its own column
+    drc, bands = rules.drc, rules.bands
     tolerance = 1e-9
-    if low - half - bands.ndiff[1] < drc.poly_licon_diff_space - tolerance:
-        raise RuleError(f"{where}: the lower contact lies under {drc.poly_licon_diff_space:g} um from ndiff")
-    if bands.pdiff[0] - high - half < drc.poly_licon_pdiff_space - tolerance:
-        raise RuleError(f"{where}: the upper contact lies under {drc.poly_licon_pdiff_space:g} um from pdiff")
-    pad = drc.licon_size + 2 * drc.licon_poly_enclosure
-    if high - low < pad + drc.poly_space - tolerance:
-        raise RuleError(f"{where}: two contact pads on one gate column need {pad + drc.poly_space:g} um "
-                        f"between centres")
-    if low - half - bands.npc[0] < drc.npc_enclosure - tolerance or bands.npc[1] - high - half < drc.npc_enclosure - tolerance:
-        raise RuleError(f"{where}: bands.npc must enclose both contacts by {drc.npc_enclosure:g} um")
+    low, high = full_heights(rules)
+    need = pad_pitch(rules, False)
+    if high - low < need - tolerance:
+        raise RuleError(f"{source}: the poly contacts beside full fingers lie {high - low:g} um apart at "
+                        f"y = {low:g} and {high:g} um, under the {need:g} um that two pads on one gate column need")
+    for side, space in (("n", drc.npc_gate_space), ("p", drc.npc_gate_space)):
+        gap = low - drc.licon_size / 2 - bands.ndiff[1] if side == "n" else bands.pdiff[0] - high - drc.licon_size / 2
+        if gap - drc.npc_enclosure < space - tolerance:
+            raise RuleError(f"{source}: npc around the {side} contact beside a full finger cannot enclose it by "
+                            f"{drc.npc_enclosure:g} um and keep {space:g} um from the gate")
 
 
 def load(path=None):

@@ -191,6 +191,7 @@ class Outcome:
     hs_sites: int = 0
     drc: str = NOT_RUN
     lvs: str = NOT_RUN
+    empty: int = 0
 
     @property
     def missed(self):
@@ -211,6 +212,8 @@ class Outcome:
                     result.append(f"{check} {status}")
         if self.sites > self.hs_sites:
             result.append(f"{self.sites} sites against {self.hs_sites} for the hs cell")
+        if self.empty:
+            result.append(f"{self.empty} empty site{'s' if self.empty > 1 else ''} in the recipe")
         return result
 
 
@@ -241,8 +244,15 @@ def route_one(name, kit, cells_dir, build, rules_path=None):
     routed = sum(1 for net in result.nets if net in result.routes and not result.missed(net))
     if not result.misses:
         cli.write_views(layout, rules, build, cells_dir, with_mag=False)
-    return Outcome(name, kit, len(result.nets), routed, [tuple(m) for m in result.misses],
-                   layout.info["placement"].sites, len(layout.info["schematic"].devices), round(cpu, 3))
+    placement = layout.info["placement"]
+    return Outcome(name, kit, len(result.nets), routed, [tuple(m) for m in result.misses], placement.sites,
+                   len(layout.info["schematic"].devices), round(cpu, 3), empty=len(empty_sites(placement)))
+
+
+def empty_sites(placement):
+    """Gate columns of the recipe with no finger in either row."""
+    used = {finger.gate for island in placement.islands for finger in island.fingers}
+    return [gate for gate in range(1, placement.sites) if gate not in used]
 
 
 def route_all(entries, cells_dir, build, rules_path=None, jobs=None):
@@ -392,6 +402,8 @@ def _unsaid(outcome, reason):
                 result.append(f"its {check} failure")
     if outcome.sites > outcome.hs_sites and "site" not in reason.lower():
         result.append("its sites over the hs cell's")
+    if outcome.empty and "empty site" not in reason.lower():
+        result.append("its empty sites")
     return result
 
 
@@ -422,10 +434,11 @@ def _cell(text):
 
 
 def table(outcomes):
-    head = ["cell", "nets", "nets routed", "miss list", "sites", "hs sites", "DRC", "LVS", "router CPU s"]
+    head = ["cell", "nets", "nets routed", "miss list", "sites", "empty sites", "hs sites", "DRC", "LVS",
+            "router CPU s"]
     lines = ["| " + " | ".join(head) + " |", "|" + "|".join("---" for _ in head) + "|"]
     for o in outcomes:
-        row = [o.name, o.nets, o.routed, miss_text(o.misses), o.sites, f"{o.hs_sites} ({o.kit})",
+        row = [o.name, o.nets, o.routed, miss_text(o.misses), o.sites, o.empty, f"{o.hs_sites} ({o.kit})",
                o.drc, o.lvs, f"{o.cpu:.1f}"]
         lines.append("| " + " | ".join(_cell(v) for v in row) + " |")
     return "\n".join(lines)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from rift import cli, suite
+from rift import cli, netlist, place, suite
 from rift.suite import Outcome, SuiteError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,10 +13,10 @@ ROUTER = CASES / "router"
 LEF, TLEF = CASES / "suite_hs.lef", CASES / "suite_hs.tlef"
 
 
-def outcome(name, sites=4, hs_sites=5, misses=(), drc="pass", lvs="pass", transistors=6, cpu=1.0):
+def outcome(name, sites=4, hs_sites=5, misses=(), drc="pass", lvs="pass", transistors=6, cpu=1.0, empty=0):
     misses = list(misses)
     return Outcome(name, f"kit_{name}", 6, 6 - len(misses), misses, sites, transistors, cpu, hs_sites,
-                   suite.NOT_RUN if misses else drc, suite.NOT_RUN if misses else lvs)
+                   suite.NOT_RUN if misses else drc, suite.NOT_RUN if misses else lvs, empty)
 
 
 def test_hs_cell_in_whole_sites():
@@ -142,6 +142,32 @@ def test_cells_off_the_aim():
     assert outcome("rt_a", sites=6, hs_sites=5).shortfalls() == ["6 sites against 5 for the hs cell"]
     assert outcome("rt_a", lvs="fail").shortfalls() == ["LVS fail"]
     assert outcome("rt_a", misses=[("A", "no path")]).shortfalls() == ["missed A (no path)"]
+    assert outcome("rt_a", empty=1).shortfalls() == ["1 empty site in the recipe"]
+    assert outcome("rt_a", empty=2, sites=6).shortfalls() == ["6 sites against 5 for the hs cell",
+                                                              "2 empty sites in the recipe"]
+
+
+def test_row_must_say_the_cell_keeps_an_empty_site(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("plan:suite:rt_bad  routes only with a gap between its split columns\n")
+    rows = suite.read_pending(path)
+    problems = suite.reconcile([outcome("rt_bad", empty=1)], rows)
+    assert problems == ["signoff/pending line 1: the row plan:suite:rt_bad does not give its empty sites"]
+    path.write_text("plan:suite:rt_bad  routes only with one empty site between its split columns\n")
+    assert suite.reconcile([outcome("rt_bad", empty=1)], suite.read_pending(path)) == []
+    problems = suite.reconcile([outcome("rt_bad")], suite.read_pending(path))
+    assert problems == ["signoff/pending line 1: stale row plan:suite:rt_bad: rt_bad meets the aim"]
+
+
+@pytest.mark.parametrize("rows, empty", [
+    ({"n": "XN1 . XN2", "p": "XP1 . XP2"}, [2]),
+    ({"n": "XN1 . XN2", "p": "XP1 XP2 ."}, []),
+    ({"n": "XN1 XN2 .", "p": "XP1 XP2 ."}, [3]),
+    ({"n": ". XN1 XN2", "p": "XP1 XP2 ."}, []),
+], ids=["both rows", "n row only", "trailing", "offset"])
+def test_empty_sites_are_columns_with_no_finger_in_either_row(rules, rows, empty):
+    schematic = netlist.read(CASES / "gen_buf.spice", rules)
+    assert suite.empty_sites(place.place(schematic, {"rows": rows}, rules)) == empty
 
 
 def test_report_statuses():
@@ -217,9 +243,10 @@ def test_table_and_totals_with_unequal_values():
              outcome("rt_e", sites=7, hs_sites=8, transistors=12, misses=[("A", "no path"), ("B", "no path")])]
     text = suite.table(cells)
     lines = text.splitlines()
-    assert lines[0] == "| cell | nets | nets routed | miss list | sites | hs sites | DRC | LVS | router CPU s |"
-    assert lines[2] == "| rt_a | 6 | 6 | none | 4 | 5 (kit_rt_a) | pass | pass | 1.2 |"
-    assert lines[6] == ("| rt_e | 6 | 4 | A (no path); B (no path) | 7 | 8 (kit_rt_e) | not run (missed) "
+    assert lines[0] == ("| cell | nets | nets routed | miss list | sites | empty sites | hs sites | DRC | LVS "
+                        "| router CPU s |")
+    assert lines[2] == "| rt_a | 6 | 6 | none | 4 | 0 | 5 (kit_rt_a) | pass | pass | 1.2 |"
+    assert lines[6] == ("| rt_e | 6 | 4 | A (no path); B (no path) | 7 | 0 | 8 (kit_rt_e) | not run (missed) "
                         "| not run (missed) | 1.0 |")
     assert suite.summary(cells) == [
         "3 of 5 suite cells routed clean; their total sites 21 against 29 for the same hs cells",
