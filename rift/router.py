@@ -1,7 +1,7 @@
 import heapq
 import itertools
 import random
-from collections import defaultdict
+from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 
 from .devices import DiffTerminal, GateTerminal, half_x
@@ -265,39 +265,46 @@ class RoutingGrid:
         space = {}
         for (a, b), value in table.items():
             space[(a, b)] = space[(b, a)] = value
-        limit = max(table.values())
-        items = [(key, layer, rect) for key, r in self.resources.items() for layer, rect in r.shapes]
-        buckets = defaultdict(list)
-        for item in items:
-            rect = item[2]
-            for cell in range(int((rect.x0 - limit) // 0.5), int((rect.x1 + limit) // 0.5) + 1):
-                buckets[cell].append(item)
+        by_layer = defaultdict(list)
+        for key, resource in self.resources.items():
+            for layer, rect in resource.shapes:
+                by_layer[layer].append((rect.x0, rect.x1, rect.y0, rect.y1, key, layer, rect))
+        names = {}
         relations = {}
-        for bucket in buckets.values():
-            for (ka, la, ra), (kb, lb, rb) in itertools.combinations(bucket, 2):
-                if ka == kb:
-                    continue
-                rule = space.get((la, lb))
-                if rule is None:
-                    continue
-                gap = ra.gap(rb)
-                if la == lb and la in MERGING:
-                    if gap <= 1e-9:
-                        kind = "touch"
-                    elif gap < rule - 1e-9:
-                        kind = "near"
+        for first, second in sorted({tuple(sorted(pair)) for pair in space}):
+            rule = space[(first, second)]
+            items = by_layer[first] if first == second else by_layer[first] + by_layer[second]
+            items = sorted(items, key=lambda item: item[0])
+            # a sweep along x; shapes further apart than the rule in x or in y never relate
+            for i, (x0, x1, y0, y1, ka, la, ra) in enumerate(items):
+                reach = x1 + rule
+                for j in range(i + 1, len(items)):
+                    _, _, low, high, kb, lb, rb = items[j]
+                    if items[j][0] > reach:
+                        break
+                    if low > y1 + rule or y0 > high + rule or ka == kb or (la == lb and first != second):
+                        continue
+                    gap = ra.gap(rb)
+                    if la == lb and la in MERGING:
+                        if gap <= 1e-9:
+                            kind = "touch"
+                        elif gap < rule - 1e-9:
+                            kind = "near"
+                        else:
+                            continue
+                    elif gap < rule - 1e-9 or (la == lb and ra.overlaps(rb)):
+                        kind = "hard"
                     else:
                         continue
-                elif gap < rule - 1e-9 or (la == lb and ra.overlaps(rb)):
-                    kind = "hard"
-                else:
-                    continue
-                pair = (ka, kb) if repr(ka) < repr(kb) else (kb, ka)
-                relation = relations.setdefault(pair, {"touch": set(), "near": set(), "hard": False})
-                if kind == "hard":
-                    relation["hard"] = True
-                else:
-                    relation[kind].add(la)
+                    for key in (ka, kb):
+                        if key not in names:
+                            names[key] = repr(key)
+                    pair = (ka, kb) if names[ka] < names[kb] else (kb, ka)
+                    relation = relations.setdefault(pair, {"touch": set(), "near": set(), "hard": False})
+                    if kind == "hard":
+                        relation["hard"] = True
+                    else:
+                        relation[kind].add(la)
         return relations
 
     def _conflicts(self):
@@ -314,6 +321,7 @@ class RoutingGrid:
             for layer in relation["touch"]:
                 touching[ka, layer].add(kb)
                 touching[kb, layer].add(ka)
+        merged = {}
         for (ka, kb), relation in sorted(relations.items(), key=repr):
             a, b = self.resources[ka], self.resources[kb]
             if a.fixed and b.fixed:
@@ -327,7 +335,7 @@ class RoutingGrid:
                 elif other.owner != fixed.owner:
                     other.blocked = True
                 if relation["near"] and not relation["hard"]:
-                    other.near[fixed.key] = self._bridges(other, fixed, relation["near"], touching)
+                    other.near[fixed.key] = self._bridges(other, fixed, relation["near"], touching, merged)
                 continue
             a.conflicts.add(kb)
             b.conflicts.add(ka)
@@ -337,7 +345,7 @@ class RoutingGrid:
                 a.hard.add(kb)
                 b.hard.add(ka)
             elif relation["near"]:
-                bridges = self._bridges(a, b, relation["near"], touching)
+                bridges = self._bridges(a, b, relation["near"], touching, merged)
                 a.near[kb] = bridges
                 b.near[ka] = bridges
         # a pin access point and the net's own met1 over it exclude each other
@@ -357,8 +365,9 @@ class RoutingGrid:
                     if rect.x0 < space / 2 - 1e-9 or rect.x1 > self.layout.width - space / 2 + 1e-9:
                         resource.blocked = True
 
-    def _bridges(self, a, b, layers, touching):
-        # resources that join a and b into one shape with no notch on each layer where they are near
+    def _bridges(self, a, b, layers, touching, merged):
+        # resources that join a and b into one shape with no notch on each layer where they are near;
+        # merged keeps the verdict on each set of shapes, which recurs among bridges of equal shape
         found = []
         candidates = None
         for layer in sorted(layers):
@@ -368,8 +377,13 @@ class RoutingGrid:
             bridge = self.resources[key]
             if bridge.fixed or bridge.virtual:
                 continue
-            if all(not gaps([r for part in (a, b, bridge) for lay, r in part.shapes if lay == layer],
-                            self.spacing[(layer, layer)]) for layer in layers):
+            for layer in layers:
+                shapes = frozenset(r for part in (a, b, bridge) for lay, r in part.shapes if lay == layer)
+                if (layer, shapes) not in merged:
+                    merged[layer, shapes] = not gaps(shapes, self.spacing[(layer, layer)])
+                if not merged[layer, shapes]:
+                    break
+            else:
                 found.append(key)
         return frozenset(found)
 
@@ -393,6 +407,12 @@ class Router:
         self.log = []
         self.seed = SEED
         self.attempts = 0
+        self._open = {}
+        self._checks = defaultdict(dict)
+        self._links = defaultdict(dict)
+        self._load = Counter()
+        self._pairs = {}
+        self._counted = {}
 
     def terminal_sets(self, net):
         # (order, nodes): devices left to right, then rails and pins; the first device seeds the tree
@@ -410,44 +430,89 @@ class Router:
                 users[key].add(net)
         return users
 
-    def _crowding(self, users):
-        # other nets' use of each resource and of the resources it conflicts with, which are symmetric
-        crowd = defaultdict(int)
-        for key, nets in users.items():
-            crowd[key] += len(nets)
-            for other in self.grid.resources[key].conflicts:
-                crowd[other] += len(nets)
-        return crowd
+    def _crowding(self, net):
+        # other nets' use of each resource and of the resources it conflicts with, which are symmetric; the
+        # sum over all routes follows the routes as they change and holds until they change again
+        load = self._load
+        for name, (route, counts) in list(self._counted.items()):
+            if self.routes.get(name) is not route:
+                del self._counted[name]
+                load.subtract(counts)
+        resources = self.grid.resources
+        for name, route in self.routes.items():
+            if name not in self._counted:
+                conflicts = itertools.chain.from_iterable(resources[key].conflicts for key in route.resources)
+                counts = Counter(itertools.chain(route.resources, conflicts))
+                self._counted[name] = (route, counts)
+                load.update(counts)
+        own = self._counted.get(net)
+        return load - own[1] if own else load
 
-    @staticmethod
-    def _covers_own_access(resource, tree):
-        # a net's own met1 over its pin access point hides the pin as much as a foreign one
-        return not resource.guards.isdisjoint(tree)
+    def _usable(self, net):
+        keys = self._open.get(net)
+        if keys is None:
+            grid = self.grid
+            keys = self._open[net] = frozenset(key for key in grid.resources if grid.usable(key, net))
+        return keys
+
+    def _rules(self, net, key):
+        # (hard and near keys, hard keys, bridge sets to drawn neighbours that the net cannot draw itself,
+        # bridges by near key) of a resource
+        checks = self._checks[net]
+        found = checks.get(key)
+        if found is None:
+            grid = self.grid
+            resource = grid.resources[key]
+            fixed = grid.fixed[net]
+            usable = self._usable(net)
+            needed = []
+            near = {}
+            for other, bridges in resource.near.items():
+                if other in fixed:
+                    if usable.isdisjoint(bridges):
+                        needed.append(bridges)
+                else:
+                    near[other] = bridges
+            hard = frozenset(resource.hard)
+            found = (hard.union(near), hard, tuple(needed), near)
+            checks[key] = found
+        return found
+
+    def _steps(self, net, node):
+        # (edge, node beyond, edge cost, node cost, edge guards) for each edge at a node that the net may
+        # take, in grid order
+        links = self._links[net]
+        found = links.get(node)
+        if found is None:
+            resources = self.grid.resources
+            usable = self._usable(net)
+            found = []
+            for edge in self.grid.adjacent.get(node, ()):
+                resource = resources[edge]
+                other = resource.ends[0] if resource.ends[1] == node else resource.ends[1]
+                if edge in usable and other in usable:
+                    found.append((edge, other, resource.cost, resources[other].cost, resource.guards))
+            found = links[node] = tuple(found)
+        return found
 
     def _legal(self, net, key, tree, trail=frozenset(), step=()):
         # shapes of one net that come closer than their spacing without touching need a bridge; a drawn
         # shape's bridge may still come later in the path, which the check of the finished tree judges
-        grid = self.grid
-        resource = grid.resources[key]
-        for other in resource.hard:
-            if other in tree or other in trail or other in step:
+        watch, hard, needed, near = self._checks[net].get(key) or self._rules(net, key)
+        for taken in (tree, trail, step):
+            if not watch.isdisjoint(taken):
+                for other in watch.intersection(taken):
+                    if other in hard:
+                        return False
+                    bridges = near[other]
+                    if bridges.isdisjoint(tree) and bridges.isdisjoint(trail) and bridges.isdisjoint(step):
+                        return False
+        for bridges in needed:
+            if bridges.isdisjoint(tree) and bridges.isdisjoint(trail) and bridges.isdisjoint(step):
                 return False
-        fixed = grid.fixed[net]
-        for other, bridges in resource.near.items():
-            if other in fixed:
-                for bridge in bridges:
-                    if bridge in tree or bridge in trail or bridge in step or grid.usable(bridge, net):
-                        break
-                else:
-                    return False
-            elif other in tree or other in trail or other in step:
-                for bridge in bridges:
-                    if bridge in tree or bridge in trail or bridge in step:
-                        break
-                else:
-                    return False
         banned = self.banned.get(net)
         if banned:
+            fixed = self.grid.fixed[net]
             for other in banned.get(key, ()):
                 if other in tree or other in trail or other in step or other in fixed:
                     return False
@@ -455,7 +520,11 @@ class Router:
 
     def _path(self, net, tree, targets, allowed, crowd, pressure, hard):
         # multi-source dijkstra over nodes and edges
-        grid = self.grid
+        legal = self._legal
+        rules = self._checks[net]
+        banned = self.banned.get(net)
+        history = self.history
+        infinite = float("inf")
         best = {}
         heap = []
         counter = itertools.count()
@@ -463,38 +532,53 @@ class Router:
             best[node] = 0.0
             heapq.heappush(heap, (0.0, next(counter), node))
         came = {}
+        # a settled node's way back to the tree extends the one of the node it was reached from, which
+        # settled before it and whose way no later step can shorten
+        trails = {}
+        empty = frozenset()
         while heap:
             cost, _, node = heapq.heappop(heap)
-            if cost > best.get(node, float("inf")) + 1e-12:
+            if cost > best.get(node, infinite) + 1e-12:
                 continue
             if node in targets and node not in tree:
                 return self._trail(node, tree, came)
-            trail = set(self._trail(node, tree, came))
-            for edge in grid.adjacent.get(node, ()):
-                if not allowed(edge) or not grid.usable(edge, net):
+            trail = trails[node] = empty if node in tree else None
+            for edge, other, edge_cost, other_cost, guards in self._steps(net, node):
+                # no step lowers the cost of a settled node, as costs only grow along the heap
+                if other in trails or not allowed(edge):
                     continue
-                resource = grid.resources[edge]
-                other = resource.ends[0] if resource.ends[1] == node else resource.ends[1]
-                if not grid.usable(other, net):
-                    continue
-                if self._covers_own_access(resource, tree):
-                    continue
-                step = (edge, other)
-                if any(key not in tree and not self._legal(net, key, tree, trail, step) for key in step):
-                    continue
+                # the cost goes first as the cheaper test; a step that cannot lower the best is dropped
+                # whether it is legal or not
                 total = cost
+                if edge not in tree:
+                    used = crowd.get(edge, 0)
+                    if used and hard:
+                        continue
+                    total += edge_cost * (1.0 + history.get(edge, 0.0)) * (1.0 + pressure * used)
+                if other not in tree:
+                    used = crowd.get(other, 0)
+                    if used and hard:
+                        continue
+                    total += other_cost * (1.0 + history.get(other, 0.0)) * (1.0 + pressure * used)
+                if total >= best.get(other, infinite) - 1e-12:
+                    continue
+                # a net's own met1 over its pin access point hides the pin as much as a foreign one
+                if guards and not guards.isdisjoint(tree):
+                    continue
+                if trail is None:
+                    edge_in, previous = came[node]
+                    trail = trails[node] = trails[previous] | {node, edge_in}
+                # the common case where no rule can bite is settled here, the rest by _legal
+                step = (edge, other)
                 for key in step:
                     if key in tree:
                         continue
-                    used = crowd.get(key, 0)
-                    if used and hard:
-                        total = None
-                        break
-                    base = grid.resources[key].cost
-                    total += base * (1.0 + self.history[key]) * (1.0 + pressure * used)
-                if total is None:
-                    continue
-                if total < best.get(other, float("inf")) - 1e-12:
+                    watch, _, needed, _ = rules.get(key) or self._rules(net, key)
+                    if needed or (banned and key in banned) or not (
+                            watch.isdisjoint(tree) and watch.isdisjoint(trail) and watch.isdisjoint(step)):
+                        if not legal(net, key, tree, trail, step):
+                            break
+                else:
                     best[other] = total
                     came[other] = (edge, node)
                     heapq.heappush(heap, (total, next(counter), other))
@@ -516,17 +600,28 @@ class Router:
         keys = order(tree)
         fixed = grid.fixed[net]
         for key in keys:
-            resource = grid.resources[key]
-            if resource.virtual:
-                continue
-            for other in order(resource.hard):
-                if other in tree and repr(key) < repr(other):
+            pairs = self._pairs.get(key)
+            if pairs is None:
+                pairs = self._pairs[key] = self._partners(key)
+            hard, near = pairs
+            for other in hard:
+                if other in tree:
                     found.append((key, other))
-            for other, bridges in sorted(resource.near.items(), key=repr):
-                if (other in tree and repr(key) < repr(other)) or other in fixed:
-                    if not any(bridge in tree for bridge in bridges):
+            for other, bridges, later in near:
+                if (later and other in tree) or other in fixed:
+                    if bridges.isdisjoint(tree):
                         found.append((key, other))
         return found
+
+    def _partners(self, key):
+        # hard keys that sort after the key, and near keys with their bridges and whether they sort after
+        resource = self.grid.resources[key]
+        if resource.virtual:
+            return (), ()
+        name = repr(key)
+        hard = tuple(other for other in order(resource.hard) if name < repr(other))
+        near = tuple((other, bridges, name < repr(other)) for other, bridges in sorted(resource.near.items(), key=repr))
+        return hard, near
 
     def route_net(self, net, options, pressure, hard):
         for _ in range(RETRIES):
@@ -551,7 +646,7 @@ class Router:
             return Route(net, set(), "none")
         if not sets:
             return None
-        crowd = self._crowding(self._users(net))
+        crowd = self._crowding(net)
         rail = set(self.grid.rail_nodes[net]) if net in RAILS else set()
         if rail:
             # every rail node is joined by the rail itself, so each terminal drops to it on its own
@@ -656,13 +751,17 @@ class Router:
 
     def overused(self):
         users = self._users(None)
+        resources = self.grid.resources
         bad = set()
         for key, nets in users.items():
             if len(nets) > 1:
                 bad.add(key)
-            for other in self.grid.resources[key].conflicts:
-                if users.get(other, set()) - nets:
+                continue
+            for other in resources[key].conflicts:
+                others = users.get(other)
+                if others and not others <= nets:
                     bad.add(key)
+                    break
         return bad
 
     def run(self):
