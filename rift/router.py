@@ -478,11 +478,11 @@ class Router:
             checks[key] = found
         return found
 
-    def _steps(self, net, node):
-        # (edge, node beyond, edge cost, node cost, edge guards) for each edge at a node that the net may
-        # take, in grid order
+    def _steps(self, net, node, entry):
+        # (edge, node beyond, edge cost, node cost, edge guards, edge watch, node watch) for each edge at a
+        # node that the net may take, in grid order, with the edge the path came in by if any
         links = self._links[net]
-        found = links.get(node)
+        found = links.get((node, entry))
         if found is None:
             resources = self.grid.resources
             usable = self._usable(net)
@@ -491,21 +491,32 @@ class Router:
                 resource = resources[edge]
                 other = resource.ends[0] if resource.ends[1] == node else resource.ends[1]
                 if edge in usable and other in usable:
-                    found.append((edge, other, resource.cost, resources[other].cost, resource.guards))
-            found = links[node] = tuple(found)
+                    taken = (node, edge, other) if entry is None else (node, entry, edge, other)
+                    found.append((edge, other, resource.cost, resources[other].cost, resource.guards,
+                                  self._watch(net, edge, taken), self._watch(net, other, taken)))
+            found = links[node, entry] = tuple(found)
         return found
+
+    def _watch(self, net, key, taken):
+        # keys that may break a rule of the key on a path that holds the taken keys, which bridge some near
+        # pairs already; None leaves the whole check to _legal
+        _, hard, needed, near = self._rules(net, key)
+        watch = hard.union(other for other, bridges in near.items() if bridges.isdisjoint(taken))
+        if needed or not watch.isdisjoint(taken):
+            return None
+        return watch
 
     def _legal(self, net, key, tree, trail=frozenset(), step=()):
         # shapes of one net that come closer than their spacing without touching need a bridge; a drawn
         # shape's bridge may still come later in the path, which the check of the finished tree judges
-        watch, hard, needed, near = self._checks[net].get(key) or self._rules(net, key)
-        for taken in (tree, trail, step):
+        watch, hard, needed, near = self._rules(net, key)
+        for taken in (trail, tree, step):
             if not watch.isdisjoint(taken):
                 for other in watch.intersection(taken):
                     if other in hard:
                         return False
                     bridges = near[other]
-                    if bridges.isdisjoint(tree) and bridges.isdisjoint(trail) and bridges.isdisjoint(step):
+                    if bridges.isdisjoint(trail) and bridges.isdisjoint(tree) and bridges.isdisjoint(step):
                         return False
         for bridges in needed:
             if bridges.isdisjoint(tree) and bridges.isdisjoint(trail) and bridges.isdisjoint(step):
@@ -521,7 +532,6 @@ class Router:
     def _path(self, net, tree, targets, allowed, crowd, pressure, hard):
         # multi-source dijkstra over nodes and edges
         legal = self._legal
-        rules = self._checks[net]
         banned = self.banned.get(net)
         history = self.history
         infinite = float("inf")
@@ -542,8 +552,13 @@ class Router:
                 continue
             if node in targets and node not in tree:
                 return self._trail(node, tree, came)
-            trail = trails[node] = empty if node in tree else None
-            for edge, other, edge_cost, other_cost, guards in self._steps(net, node):
+            if node in tree:
+                trail = trails[node] = empty
+                entry = None
+            else:
+                trail = trails[node] = None
+                entry = came[node][0]
+            for edge, other, edge_cost, other_cost, guards, edge_watch, other_watch in self._steps(net, node, entry):
                 # no step lowers the cost of a settled node, as costs only grow along the heap
                 if other in trails or not allowed(edge):
                     continue
@@ -570,18 +585,19 @@ class Router:
                     trail = trails[node] = trails[previous] | {node, edge_in}
                 # the common case where no rule can bite is settled here, the rest by _legal
                 step = (edge, other)
-                for key in step:
-                    if key in tree:
-                        continue
-                    watch, _, needed, _ = rules.get(key) or self._rules(net, key)
-                    if needed or (banned and key in banned) or not (
-                            watch.isdisjoint(tree) and watch.isdisjoint(trail) and watch.isdisjoint(step)):
-                        if not legal(net, key, tree, trail, step):
-                            break
-                else:
-                    best[other] = total
-                    came[other] = (edge, node)
-                    heapq.heappush(heap, (total, next(counter), other))
+                if edge not in tree:
+                    if edge_watch is None or (banned and edge in banned) or not (
+                            edge_watch.isdisjoint(trail) and edge_watch.isdisjoint(tree)):
+                        if not legal(net, edge, tree, trail, step):
+                            continue
+                if other not in tree:
+                    if other_watch is None or (banned and other in banned) or not (
+                            other_watch.isdisjoint(trail) and other_watch.isdisjoint(tree)):
+                        if not legal(net, other, tree, trail, step):
+                            continue
+                best[other] = total
+                came[other] = (edge, node)
+                heapq.heappush(heap, (total, next(counter), other))
         return None
 
     @staticmethod
