@@ -412,6 +412,7 @@ class Router:
         self._links = defaultdict(dict)
         self._load = Counter()
         self._pairs = {}
+        self._watches = {}
         self._counted = {}
 
     def terminal_sets(self, net):
@@ -499,11 +500,18 @@ class Router:
 
     def _watch(self, net, key, taken):
         # keys that may break a rule of the key on a path that holds the taken keys, which bridge some near
-        # pairs already; None leaves the whole check to _legal
-        _, hard, needed, near = self._rules(net, key)
-        watch = hard.union(other for other, bridges in near.items() if bridges.isdisjoint(taken))
-        if needed or not watch.isdisjoint(taken):
+        # pairs already; None leaves the whole check to _legal. Drawn shapes stay in the watch of every
+        # net, as no path takes them.
+        if self._rules(net, key)[2]:
             return None
+        watch = self._watches.get((key, taken), self._watches)
+        if watch is self._watches:
+            resource = self.grid.resources[key]
+            watch = frozenset(resource.hard).union(
+                other for other, bridges in resource.near.items() if bridges.isdisjoint(taken))
+            if not watch.isdisjoint(taken):
+                watch = None
+            self._watches[key, taken] = watch
         return watch
 
     def _legal(self, net, key, tree, trail=frozenset(), step=()):
@@ -532,6 +540,7 @@ class Router:
     def _path(self, net, tree, targets, allowed, crowd, pressure, hard):
         # multi-source dijkstra over nodes and edges
         legal = self._legal
+        links = self._links[net]
         banned = self.banned.get(net)
         history = self.history
         infinite = float("inf")
@@ -558,7 +567,10 @@ class Router:
             else:
                 trail = trails[node] = None
                 entry = came[node][0]
-            for edge, other, edge_cost, other_cost, guards, edge_watch, other_watch in self._steps(net, node, entry):
+            steps = links.get((node, entry))
+            if steps is None:
+                steps = self._steps(net, node, entry)
+            for edge, other, edge_cost, other_cost, guards, edge_watch, other_watch in steps:
                 # no step lowers the cost of a settled node, as costs only grow along the heap
                 if other in trails or not allowed(edge):
                     continue
