@@ -83,6 +83,15 @@ class RoutingGrid:
         self._attach(terminals)
         self._add_fixed()
         self._conflicts()
+        self._npc()
+
+    def _npc(self):
+        # a poly contact that the npc of the drawn devices cannot enclose is never offered
+        pieces = devices.npc_band(self.rules, self.layout)
+        for resource in self.resources.values():
+            licons = [rect for layer, rect in resource.shapes if layer == "pcon"]
+            if licons and devices.unenclosed(self.rules, pieces, licons):
+                resource.blocked = True
 
     # grid positions
     def x(self, column):

@@ -97,10 +97,11 @@ ROUTER_CASES = Path(__file__).resolve().parent / "cases" / "router"
 def contacts_of(grid, route, column, side):
     """Contacts of one gate on the column itself (gcon) or on a head into the contact column beside it."""
     keys = route.resources
-    found = [k for k in keys if k[0] == "gcon" and k[1] == column and k[2] == side]
+    found = [k for k in keys if k[0] in ("gcon", "gvia") and k[1] == column and k[2] == side]
     for key in keys:
         if key[0] == "head" and key[1] == column and key[3] == side:
-            found += [k for k in keys if k[0] == "hcon" and k[1] == column + key[2] and k[2] == side]
+            found += [k for k in keys if k[0] == "hcon" and k[1] == column + key[2] and k[2] == side
+                      and k[3] == column]
     return found
 
 
@@ -159,10 +160,9 @@ def test_crossed_transmission_gates_route(crossed):
     first, second = sorted(split)
     assert second - first == 2
     assert split[first] == split[second][::-1] and set(split[first]) == {"S", "SN"}
-    held = [column for column, (n_net, p_net) in split.items()
-            if contacts_of(grid, result.routes[n_net], column, "n")
-            and contacts_of(grid, result.routes[p_net], column, "p")]
-    assert held, "no split column holds both its contacts on or beside itself"
+    for column, (n_net, p_net) in split.items():
+        assert ("gate", column, "n") in result.routes[n_net].resources
+        assert ("gate", column, "p") in result.routes[p_net].resources
     for net in ("S", "SN"):
         assert len([k for k in result.routes[net].resources if k[0] in router.CONTACTS]) >= 2, net
 

@@ -105,74 +105,67 @@ def test_missing_file_is_named(cases):
         rule_table.load(path)
 
 
-# bands.poly_contacts: two contact heights between the diffusions, inside npc
+# poly contact heights beside full fingers, and npc around them
 
-CONTACTS = re.escape("bands.poly_contacts")
-
-
-def test_real_poly_contacts_sit_on_every_limit(rules):
-    # the table's values are the tightest the checks allow; the limits below move one grid step past them
-    drc, bands = rules.drc, rules.bands
-    low, high = bands.poly_contacts
-    half = drc.licon_size / 2
+def test_real_heights_beside_full_fingers_sit_on_the_limits(rules):
+    low, high = rule_table.full_heights(rules)
     assert (low, high) == (1.225, 1.71)
-    assert low - half - bands.ndiff[1] == close(drc.poly_licon_diff_space, abs=1e-9)
-    assert bands.pdiff[0] - high - half == close(drc.poly_licon_pdiff_space, abs=1e-9)
-    assert low - half - bands.npc[0] == close(drc.npc_enclosure, abs=1e-9)
-    assert bands.npc[1] - high - half == close(drc.npc_enclosure, abs=1e-9)
+    # two pads long across the column fit with 5 nm to spare, and npc meets npc.4 exactly
+    assert high - low == close(rule_table.pad_pitch(rules, False) + 0.005, abs=1e-9)
+    drc = rules.drc
+    assert low - drc.licon_size / 2 - drc.npc_enclosure - rules.bands.ndiff[1] == close(drc.npc_gate_space, abs=1e-9)
 
 
 @pytest.mark.parametrize("edits", [
-    {"bands.poly_contacts": [1.225, 1.71]},
-    {"bands.ndiff": [0.30, 0.95]},
-    {"bands.pdiff": [2.03, 3.03]},
-    {"bands.poly_contacts": [1.225, 1.705]},
-    {"bands.poly_contacts": [1.23, 1.71], "bands.npc": [1.045, 1.895]},
-    {"bands.poly_contacts": [1.225, 1.705], "bands.npc": [1.04, 1.89]},
-    {"bands.poly_contacts": [1.225, 1.70], "drc.poly_space": 0.205},
-], ids=["table", "ndiff top", "pdiff bottom", "pads 0.48 apart", "npc low", "npc high", "smaller poly space"])
-def test_poly_contacts_just_inside_the_limits_load(rule_data, edits):
+    {},
+    {"bands.ndiff": [0.30, 0.955]},
+    {"bands.pdiff": [2.025, 3.03]},
+    {"bands.ndiff": [0.30, 0.96], "drc.poly_space": 0.205},
+    {"drc.npc_enclosure": 0.095, "drc.npc_gate_space": 0.095},
+], ids=["table", "ndiff top", "pdiff bottom", "smaller poly space", "npc enclosure for space"])
+def test_heights_just_inside_the_limits_load(rule_data, edits):
     for path, value in edits.items():
         edit(rule_data, path, value)
     rules = rule_table.parse(rule_data)
-    assert list(rules.bands.poly_contacts) == rule_data["bands"]["poly_contacts"]
+    assert rule_table.full_heights(rules)[1] - rule_table.full_heights(rules)[0] >= 0.48 - 0.005 - 1e-9
 
 
 @pytest.mark.parametrize("edits, message", [
-    ({"bands.poly_contacts": [1.22, 1.71]}, "the lower contact lies under 0.19 um from ndiff"),
-    ({"bands.ndiff": [0.30, 0.955]}, "the lower contact lies under 0.19 um from ndiff"),
-    ({"bands.poly_contacts": [1.225, 1.715]}, "the upper contact lies under 0.235 um from pdiff"),
-    ({"bands.pdiff": [2.025, 3.03]}, "the upper contact lies under 0.235 um from pdiff"),
-    ({"bands.poly_contacts": [1.225, 1.70]}, "two contact pads on one gate column need 0.48 um between centres"),
-    ({"drc.licon_poly_enclosure": 0.055}, "two contact pads on one gate column need 0.49 um between centres"),
-    ({"bands.npc": [1.045, 1.895]}, "bands.npc must enclose both contacts by 0.1 um"),
-    ({"bands.npc": [1.04, 1.89]}, "bands.npc must enclose both contacts by 0.1 um"),
-    ({"drc.npc_enclosure": 0.105}, "bands.npc must enclose both contacts by 0.105 um"),
-], ids=["contact to ndiff", "ndiff top", "contact to pdiff", "pdiff bottom", "pads 0.475 apart", "wider pads",
-        "npc low", "npc high", "npc enclosure"])
-def test_poly_contacts_just_past_a_limit_fail(rule_data, edits, message):
+    ({"bands.ndiff": [0.30, 0.96]}, "the poly contacts beside full fingers lie 0.475 um apart at y = 1.235 and "
+                                    "1.71 um, under the 0.48 um that two pads on one gate column need"),
+    ({"bands.pdiff": [2.02, 3.03]}, "the poly contacts beside full fingers lie 0.475 um apart at y = 1.225 and "
+                                    "1.7 um, under the 0.48 um that two pads on one gate column need"),
+    ({"drc.licon_poly_enclosure": 0.055}, "the poly contacts beside full fingers lie 0.485 um apart at y = 1.225 "
+                                          "and 1.71 um, under the 0.49 um that two pads on one gate column need"),
+    ({"drc.npc_gate_space": 0.095}, "npc around the n contact beside a full finger cannot enclose it by 0.1 um "
+                                    "and keep 0.095 um from the gate"),
+    ({"drc.npc_enclosure": 0.105}, "npc around the n contact beside a full finger cannot enclose it by 0.105 um "
+                                   "and keep 0.09 um from the gate"),
+], ids=["ndiff top", "pdiff bottom", "wider pads", "npc to gate", "npc enclosure"])
+def test_heights_just_past_a_limit_fail(rule_data, edits, message):
     for path, value in edits.items():
         edit(rule_data, path, value)
-    with pytest.raises(RuleError, match=rf"^rules: {CONTACTS} \[[0-9., ]+\]: {re.escape(message)}$"):
+    with pytest.raises(RuleError, match=rf"^rules: {re.escape(message)}$"):
         rule_table.parse(rule_data)
 
 
-@pytest.mark.parametrize("value", [[1.225], [1.225, 1.71, 2.0], "1.225 1.71", 1.225, [1.225, "1.71"],
-                                   [1.225, True], [1.225, math.nan], {"n": 1.225, "p": 1.71}])
-def test_garbled_poly_contacts_fail(rule_data, value):
-    rule_data["bands"]["poly_contacts"] = value
-    with pytest.raises(RuleError, match=rf"{CONTACTS}: expected a list of two numbers"):
+@pytest.mark.parametrize("value", ["0.09", [0.09], True, -0.09, 0.0, math.nan])
+@pytest.mark.parametrize("path", ["drc.npc_gate_space", "drc.npc_licon_space"])
+def test_garbled_npc_spacing_fails(rule_data, path, value):
+    edit(rule_data, path, value)
+    with pytest.raises(RuleError, match=rf"{re.escape(path)}: expected a (positive )?number"):
         rule_table.parse(rule_data)
 
 
-def test_poly_contacts_out_of_order_fail(rule_data):
-    rule_data["bands"]["poly_contacts"] = [1.71, 1.225]
-    with pytest.raises(RuleError, match=rf"{CONTACTS} must be an increasing pair"):
+@pytest.mark.parametrize("path", ["drc.npc_gate_space", "drc.npc_licon_space"])
+def test_missing_npc_spacing_fails(rule_data, path):
+    edit(rule_data, path, None)
+    with pytest.raises(RuleError, match=f"^rules: missing key {re.escape(path)}$"):
         rule_table.parse(rule_data)
 
 
 @pytest.mark.parametrize("path", ["bands.poly_contacts", "bands.npc"])
-def test_missing_poly_contact_keys_fail(rule_data, path):
-    edit(rule_data, path, None)
-    with pytest.raises(RuleError, match=f"^rules: missing key {re.escape(path)}$"):
+def test_fixed_contact_heights_are_gone_from_the_table(rule_data, path):
+    edit(rule_data, path, [1.225, 1.71])
+    with pytest.raises(RuleError, match=f"unknown key {re.escape(path)}"):
         rule_table.parse(rule_data)

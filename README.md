@@ -49,8 +49,9 @@ Every number below comes from tech/rules.toml, the one rule table of the templat
 | end contacts | moved 0.025 um towards their gate |
 | li1 pin grid | x = 0.24 + 0.48 k, y = 0.185 + 0.37 j, at least 2 free points a pin |
 | channel li1 rows | y = 1.295 um, y = 1.665 um |
-| poly contacts | y = 1.225 um for the n gate, y = 1.71 um for the p gate, on the gate column or on a head in the contact column beside it |
-| npc band | y = 1.04 to 1.895 um, across the cell |
+| poly contacts | each gate column's own heights, as near its n and p diffusion and its neighbours' as 0.19 um (licon.14) and 0.235 um allow, so y = 1.225 and 1.71 um beside full fingers; on the gate column or on a head in the contact column beside it |
+| split columns | side by side, each takes both contacts on its own column with pads long along it, 0.54 um apart, when its fingers and those sharing their diffusion are at most 0.625 um (n) and 0.965 um (p) |
+| npc | one piece a gate column, 0.09 um from its gates (npc.4) and 0.09 um from its diffusion contacts (licon.4), only in cells with a poly contact |
 | nfet finger | w = 0.42 to 0.65 um, l = 0.15 um |
 | pfet finger | w = 0.42 to 1 um, l = 0.15 um |
 | ndiff band | y = 0.3 to 0.95 um at most |
