@@ -1,2 +1,2 @@
-rows = {"n": "XN1 . XN2 . XN3", "p": "XP1 . XP2 . XP3"}
+rows = {"n": "XN1 . XN3 XN2", "p": "XP3 XP2 . XP1"}
 function = {"X": "(A0 & !S) | (A1 & S)"}

@@ -37,3 +37,7 @@ kit = "sky130_fd_sc_hs__xor2_1"
 [[cell]]
 name = "rt_xor_dpl10"
 kit = "sky130_fd_sc_hs__xor2_1"
+
+[[cell]]
+name = "rt_dff"
+kit = "sky130_fd_sc_hs__dfxtp_1"
