@@ -380,3 +380,58 @@ its time-out), and each fails the unit tests named below after it.
      - The fault terminal_order_by_nodes, and the router tests on rt_oai21, whose
        output has its n-side terminal right of the p-side one, and on rt_latch,
        each with the terminals given in both orders.
+
+Review of the plan's changes
+----------------------------
+
+A third review read the plan's changes for split gate columns, the router suite, the
+library XOR and the build flow against the README and the built views. The two cases
+below are those of the template and the router suite. The others (U2 to U4, the
+study's second sizing and the unate-split XOR arcs) belong to rs_xor2_1 at library
+size and stand in signoff/pending with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - high
+     - rs_xor2_1 at library size, with 0.65 um nfets and 1 um pfets in every series
+       position: both fingers fill their bands, so the contact heights stay 0.485 um
+       apart, under the 0.54 um that two pads long along the column and the poly
+       spacing need, and the four split columns of cmos12 cannot be contacted. The
+       suite's rt_xor_cmos12 used 0.52 um nfets, so its pass would not have proven
+       the library cell.
+     - Each gate column takes its contact heights from the diffusion drawn around
+       it, and npc follows them a gate column at a time. A split column beside
+       another takes both contacts on its own column, with pads long along it in
+       poly and li1, when its fingers and those sharing their diffusion are at most
+       0.625 um (n) and 0.965 um (p). Those widths leave 0.545 um between the
+       heights and keep one licon on each n diffusion contact beside it and two on
+       each p one, whose li1 then stays clear of the pads. The suite's XOR cells take
+       these widths for their series and pass devices.
+     - tests/test_contacts.py: two split columns side by side at those widths take
+       all four contacts, a finger 5 nm wider on either side is refused, full fingers
+       take y = 1.225 and 1.71 um, and a narrower finger takes the rule's height with
+       its wide neighbour on either side. The router suite at library sizes, in
+       which rt_xor_cmos12 still misses at 7 sites and keeps its row in
+       signoff/pending.
+   * - U5
+     - medium
+     - A ban on empty sites removes the only remedy that routed rt_mux2, rt_latch
+       and rt_xor_tg8, and leaves a flop that misses with nothing but a template
+       change.
+     - An empty site, a gate column with no finger in either row, is the last
+       resort. ``rift suite`` counts them for every cell, they count against the hs
+       width, and a cell that keeps one needs a row in signoff/pending that says
+       so. A recipe may break one row's diffusion under a finger of the other row,
+       which is not an empty site.
+     - The suite table's empty sites column, and the suite tests of the count and of
+       a row that leaves the empty site out. rt_mux2, rt_latch and rt_xor_tg8 route
+       with no empty site.
+
