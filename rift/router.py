@@ -413,6 +413,7 @@ class Router:
         self._load = Counter()
         self._pairs = {}
         self._watches = {}
+        self._names = {key: repr(key) for key in grid.resources}
         self._counted = {}
 
     def terminal_sets(self, net):
@@ -432,8 +433,15 @@ class Router:
         return users
 
     def _crowding(self, net):
-        # other nets' use of each resource and of the resources it conflicts with, which are symmetric; the
-        # sum over all routes follows the routes as they change and holds until they change again
+        # other nets' use of each resource and of the resources it conflicts with; it holds until the routes
+        # change
+        load = self._tally()
+        own = self._counted.get(net)
+        return load - own[1] if own else load
+
+    def _tally(self):
+        # each route's use of its resources and of the resources they conflict with, which are symmetric, and
+        # the sum over all routes, brought up to date with the routes as they stand
         load = self._load
         for name, (route, counts) in list(self._counted.items()):
             if self.routes.get(name) is not route:
@@ -446,8 +454,7 @@ class Router:
                 counts = Counter(itertools.chain(route.resources, conflicts))
                 self._counted[name] = (route, counts)
                 load.update(counts)
-        own = self._counted.get(net)
-        return load - own[1] if own else load
+        return load
 
     def _usable(self, net):
         keys = self._open.get(net)
@@ -547,7 +554,7 @@ class Router:
         best = {}
         heap = []
         counter = itertools.count()
-        for node in order(tree):
+        for node in sorted(tree, key=self._names.__getitem__):
             best[node] = 0.0
             heapq.heappush(heap, (0.0, next(counter), node))
         came = {}
@@ -625,7 +632,7 @@ class Router:
         # pairs of the net's own shapes that break a spacing, judged on the whole finished tree
         grid = self.grid
         found = []
-        keys = order(tree)
+        keys = sorted(tree, key=self._names.__getitem__)
         fixed = grid.fixed[net]
         for key in keys:
             pairs = self._pairs.get(key)
@@ -778,18 +785,18 @@ class Router:
         return False
 
     def overused(self):
+        # a resource of one net is overused where the tally counts more use of it and its conflicts than
+        # the net's own route
         users = self._users(None)
-        resources = self.grid.resources
+        load = self._tally()
         bad = set()
         for key, nets in users.items():
             if len(nets) > 1:
                 bad.add(key)
                 continue
-            for other in resources[key].conflicts:
-                others = users.get(other)
-                if others and not others <= nets:
-                    bad.add(key)
-                    break
+            net, = nets
+            if load[key] > self._counted[net][1][key]:
+                bad.add(key)
         return bad
 
     def run(self):
