@@ -322,7 +322,8 @@ class RoutingGrid:
                 touching[ka, layer].add(kb)
                 touching[kb, layer].add(ka)
         merged = {}
-        for (ka, kb), relation in sorted(relations.items(), key=repr):
+        # by the pair alone, which orders them as the whole item would
+        for (ka, kb), relation in sorted(relations.items(), key=lambda item: repr(item[0])):
             a, b = self.resources[ka], self.resources[kb]
             if a.fixed and b.fixed:
                 continue
@@ -545,7 +546,7 @@ class Router:
         return True
 
     def _path(self, net, tree, targets, allowed, crowd, pressure, hard):
-        # multi-source dijkstra over nodes and edges
+        # multi-source dijkstra over nodes and edges; allowed filters the edges, None lets every edge through
         legal = self._legal
         links = self._links[net]
         banned = self.banned.get(net)
@@ -579,7 +580,7 @@ class Router:
                 steps = self._steps(net, node, entry)
             for edge, other, edge_cost, other_cost, guards, edge_watch, other_watch in steps:
                 # no step lowers the cost of a settled node, as costs only grow along the heap
-                if other in trails or not allowed(edge):
+                if other in trails or (allowed is not None and not allowed(edge)):
                     continue
                 # the cost goes first as the cheaper test; a step that cannot lower the best is dropped
                 # whether it is legal or not
@@ -771,7 +772,7 @@ class Router:
                 shuffle.shuffle(nets)
             for net in nets:
                 self.routes.pop(net, None)
-                route = self.route_net(net, [lambda e: True], pressure, False)
+                route = self.route_net(net, [None], pressure, False)
                 if route is not None:
                     route.phase = "maze"
                     self.routes[net] = route
