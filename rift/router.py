@@ -499,7 +499,8 @@ class Router:
             for edge in self.grid.adjacent.get(node, ()):
                 resource = resources[edge]
                 other = resource.ends[0] if resource.ends[1] == node else resource.ends[1]
-                if edge in usable and other in usable:
+                # the edge back to where the path came from leads to a settled node
+                if edge in usable and other in usable and edge != entry:
                     taken = (node, edge, other) if entry is None else (node, entry, edge, other)
                     found.append((edge, other, resource.cost, resources[other].cost, resource.guards,
                                   self._watch(net, edge, taken), self._watch(net, other, taken)))
