@@ -367,8 +367,10 @@ class RoutingGrid:
                         resource.blocked = True
 
     def _bridges(self, a, b, layers, touching, merged):
-        # resources that join a and b into one shape with no notch on each layer where they are near;
-        # merged keeps the verdict on each set of shapes, which recurs among bridges of equal shape
+        # resources that join a and b into one shape with no notch on each layer where they are near.
+        # merged keeps the verdict on each set of shapes by its outline moved to the origin: the same
+        # shapes recur in every column and row, and gaps() sees coordinates only through their differences,
+        # rounded to 1e-6 and compared with 1e-9 slack, so on the 5 nm grid a moved copy has the same gaps
         found = []
         candidates = None
         for layer in sorted(layers):
@@ -379,14 +381,26 @@ class RoutingGrid:
             if bridge.fixed or bridge.virtual:
                 continue
             for layer in layers:
-                shapes = frozenset(r for part in (a, b, bridge) for lay, r in part.shapes if lay == layer)
-                if (layer, shapes) not in merged:
-                    merged[layer, shapes] = not gaps(shapes, self.spacing[(layer, layer)])
-                if not merged[layer, shapes]:
+                shapes = [r for part in (a, b, bridge) for lay, r in part.shapes if lay == layer]
+                outline = self._outline(shapes)
+                if (layer, outline) not in merged:
+                    merged[layer, outline] = not gaps(shapes, self.spacing[(layer, layer)])
+                if not merged[layer, outline]:
                     break
             else:
                 found.append(key)
         return frozenset(found)
+
+    @staticmethod
+    def _outline(shapes):
+        # the shapes of positive area that gaps() takes, moved to the origin and rounded as it rounds them
+        solid = [r for r in shapes if r.width > 0 and r.height > 0]
+        if not solid:
+            return frozenset()
+        x = min(r.x0 for r in solid)
+        y = min(r.y0 for r in solid)
+        return frozenset((round(r.x0 - x, 6), round(r.y0 - y, 6), round(r.x1 - x, 6), round(r.y1 - y, 6))
+                         for r in solid)
 
     def usable(self, key, net):
         resource = self.resources[key]
