@@ -394,7 +394,7 @@ class RoutingGrid:
     @staticmethod
     def _outline(shapes):
         # the shapes of positive area that gaps() takes, moved to the origin and rounded as it rounds them
-        solid = [r for r in shapes if r.width > 0 and r.height > 0]
+        solid = [r for r in shapes if r.x1 > r.x0 and r.y1 > r.y0]
         if not solid:
             return frozenset()
         x = min(r.x0 for r in solid)
