@@ -425,7 +425,7 @@ class Router:
         self._open = {}
         self._checks = defaultdict(dict)
         self._links = defaultdict(dict)
-        self._load = Counter()
+        self._load = {}
         self._pairs = {}
         self._watches = {}
         self._names = {key: repr(key) for key in grid.resources}
@@ -452,7 +452,9 @@ class Router:
         # change
         load = self._tally()
         own = self._counted.get(net)
-        return load - own[1] if own else load
+        if own:
+            return {key: count - own[1][key] for key, count in load.items()}
+        return load
 
     def _tally(self):
         # each route's use of its resources and of the resources they conflict with, which are symmetric, and
@@ -461,14 +463,16 @@ class Router:
         for name, (route, counts) in list(self._counted.items()):
             if self.routes.get(name) is not route:
                 del self._counted[name]
-                load.subtract(counts)
+                for key, count in counts.items():
+                    load[key] -= count
         resources = self.grid.resources
         for name, route in self.routes.items():
             if name not in self._counted:
                 conflicts = itertools.chain.from_iterable(resources[key].conflicts for key in route.resources)
                 counts = Counter(itertools.chain(route.resources, conflicts))
                 self._counted[name] = (route, counts)
-                load.update(counts)
+                for key, count in counts.items():
+                    load[key] = load.get(key, 0) + count
         return load
 
     def _usable(self, net):
