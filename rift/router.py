@@ -387,7 +387,8 @@ class RoutingGrid:
                 touching[ka, layer].add(kb)
                 touching[kb, layer].add(ka)
         merged = {}
-        for (ka, kb), relation in sorted(relations.items(), key=repr):
+        # by the pair alone, which orders them as the whole item would
+        for (ka, kb), relation in sorted(relations.items(), key=lambda item: repr(item[0])):
             a, b = self.resources[ka], self.resources[kb]
             if a.fixed and b.fixed:
                 continue
@@ -431,8 +432,10 @@ class RoutingGrid:
                         resource.blocked = True
 
     def _bridges(self, a, b, layers, touching, merged):
-        # resources that join a and b into one shape with no notch on each layer where they are near;
-        # merged keeps the verdict on each set of shapes, which recurs among bridges of equal shape
+        # resources that join a and b into one shape with no notch on each layer where they are near.
+        # merged keeps the verdict on each set of shapes by its outline moved to the origin: the same
+        # shapes recur in every column and row, and gaps() sees coordinates only through their differences,
+        # rounded to 1e-6 and compared with 1e-9 slack, so on the 5 nm grid a moved copy has the same gaps
         found = []
         candidates = None
         for layer in sorted(layers):
@@ -443,14 +446,26 @@ class RoutingGrid:
             if bridge.fixed or bridge.virtual:
                 continue
             for layer in layers:
-                shapes = frozenset(r for part in (a, b, bridge) for lay, r in part.shapes if lay == layer)
-                if (layer, shapes) not in merged:
-                    merged[layer, shapes] = not gaps(shapes, self.spacing[(layer, layer)])
-                if not merged[layer, shapes]:
+                shapes = [r for part in (a, b, bridge) for lay, r in part.shapes if lay == layer]
+                outline = self._outline(shapes)
+                if (layer, outline) not in merged:
+                    merged[layer, outline] = not gaps(shapes, self.spacing[(layer, layer)])
+                if not merged[layer, outline]:
                     break
             else:
                 found.append(key)
         return frozenset(found)
+
+    @staticmethod
+    def _outline(shapes):
+        # the shapes of positive area that gaps() takes, moved to the origin and rounded as it rounds them
+        solid = [r for r in shapes if r.x1 > r.x0 and r.y1 > r.y0]
+        if not solid:
+            return frozenset()
+        x = min(r.x0 for r in solid)
+        y = min(r.y0 for r in solid)
+        return frozenset((round(r.x0 - x, 6), round(r.y0 - y, 6), round(r.x1 - x, 6), round(r.y1 - y, 6))
+                         for r in solid)
 
     def usable(self, key, net):
         resource = self.resources[key]
@@ -475,9 +490,10 @@ class Router:
         self._open = {}
         self._checks = defaultdict(dict)
         self._links = defaultdict(dict)
-        self._load = Counter()
+        self._load = {}
         self._pairs = {}
         self._watches = {}
+        self._names = {key: repr(key) for key in grid.resources}
         self._counted = {}
 
     def terminal_sets(self, net):
@@ -497,22 +513,32 @@ class Router:
         return users
 
     def _crowding(self, net):
-        # other nets' use of each resource and of the resources it conflicts with, which are symmetric; the
-        # sum over all routes follows the routes as they change and holds until they change again
+        # other nets' use of each resource and of the resources it conflicts with; it holds until the routes
+        # change
+        load = self._tally()
+        own = self._counted.get(net)
+        if own:
+            return {key: count - own[1][key] for key, count in load.items()}
+        return load
+
+    def _tally(self):
+        # each route's use of its resources and of the resources they conflict with, which are symmetric, and
+        # the sum over all routes, brought up to date with the routes as they stand
         load = self._load
         for name, (route, counts) in list(self._counted.items()):
             if self.routes.get(name) is not route:
                 del self._counted[name]
-                load.subtract(counts)
+                for key, count in counts.items():
+                    load[key] -= count
         resources = self.grid.resources
         for name, route in self.routes.items():
             if name not in self._counted:
                 conflicts = itertools.chain.from_iterable(resources[key].conflicts for key in route.resources)
                 counts = Counter(itertools.chain(route.resources, conflicts))
                 self._counted[name] = (route, counts)
-                load.update(counts)
-        own = self._counted.get(net)
-        return load - own[1] if own else load
+                for key, count in counts.items():
+                    load[key] = load.get(key, 0) + count
+        return load
 
     def _usable(self, net):
         keys = self._open.get(net)
@@ -556,7 +582,8 @@ class Router:
             for edge in self.grid.adjacent.get(node, ()):
                 resource = resources[edge]
                 other = resource.ends[0] if resource.ends[1] == node else resource.ends[1]
-                if edge in usable and other in usable:
+                # the edge back to where the path came from leads to a settled node
+                if edge in usable and other in usable and edge != entry:
                     taken = (node, edge, other) if entry is None else (node, entry, edge, other)
                     found.append((edge, other, resource.cost, resources[other].cost, resource.guards,
                                   self._watch(net, edge, taken), self._watch(net, other, taken)))
@@ -603,7 +630,7 @@ class Router:
         return True
 
     def _path(self, net, tree, targets, allowed, crowd, pressure, hard):
-        # multi-source dijkstra over nodes and edges
+        # multi-source dijkstra over nodes and edges; allowed filters the edges, None lets every edge through
         legal = self._legal
         links = self._links[net]
         banned = self.banned.get(net)
@@ -612,7 +639,7 @@ class Router:
         best = {}
         heap = []
         counter = itertools.count()
-        for node in order(tree):
+        for node in sorted(tree, key=self._names.__getitem__):
             best[node] = 0.0
             heapq.heappush(heap, (0.0, next(counter), node))
         came = {}
@@ -637,7 +664,7 @@ class Router:
                 steps = self._steps(net, node, entry)
             for edge, other, edge_cost, other_cost, guards, edge_watch, other_watch in steps:
                 # no step lowers the cost of a settled node, as costs only grow along the heap
-                if other in trails or not allowed(edge):
+                if other in trails or (allowed is not None and not allowed(edge)):
                     continue
                 # the cost goes first as the cheaper test; a step that cannot lower the best is dropped
                 # whether it is legal or not
@@ -690,7 +717,7 @@ class Router:
         # pairs of the net's own shapes that break a spacing, judged on the whole finished tree
         grid = self.grid
         found = []
-        keys = order(tree)
+        keys = sorted(tree, key=self._names.__getitem__)
         fixed = grid.fixed[net]
         for key in keys:
             pairs = self._pairs.get(key)
@@ -829,7 +856,7 @@ class Router:
                 shuffle.shuffle(nets)
             for net in nets:
                 self.routes.pop(net, None)
-                route = self.route_net(net, [lambda e: True], pressure, False)
+                route = self.route_net(net, [None], pressure, False)
                 if route is not None:
                     route.phase = "maze"
                     self.routes[net] = route
@@ -843,18 +870,18 @@ class Router:
         return False
 
     def overused(self):
+        # a resource of one net is overused where the tally counts more use of it and its conflicts than
+        # the net's own route
         users = self._users(None)
-        resources = self.grid.resources
+        load = self._tally()
         bad = set()
         for key, nets in users.items():
             if len(nets) > 1:
                 bad.add(key)
                 continue
-            for other in resources[key].conflicts:
-                others = users.get(other)
-                if others and not others <= nets:
-                    bad.add(key)
-                    break
+            net, = nets
+            if load[key] > self._counted[net][1][key]:
+                bad.add(key)
         return bad
 
     def run(self):
