@@ -630,6 +630,15 @@ class Router:
         return True
 
     def _path(self, net, tree, targets, allowed, crowd, pressure, hard):
+        # the legality of a step depends on the way behind it, so a node settled once, by its cheapest way,
+        # can leave a target unreached that another way reaches; the search then settles a node once for
+        # each edge it is entered by
+        path = self._search(net, tree, targets, allowed, crowd, pressure, hard, False)
+        if path is None:
+            path = self._search(net, tree, targets, allowed, crowd, pressure, hard, True)
+        return path
+
+    def _search(self, net, tree, targets, allowed, crowd, pressure, hard, by_entry):
         # multi-source dijkstra over nodes and edges; allowed filters the edges, None lets every edge through
         legal = self._legal
         links = self._links[net]
@@ -640,31 +649,30 @@ class Router:
         heap = []
         counter = itertools.count()
         for node in sorted(tree, key=self._names.__getitem__):
-            best[node] = 0.0
-            heapq.heappush(heap, (0.0, next(counter), node))
+            best[node, None] = 0.0
+            heapq.heappush(heap, (0.0, next(counter), node, None))
         came = {}
-        # a settled node's way back to the tree extends the one of the node it was reached from, which
-        # settled before it and whose way no later step can shorten
         trails = {}
         empty = frozenset()
         while heap:
-            cost, _, node = heapq.heappop(heap)
-            if cost > best.get(node, infinite) + 1e-12:
+            cost, _, node, entry = heapq.heappop(heap)
+            state = (node, entry)
+            if state in trails or cost > best.get(state, infinite) + 1e-12:
                 continue
-            if node in targets and node not in tree:
-                return self._trail(node, tree, came)
-            if node in tree:
-                trail = trails[node] = empty
-                entry = None
+            if node in targets:
+                return self._trail(state, came)
+            if state in came:
+                previous, edge_in = came[state]
+                trail = trails[state] = trails[previous] | {node, edge_in}
             else:
-                trail = trails[node] = None
-                entry = came[node][0]
-            steps = links.get((node, entry))
+                edge_in = None
+                trail = trails[state] = empty
+            steps = links.get((node, edge_in))
             if steps is None:
-                steps = self._steps(net, node, entry)
+                steps = self._steps(net, node, edge_in)
             for edge, other, edge_cost, other_cost, guards, edge_watch, other_watch in steps:
-                # no step lowers the cost of a settled node, as costs only grow along the heap
-                if other in trails or (allowed is not None and not allowed(edge)):
+                after = (other, edge if by_entry else None)
+                if other in tree or other in trail or after in trails or (allowed is not None and not allowed(edge)):
                     continue
                 # the cost goes first as the cheaper test; a step that cannot lower the best is dropped
                 # whether it is legal or not
@@ -674,19 +682,15 @@ class Router:
                     if used and hard:
                         continue
                     total += edge_cost * (1.0 + history.get(edge, 0.0)) * (1.0 + pressure * used)
-                if other not in tree:
-                    used = crowd.get(other, 0)
-                    if used and hard:
-                        continue
-                    total += other_cost * (1.0 + history.get(other, 0.0)) * (1.0 + pressure * used)
-                if total >= best.get(other, infinite) - 1e-12:
+                used = crowd.get(other, 0)
+                if used and hard:
+                    continue
+                total += other_cost * (1.0 + history.get(other, 0.0)) * (1.0 + pressure * used)
+                if total >= best.get(after, infinite) - 1e-12:
                     continue
                 # a net's own met1 over its pin access point hides the pin as much as a foreign one
                 if guards and not guards.isdisjoint(tree):
                     continue
-                if trail is None:
-                    edge_in, previous = came[node]
-                    trail = trails[node] = trails[previous] | {node, edge_in}
                 # the common case where no rule can bite is settled here, the rest by _legal
                 step = (edge, other)
                 if edge not in tree:
@@ -694,23 +698,22 @@ class Router:
                             edge_watch.isdisjoint(trail) and edge_watch.isdisjoint(tree)):
                         if not legal(net, edge, tree, trail, step):
                             continue
-                if other not in tree:
-                    if other_watch is None or (banned and other in banned) or not (
-                            other_watch.isdisjoint(trail) and other_watch.isdisjoint(tree)):
-                        if not legal(net, other, tree, trail, step):
-                            continue
-                best[other] = total
-                came[other] = (edge, node)
-                heapq.heappush(heap, (total, next(counter), other))
+                if other_watch is None or (banned and other in banned) or not (
+                        other_watch.isdisjoint(trail) and other_watch.isdisjoint(tree)):
+                    if not legal(net, other, tree, trail, step):
+                        continue
+                best[after] = total
+                came[after] = (state, edge)
+                heapq.heappush(heap, (total, next(counter), other, after[1]))
         return None
 
     @staticmethod
-    def _trail(node, tree, came):
+    def _trail(state, came):
         path = []
-        while node not in tree:
-            edge, previous = came[node]
-            path.extend((node, edge))
-            node = previous
+        while state in came:
+            previous, edge = came[state]
+            path.extend((state[0], edge))
+            state = previous
         return path
 
     def violations(self, net, tree):
