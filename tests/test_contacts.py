@@ -196,3 +196,15 @@ def test_npc_enclosure_limit(rules):
     # a piece that stops short of one side leaves the licon open there too
     assert devices.unenclosed(rules, [Rect(0.0, 1.0, 0.72, 2.0), Rect(0.72, 1.1, 1.44, 2.0)], [inside]) == [inside]
     assert devices.unenclosed(rules, [], [inside]) == [inside]
+
+
+def test_router_offers_no_contact_that_npc_cannot_enclose(rules, cases):
+    grid = grid_of(rules, cases / "gen_tgx.spice", {"n": ". XN1 XN2 .", "p": ". XP1 XP2 ."})
+    pieces = devices.npc_band(rules, grid.layout)
+    loose = [key for key, resource in grid.resources.items()
+             if any(layer == "pcon" for layer, _ in resource.shapes)
+             and devices.unenclosed(rules, pieces, [rect for layer, rect in resource.shapes if layer == "pcon"])]
+    # a head from an empty gate column puts its licon over the diffusion contact beside it, where the npc
+    # that keeps 0.09 um from that contact cannot enclose it
+    assert ("hcon", 3, "n", 2, "w", 3) in loose and ("hcon", 7, "n", 8, "t", 3) in loose
+    assert all(grid.resources[key].blocked for key in loose)

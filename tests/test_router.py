@@ -339,3 +339,28 @@ def test_terminals_join_left_to_right_with_rail_and_pins_last(rules, cases):
         assert positions == sorted(positions) and positions[0] == min(columns), net
         assert positions[-1] == 10 ** 6 and positions.count(10 ** 6) == 1, net
     assert positions[-2] == 10 ** 5
+
+
+# a search that settles each node once misses a way that one settled once for each entry finds
+
+@pytest.fixture(scope="module")
+def step(rules, cases):
+    schematic = netlist.read(cases / "gen_step.spice", rules)
+    placement = place.place(schematic, {"rows": {"n": "XN8 XN2 . XN11", "p": "XP11 . XP2 XP8"}}, rules)
+    layout = devices.template(rules, schematic.name, placement.sites)
+    devices.implants(layout, rules)
+    grid = router.RoutingGrid(rules, layout, devices.transistors(layout, placement, rules))
+    router.add_pins(grid, schematic.signal_ports())
+    return router.Router(grid, sorted(set(grid.terminals) | {"VGND", "VPWR"}), 40, 2)
+
+
+def test_search_by_entry_finds_the_way_the_cheapest_ways_miss(step):
+    first, second = [nodes for _, nodes in step.terminal_sets("A")][:2]
+    assert (first, second) == (frozenset({("gate", 4, "n")}), frozenset({("gate", 6, "p")}))
+    crowd = step._crowding("A")
+    assert step._search("A", set(first), second, None, crowd, 0.0, False, False) is None
+    path = step._search("A", set(first), second, None, crowd, 0.0, False, True)
+    assert path and path[0] == ("gate", 6, "p")
+    route = step.route_net("A", [None], 0.0, False)
+    assert route is not None and step.violations("A", route.resources) == []
+    assert {("gate", 4, "n"), ("gate", 6, "p")} <= route.resources

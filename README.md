@@ -69,9 +69,10 @@ Changes from the starting values of the plan, with the reason for each:
 | Rule | Change | Reason |
 |---|---|---|
 | end contacts | moved 0.025 um towards their gate | A contact on the site centre leaves 0.115 um from diffusion to the cell side, under the 0.135 um that abutment needs. Moved in, the licon keeps 0.055 um to the gate (licon.11) and two islands on neighbouring contact columns stay 0.28 um apart (difftap.3). |
-| poly contacts | y = 1.225 um for an n gate and y = 1.71 um for a p gate, either on the gate column with a pad 0.33 um long across it or on a head in the contact column beside it | A head's pad comes within 0.03 um of the next gate's poly, so a gate between two gates of other nets had no contact. On its own column the pad keeps 0.24 um to both neighbouring gates. The two heights lie 0.19 um from the widest ndiff (licon.14) and 0.235 um from the widest pdiff (licon.9), 0.485 um apart, which holds two pads and the poly spacing (0.27 + 0.21 um), so a column whose n and p gates differ takes both of its contacts. |
+| poly contacts | each gate column's own heights, as near its n and p diffusion and its neighbours' as licon.14 and the p-side spacing allow, on the gate column with a pad long across or along it, or on a head in the contact column beside it | A head's pad comes within 0.03 um of the next gate's poly, so a gate between two gates of other nets had no contact. On its own column the pad keeps 0.24 um to both neighbouring gates. Beside full fingers the heights lie 0.19 um from the ndiff (licon.14) and 0.235 um from the pdiff (licon.9 and psdm.5a), 0.485 um apart, which holds two pads long across the column and the poly spacing (0.27 + 0.21 um). Where a finger is narrower its contact moves towards it, which a split column beside another needs. |
+| split columns | side by side, each takes both contacts on its own column with pads long along it when its fingers and those sharing their diffusion are at most 0.625 um (n) and 0.965 um (p) | Pads long along the column, in poly and li1, keep the poly and li1 spacing to the same pads of the next column, but need 0.54 um between the heights (0.33 + 0.21 um). At 0.625 and 0.965 um the heights are 1.2 and 1.745 um, 0.545 um apart. The n diffusion contacts beside such a column then take one licon and the p ones two, so their li1 ends 0.26 um under and 0.305 um over the pads. A finger 5 nm wider takes one more licon, whose li1 then comes 0.09 um (n) or 0.135 um (p) from the pad, under the 0.155 um that li.3 needs at 0.07 um aside. |
 | routing near the cell sides | li1, met1 and poly keep half their spacing from each side | A poly contact's li1 reaching 0.075 um from the side failed li.3 when the cell was abutted with its mirror. |
-| npc | one band across the cell, y = 1.04 to 1.895 um, only in cells with a poly contact | It encloses both contact heights by 0.1 um, and neighbours' bands merge, so npc.2 cannot fail at a junction. |
+| npc | one piece a gate column, from 0.09 um above its n gates and diffusion contacts to 0.09 um below its p ones, across the cell, only in cells with a poly contact | It follows the contact heights and keeps npc.4 (0.09 um to a gate) and licon.4 (0.09 um to a diffusion contact). Each piece is 0.48 um wide, so a step between pieces is no narrower than npc.1 and npc.2 allow, and every piece spans y = 1.04 to 1.94 um at least, so the pieces join. The router offers no poly contact that the pieces do not enclose by 0.1 um. |
 | inner series nodes | no diffusion contact where a node between two fingers of equal width touches nothing else | The contact column's li1 is then free for a net that crosses the channel, as in the series stacks of a three-input NAND or NOR. |
 | nwell of narrow cells | grown past both sides to 0.84 um wide | rs_tap_1 is one site wide, under nwell.1. |
 | implants of rs_tap_1 | psdm around the ptap and nsdm around the ntap end 0.38 um short of the logic cells' implant edge | A neighbour's implant of the same type then stays 0.38 um away (nsdm.1, psdm.1). |
@@ -83,7 +84,7 @@ The router works on the cell's own grid of half-site columns (x = 0.24 k) and me
 | Layer | Resources |
 |---|---|
 | poly | a stub from each gate to its contact height, a vertical piece joining the two heights on a gate column, horizontal poly between neighbouring gate columns at either height, and heads into the contact column beside a gate |
-| licon on poly | on the gate column at either height, or at the end of a head, each with its li1 pad long along or across the column |
+| licon on poly | on the gate column at either of its heights, with a poly pad long across or along the column and an li1 pad long either way that joins the nearest li1 row or carries an mcon and met1 to the nearest track; or at the end of a head, with its li1 pad |
 | li1 | nodes on every column and row inside the cell, vertical runs, and horizontal runs of half a site |
 | mcon and met1 | on every column and inner row, with horizontal runs of half a site and vertical jogs |
 
@@ -91,15 +92,15 @@ Two shapes of different nets must keep the layer's spacing. Two shapes of one ne
 
 Routing runs in a channel phase (left-edge order, with doglegs between two tracks) and then a maze phase with negotiated congestion. When nets are left over, the negotiation starts again up to three more times, each time with another fixed order of the nets (seeds 20261220 to 20261223), and 40 passes in each. Nothing depends on Python's hash seed, so the same netlist and recipe give the same GDS on every run. A missed net stops the cell before any view is written, and `rift cell CELL --show-router` prints the report with its miss list in that case too.
 
-A gate column whose n and p gates belong to different nets needs both contact heights. Its pads then reach 0.165 um to each side, so two such columns next to each other cannot both take their contacts on their own columns. A site left empty between them in the recipe, or a gate net shared with the neighbour through horizontal poly, makes room.
+A gate column whose n and p gates belong to different nets (a split column) needs both contact heights. The heights are taken for each gate column from the diffusion drawn within reach of a contact on it, its own fingers' and its neighbours', so a narrower finger lets its contact move towards it. Beside full fingers they are 1.225 and 1.71 um, where a pad long across the column fits but reaches 0.165 um to each side, so two such columns next to each other cannot both take their contacts there. With the fingers of the template table's split column rule they are 1.2 and 1.745 um, where pads long along the column fit on both. Each search for a way first settles every node once, by its cheapest way; when it finds none it searches again with a node settled once for each edge it is entered by, because whether a step keeps the net's own spacings depends on the way behind it.
 
-The contact heights were chosen by routing the suite of the next section. With the starting template (contacts on heads at the two channel rows, y = 1.295 and 1.665 um) none of the ten cells routed. On the gate column the channel rows would leave 0.37 um between the pads of a split column, under the 0.48 um that two pads and the poly spacing need. A variant with the heights moved towards each cell's narrowest diffusion, inside a wider npc band (y = 0.98 to 1.99 um) and with pads long along the column as a second shape, was routed on the suite too, in trial runs while this router was written, and was not kept. It routed rt_xor_tg8 in 7 sites with one recipe but missed nets at the present one, and it routed neither of the other two XOR arrangements.
+The heights were first chosen by routing the suite. With the starting template (contacts on heads at the two channel rows, y = 1.295 and 1.665 um) none of the ten cells of the time routed, because the channel rows leave 0.37 um between the pads of a split column. Fixed heights at 1.225 and 1.71 um routed eight of them, those whose split columns had a gate net shared with a neighbour or an empty site beside them.
 
 ## Router suite
 
-The router suite is a set of test cells, not library cells, in tests/cases/router/: a three-input NAND and NOR, AOI21, OAI21, a transmission-gate mux2, a transmission-gate latch with a clocked feedback inverter, a majority gate, and the three XOR arrangements of the study (cmos12, tg8 and dpl10), with the inverters of their inputs. Each has its own netlist and an ordinary recipe, which pairs every nfet with the pfet on the same gate and shares diffusion where the netlist allows. The recipes of rt_mux2, rt_latch and rt_xor_tg8 leave a site between two gate columns whose n and p gates differ. tests/cases/router/suite.toml names the kit's sky130_fd_sc_hs cell of the same function for each.
+The router suite is a set of test cells, not library cells, in tests/cases/router/: a three-input NAND and NOR, AOI21, OAI21, a transmission-gate mux2, a transmission-gate latch with a clocked feedback inverter, a majority gate, the three XOR arrangements of the study (cmos12, tg8 and dpl10) with the inverters of their inputs, and a master-slave flip-flop (rt_dff: a local clock inverter pair, two transmission-gate latches with clocked feedback and an output inverter, 22 transistors). The XOR cells take the sizes of a drive-1 library XOR, one finger a device, 0.65 um nfets and 1 um pfets in the input inverters and the split column rule's 0.625 um and 0.965 um in the series and pass devices. Each cell has its own netlist and a recipe with no empty site, a gate column with no finger in either row. A recipe may break one row's diffusion under a finger of the other, and the recipes of the latch and the flip-flop pair an n gate with the p gate of the same net on the other device of a transmission gate and its feedback, so that few columns are split. tests/cases/router/suite.toml names the kit's sky130_fd_sc_hs cell of the same function for each.
 
-`rift suite` routes every suite cell, writes the views of those that route under build/suite/, and runs `signoff run` with `--only drc,lvs,abutment,lef` on build/suite/router_suite.toml, which it writes for them and rs_tap_1. It prints the table below and fails when a cell that misses the aim (routed with no miss, clean in DRC and LVS, at no more sites than the hs cell) has no row `plan:suite:CELL` in signoff/pending, or when such a row stands for a cell that meets it. The hs sites come from the kit's LEF in $FLOW_HOME.
+`rift suite` routes every suite cell, writes the views of those that route under build/suite/, and runs `signoff run` with `--only drc,lvs,abutment,lef` on build/suite/router_suite.toml, which it writes for them and rs_tap_1. It prints the table below and fails when a cell that misses the aim (routed with no miss, clean in DRC and LVS, at no more sites than the hs cell, with no empty site) has no row `plan:suite:CELL` in signoff/pending that gives what it misses, or when such a row stands for a cell that meets it. The hs sites come from the kit's LEF in $FLOW_HOME.
 
 | Cell | Nets | Nets routed | Miss list | Sites | hs sites | DRC | LVS | Router CPU s |
 |---|---|---|---|---|---|---|---|---|
