@@ -204,7 +204,7 @@ def test_router_offers_no_contact_that_npc_cannot_enclose(rules, cases):
     loose = [key for key, resource in grid.resources.items()
              if any(layer == "pcon" for layer, _ in resource.shapes)
              and devices.unenclosed(rules, pieces, [rect for layer, rect in resource.shapes if layer == "pcon"])]
-    # a head from an empty gate column puts its licon over the diffusion contact beside it, where the npc
-    # that keeps 0.09 um from that contact cannot enclose it
+    # a head from an empty gate column reaches over the next column's diffusion contact, where npc keeps
+    # 0.09 um from that column's gate and so stops 5 nm short of 0.1 um under the licon
     assert ("hcon", 3, "n", 2, "w", 3) in loose and ("hcon", 7, "n", 8, "t", 3) in loose
     assert all(grid.resources[key].blocked for key in loose)
