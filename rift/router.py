@@ -344,8 +344,8 @@ class RoutingGrid:
             for i, (x0, x1, y0, y1, ka, la, ra) in enumerate(items):
                 reach = x1 + rule
                 for j in range(i + 1, len(items)):
-                    _, _, low, high, kb, lb, rb = items[j]
-                    if items[j][0] > reach:
+                    start, _, low, high, kb, lb, rb = items[j]
+                    if start > reach:
                         break
                     if low > y1 + rule or y0 > high + rule or ka == kb or (la == lb and first != second):
                         continue
@@ -387,7 +387,7 @@ class RoutingGrid:
                 touching[ka, layer].add(kb)
                 touching[kb, layer].add(ka)
         merged = {}
-        # by the pair alone, which orders them as the whole item would
+        # no two items share a pair, so the pair alone sorts them as the whole item did
         for (ka, kb), relation in sorted(relations.items(), key=lambda item: repr(item[0])):
             a, b = self.resources[ka], self.resources[kb]
             if a.fixed and b.fixed:
@@ -433,9 +433,9 @@ class RoutingGrid:
 
     def _bridges(self, a, b, layers, touching, merged):
         # resources that join a and b into one shape with no notch on each layer where they are near.
-        # merged keeps the verdict on each set of shapes by its outline moved to the origin: the same
-        # shapes recur in every column and row, and gaps() sees coordinates only through their differences,
-        # rounded to 1e-6 and compared with 1e-9 slack, so on the 5 nm grid a moved copy has the same gaps
+        # merged keeps each verdict by the outline of the shapes moved to the origin, as the same shapes
+        # recur in every column and row; gaps() rounds to 1e-6 and compares with 1e-9 slack, so on the
+        # 5 nm grid a moved copy has the same gaps.
         found = []
         candidates = None
         for layer in sorted(layers):
@@ -458,14 +458,14 @@ class RoutingGrid:
 
     @staticmethod
     def _outline(shapes):
-        # the shapes of positive area that gaps() takes, moved to the origin and rounded as it rounds them
-        solid = [r for r in shapes if r.x1 > r.x0 and r.y1 > r.y0]
+        # the shapes of positive area that gaps() takes, moved to the origin, in the millionths it rounds to
+        solid = [(r.x0, r.y0, r.x1, r.y1) for r in shapes if r.x1 > r.x0 and r.y1 > r.y0]
         if not solid:
             return frozenset()
-        x = min(r.x0 for r in solid)
-        y = min(r.y0 for r in solid)
-        return frozenset((round(r.x0 - x, 6), round(r.y0 - y, 6), round(r.x1 - x, 6), round(r.y1 - y, 6))
-                         for r in solid)
+        x = min(corners[0] for corners in solid)
+        y = min(corners[1] for corners in solid)
+        return frozenset((round((x0 - x) * 1e6), round((y0 - y) * 1e6), round((x1 - x) * 1e6), round((y1 - y) * 1e6))
+                         for x0, y0, x1, y1 in solid)
 
     def usable(self, key, net):
         resource = self.resources[key]
@@ -487,7 +487,7 @@ class Router:
         self.log = []
         self.seed = SEED
         self.attempts = 0
-        self._open = {}
+        self._usable_keys = {}
         self._checks = defaultdict(dict)
         self._links = defaultdict(dict)
         self._load = {}
@@ -495,6 +495,7 @@ class Router:
         self._watches = {}
         self._names = {key: repr(key) for key in grid.resources}
         self._counted = {}
+        self._footprints = {}
 
     def terminal_sets(self, net):
         # (order, nodes): devices left to right, then rails and pins; the first device seeds the tree
@@ -516,10 +517,10 @@ class Router:
         # other nets' use of each resource and of the resources it conflicts with; it holds until the routes
         # change
         load = self._tally()
-        own = self._counted.get(net)
-        if own:
-            return {key: count - own[1][key] for key, count in load.items()}
-        return load
+        if net not in self._counted:
+            return load
+        _, own = self._counted[net]
+        return {key: count - own[key] for key, count in load.items()}
 
     def _tally(self):
         # each route's use of its resources and of the resources they conflict with, which are symmetric, and
@@ -533,18 +534,22 @@ class Router:
         resources = self.grid.resources
         for name, route in self.routes.items():
             if name not in self._counted:
-                conflicts = itertools.chain.from_iterable(resources[key].conflicts for key in route.resources)
-                counts = Counter(itertools.chain(route.resources, conflicts))
+                # negotiation often lands a net on a route it had before
+                keys = frozenset(route.resources)
+                counts = self._footprints.get(keys)
+                if counts is None:
+                    conflicts = itertools.chain.from_iterable(resources[key].conflicts for key in keys)
+                    counts = self._footprints[keys] = Counter(itertools.chain(keys, conflicts))
                 self._counted[name] = (route, counts)
                 for key, count in counts.items():
                     load[key] = load.get(key, 0) + count
         return load
 
     def _usable(self, net):
-        keys = self._open.get(net)
+        keys = self._usable_keys.get(net)
         if keys is None:
             grid = self.grid
-            keys = self._open[net] = frozenset(key for key in grid.resources if grid.usable(key, net))
+            keys = self._usable_keys[net] = frozenset(key for key in grid.resources if grid.usable(key, net))
         return keys
 
     def _rules(self, net, key):
@@ -584,7 +589,7 @@ class Router:
                 other = resource.ends[0] if resource.ends[1] == node else resource.ends[1]
                 # the edge back to where the path came from leads to a settled node
                 if edge in usable and other in usable and edge != entry:
-                    taken = (node, edge, other) if entry is None else (node, entry, edge, other)
+                    taken = frozenset((node, edge, other) if entry is None else (node, entry, edge, other))
                     found.append((edge, other, resource.cost, resources[other].cost, resource.guards,
                                   self._watch(net, edge, taken), self._watch(net, other, taken)))
             found = links[node, entry] = tuple(found)
@@ -596,8 +601,8 @@ class Router:
         # net, as no path takes them.
         if self._rules(net, key)[2]:
             return None
-        watch = self._watches.get((key, taken), self._watches)
-        if watch is self._watches:
+        watch = self._watches.get((key, taken), False)
+        if watch is False:
             resource = self.grid.resources[key]
             watch = frozenset(resource.hard).union(
                 other for other, bridges in resource.near.items() if bridges.isdisjoint(taken))
@@ -726,25 +731,30 @@ class Router:
             pairs = self._pairs.get(key)
             if pairs is None:
                 pairs = self._pairs[key] = self._partners(key)
-            hard, near = pairs
+            later, drawn, hard, near = pairs
+            if later.isdisjoint(tree) and drawn.isdisjoint(fixed):
+                continue
             for other in hard:
                 if other in tree:
                     found.append((key, other))
-            for other, bridges, later in near:
-                if (later and other in tree) or other in fixed:
+            for other, bridges, after in near:
+                if (after and other in tree) or other in fixed:
                     if bridges.isdisjoint(tree):
                         found.append((key, other))
         return found
 
     def _partners(self, key):
-        # hard keys that sort after the key, and near keys with their bridges and whether they sort after
+        # (hard and near keys that sort after the key, near drawn shapes, hard keys that sort after, near keys
+        # with their bridges and whether they sort after)
         resource = self.grid.resources[key]
         if resource.virtual:
-            return (), ()
+            return frozenset(), frozenset(), (), ()
         name = repr(key)
         hard = tuple(other for other in order(resource.hard) if name < repr(other))
         near = tuple((other, bridges, name < repr(other)) for other, bridges in sorted(resource.near.items(), key=repr))
-        return hard, near
+        later = frozenset(hard).union(other for other, _, after in near if after)
+        drawn = frozenset(other for other, _, _ in near if self.grid.resources[other].fixed)
+        return later, drawn, hard, near
 
     def route_net(self, net, options, pressure, hard):
         for _ in range(RETRIES):
@@ -883,7 +893,8 @@ class Router:
                 bad.add(key)
                 continue
             net, = nets
-            if load[key] > self._counted[net][1][key]:
+            _, own = self._counted[net]
+            if load[key] > own[key]:
                 bad.add(key)
         return bad
 
