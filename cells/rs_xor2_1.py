@@ -1,3 +1,3 @@
-rows = {"n": "XN1 XN10_0 XN9_0 XN9_1 XN10_1 . XN11_0 XN12_0 XN12_1 XN11_1 . XN2",
-        "p": "XP1_0 XP1_1 XP5_0 XP6_0 XP6_1 XP5_1 XP5_2 XP6_2 XP8_0 XP7_0 XP7_1 XP8_1 XP8_2 XP7_2 XP2_0 XP2_1"}
+rows = {"n": "XN2 XN1 XN8 . . XN6 . . . XN10",
+        "p": "XP2_0 XP7_0 XP5_0 XP5_1 XP7_1 XP2_1 XP1_0 XP1_1 XP9_0 XP9_1"}
 function = {"X": "A ^ B"}

@@ -118,17 +118,17 @@ def test_output_driver(tmp_path, rules):
 
 
 def test_library_cell_against_the_winner(rules):
-    text, _ = study.size(study.SOURCES / "xor_cmos12.spice", "xs_cmos12", 0.42, 1.23, rules)
-    sized = text.replace("xs_cmos12", "rs_xor2_1")
+    text, _ = study.size(study.SOURCES / "xor_dpl10.spice", "xs_dpl10", 0.42, 1.23, rules)
+    sized = text.replace("xs_dpl10", "rs_xor2_1")
     assert study.library_match(sized, study.ROOT / "cells" / "rs_xor2_1.spice", rules) == []
-    moved = sized.replace("XP5_2 P1_2 BN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.82",
-                          "XP5_2 P1_2 BN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.825")
+    moved = sized.replace("XP5_1 I AN B VPB sky130_fd_pr__pfet_01v8 w=0.615",
+                          "XP5_1 I AN B VPB sky130_fd_pr__pfet_01v8 w=0.62")
     assert study.library_match(moved, study.ROOT / "cells" / "rs_xor2_1.spice", rules) == [
-        "XP5_2 is P1_2 BN VPWR VPB 0.82 0.15, the winner's P1_2 BN VPWR VPB 0.825 0.15"]
-    other, _ = study.size(study.SOURCES / "xor_dpl10.spice", "xs_dpl10", 0.42, 1.23, rules)
-    differences = study.library_match(other.replace("xs_dpl10", "rs_xor2_1"),
+        "XP5_1 is I AN B VPB 0.615 0.15, the winner's I AN B VPB 0.62 0.15"]
+    other, _ = study.size(study.SOURCES / "xor_cmos12.spice", "xs_cmos12", 0.42, 1.23, rules)
+    differences = study.library_match(other.replace("xs_cmos12", "rs_xor2_1"),
                                       study.ROOT / "cells" / "rs_xor2_1.spice", rules)
-    assert "XP9_0 is missing" in differences and "XN12_1 is not in the winner" in differences
+    assert "XN12_1 is missing" in differences and "XP9_0 is not in the winner" in differences
 
 
 def test_kit_area(tmp_path):

@@ -166,6 +166,8 @@ The unit tests compare figures through `close()` in tests/figures.py, which need
 
 The study's measurements are compared twice. tests/test_study.py feeds them waveforms drawn by hand, with known delays in both senses and a known charge at each rising output, so a swapped edge, a lost factor or a wrong leakage term fails. tests/test_study_ngspice.py simulates cmos12 in the test circuit again at a 1 ps step and compares each of the eight delays (within 1 ps) and the energy (within 1 %) with ngspice's own `meas` and `integ` on that run.
 
+The contact rule is tested on drawn cells in tests/test_contacts.py. Full fingers take y = 1.225 and 1.71 um. A 0.595 um finger beside a 0.65 um one takes 1.215 um with the wide finger on either side, where the wide diffusion 0.07 um aside holds the licon up by sqrt(0.19^2 - 0.07^2) um. Two split columns side by side at 0.625 and 0.965 um take all four contacts, and the same pair with either finger 5 nm wider is refused. The npc pieces are held to npc.4 with two gates given in both orders, and a licon 5 nm past the enclosure is found.
+
 Each `[[fault]]` of signoff/rift.toml is a patch in tests/cases/faults/ that `signoff run` applies to a copy of the project, where the named unit tests must fail.
 
 | Fault | Planted bug | Unit tests that fail |
