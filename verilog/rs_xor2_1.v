@@ -31,8 +31,8 @@ module rs_xor2_1 (
     assign X = VPWR === 1'b1 && VGND === 1'b0 ? (A ^ B) : 1'bx;
 
     specify
-        (A => X) = (0.178, 0.181);
-        (B => X) = (0.189, 0.191);
+        (A => X) = (0.188, 0.165);
+        (B => X) = (0.148, 0.201);
     endspecify
 endmodule
 `endcelldefine

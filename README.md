@@ -30,9 +30,9 @@ The Python packages are installed from PyPI into .venv: gdstk (layout database a
 |---|---|---|---|
 | rs_inv_1 | Y = !A | A, Y | 0.96 x 3.33 um (3.20 um2) |
 | rs_tap_1 | well and substrate tap, no logic | VGND, VPWR | 0.48 x 3.33 um (1.60 um2) |
-| rs_xor2_1 | X = A ^ B | A, B, X | 8.16 x 3.33 um (27.17 um2) |
+| rs_xor2_1 | X = A ^ B | A, B, X | 5.28 x 3.33 um (17.58 um2) |
 
-The areas are those of each cell's boundary, as signoff's lvs check reported them (rs_inv_1.area_um2 = 3.1968, rs_tap_1.area_um2 = 1.5984, rs_xor2_1.area_um2 = 27.173) in the run of the Run times section. rs_xor2_1 is cmos12, the winner of the XOR study below, at the study's sizes. Each row cell has the supply ports VGND, VNB, VPB and VPWR in the kit's order (inputs, VGND, VNB, VPB, VPWR, outputs). Wells and substrate are not tied inside a logic cell. rs_tap_1 ties the nwell to VPWR and the substrate to VGND, so the library is tapless like the kit's. Like the kit's tapvpwrvgnd_1 it has only the ports VGND and VPWR, because its wells are tied inside. The cells still to come are listed in signoff/pending.
+The areas are those of each cell's boundary, as signoff's lvs check reported them (rs_inv_1.area_um2 = 3.1968, rs_tap_1.area_um2 = 1.5984, rs_xor2_1.area_um2 = 17.582) in the run of the Run times section. rs_xor2_1 is dpl10, the winner of the XOR study below, at the study's sizes. Each row cell has the supply ports VGND, VNB, VPB and VPWR in the kit's order (inputs, VGND, VNB, VPB, VPWR, outputs). Wells and substrate are not tied inside a logic cell. rs_tap_1 ties the nwell to VPWR and the substrate to VGND, so the library is tapless like the kit's. Like the kit's tapvpwrvgnd_1 it has only the ports VGND and VPWR, because its wells are tied inside. The cells still to come are listed in signoff/pending.
 
 ## Template
 
@@ -149,12 +149,12 @@ In the `.ci/run` of the Run times section the ratio was 2.93 (wp 1.23 um), and t
 
 | Place | Arrangement | Cell | Worst delay (ps) | Energy (fJ) | Area (um2) |
 |---|---|---|---|---|---|
-| 1 | cmos12 | xs_cmos12 | 192.4 | 464.5 | 27.17 |
-| 2 | dpl10 | xs_dpl10 | 225.4 | 420.7 | 23.98 |
-| not ranked | tg8 | xs_tg8 | 136.2 | 306.4 | 19.18 |
+| 1 | dpl10 | xs_dpl10 | 185.4 | 359.5 | 17.58 |
+| 2 | cmos12 | xs_cmos12 | 189.3 | 455.7 | 27.17 |
+| not ranked | tg8 | xs_tg8 | 140.0 | 308.0 | 19.18 |
 | kit cell | | sky130_fd_sc_hd__xor2_1 | 236.4 | 267.6 | 8.76 |
 
-rs_xor2_1 is cmos12 at the study's sizes. Its schematic is written out in cells/rs_xor2_1.spice, and a full study run fails when that schematic is no longer the winner as sized. The sizing rule makes it large: its stacks are twice the ratio's widths on a 0.42 um nfet, and it takes 27.17 um2 against 8.76 um2 for sky130_fd_sc_hd__xor2_1 and 12.79 um2 for sky130_fd_sc_hs__xor2_1.
+rs_xor2_1 is dpl10 at the study's sizes. Its schematic is written out in cells/rs_xor2_1.spice, and a full study run fails when that schematic is no longer the winner as sized. Until the split column rule, cmos12 won (192.4 ps and 464.5 fJ against 225.4 ps and 420.7 fJ for dpl10, then drawn in 15 sites). Its old recipe of 15 sites misses net AN with the present router, and the recipe found for it by a search over diffusion orders routes in 11 sites. Drawn that way, dpl10 measured 185.4 ps and 359.5 fJ, and cmos12, redrawn with the new contact heights in its same 17 sites, 189.3 ps and 455.7 fJ. It takes 17.58 um2 against 8.76 um2 for sky130_fd_sc_hd__xor2_1 and 12.79 um2 for sky130_fd_sc_hs__xor2_1.
 
 ## Characterisation
 

@@ -32,17 +32,17 @@ The figures were measured by `rift build --corner tt --corner ss` in ngspice on 
 
 | Figure | Condition | Unit | tt | ss |
 |---|---|---|---|---|
-| Y rise delay from A | slew 35.0 ps, load 1.70 fF | ps | 34.5 | 42.0 |
-| Y fall delay from A | slew 35.0 ps, load 1.70 fF | ps | 30.0 | 41.8 |
+| Y rise delay from A | slew 35.0 ps, load 1.70 fF | ps | 34.6 | 42.1 |
+| Y fall delay from A | slew 35.0 ps, load 1.70 fF | ps | 30.1 | 41.9 |
 | Y rise slew from A | slew 35.0 ps, load 1.70 fF | ps | 25.9 | 32.4 |
 | Y fall slew from A | slew 35.0 ps, load 1.70 fF | ps | 17.9 | 26.1 |
-| Y rise delay from A | slew 120 ps, load 5.50 fF | ps | 88.8 | 104 |
-| Y fall delay from A | slew 120 ps, load 5.50 fF | ps | 75.1 | 103 |
+| Y rise delay from A | slew 120 ps, load 5.50 fF | ps | 88.9 | 104 |
+| Y fall delay from A | slew 120 ps, load 5.50 fF | ps | 75.2 | 103 |
 | Y rise slew from A | slew 120 ps, load 5.50 fF | ps | 68.8 | 80.0 |
 | Y fall slew from A | slew 120 ps, load 5.50 fF | ps | 52.3 | 64.7 |
-| Y internal energy, rise plus fall, from A | slew 35.0 ps, load 1.70 fF | fJ | 5.35 | 4.65 |
-| A capacitance, rising | charge over swing | fF | 2.43 | 2.40 |
-| A capacitance, falling | charge over swing | fF | 2.43 | 2.40 |
+| Y internal energy, rise plus fall, from A | slew 35.0 ps, load 1.70 fF | fJ | 5.37 | 4.66 |
+| A capacitance, rising | charge over swing | fF | 2.46 | 2.42 |
+| A capacitance, falling | charge over swing | fF | 2.46 | 2.42 |
 | leakage | when !A | pW | 0.122 | 3.34 |
 | leakage | when A | pW | 504 | 2820 |
 
