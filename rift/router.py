@@ -77,6 +77,7 @@ class RoutingGrid:
         self.rail_nodes = {}
         self.fixed = defaultdict(set)
         self.spacing = spacing_table(rules)
+        self._solids = {}
         self.heights = self._heights()
         self._build()
         self._build_poly()
@@ -446,9 +447,9 @@ class RoutingGrid:
             if bridge.fixed or bridge.virtual:
                 continue
             for layer in layers:
-                shapes = [r for part in (a, b, bridge) for lay, r in part.shapes if lay == layer]
-                outline = self._outline(shapes)
+                outline = self._outline(self._solid(a, layer) + self._solid(b, layer) + self._solid(bridge, layer))
                 if (layer, outline) not in merged:
+                    shapes = [r for part in (a, b, bridge) for lay, r in part.shapes if lay == layer]
                     merged[layer, outline] = not gaps(shapes, self.spacing[(layer, layer)])
                 if not merged[layer, outline]:
                     break
@@ -456,16 +457,23 @@ class RoutingGrid:
                 found.append(key)
         return frozenset(found)
 
+    def _solid(self, resource, layer):
+        # a resource's shapes of positive area on one layer, in the millionths that gaps() rounds to
+        found = self._solids.get((resource.key, layer))
+        if found is None:
+            found = self._solids[resource.key, layer] = [
+                (round(r.x0 * 1e6), round(r.y0 * 1e6), round(r.x1 * 1e6), round(r.y1 * 1e6))
+                for lay, r in resource.shapes if lay == layer and r.x1 > r.x0 and r.y1 > r.y0]
+        return found
+
     @staticmethod
-    def _outline(shapes):
-        # the shapes of positive area that gaps() takes, moved to the origin, in the millionths it rounds to
-        solid = [(r.x0, r.y0, r.x1, r.y1) for r in shapes if r.x1 > r.x0 and r.y1 > r.y0]
+    def _outline(solid):
+        # the shapes moved to the origin
         if not solid:
             return frozenset()
         x = min(corners[0] for corners in solid)
         y = min(corners[1] for corners in solid)
-        return frozenset((round((x0 - x) * 1e6), round((y0 - y) * 1e6), round((x1 - x) * 1e6), round((y1 - y) * 1e6))
-                         for x0, y0, x1, y1 in solid)
+        return frozenset((x0 - x, y0 - y, x1 - x, y1 - y) for x0, y0, x1, y1 in solid)
 
     def usable(self, key, net):
         resource = self.resources[key]
