@@ -9,8 +9,8 @@ signoff/pending until then.
 
 The library currently holds the template, the generator (netlist, placement with
 folding, device primitives, channel and maze router, views), rs_inv_1, rs_tap_1 and
-rs_xor2_1 through signoff, rs_inv_1 and rs_xor2_1 characterised at tt and ss, the
-XOR study, and a router suite of ten test cells.
+rs_xor2_1 (dpl10, the study's winner) through signoff, rs_inv_1 and rs_xor2_1
+characterised at tt and ss, the XOR study, and a router suite of eleven test cells.
 
 First review
 ------------

@@ -152,11 +152,11 @@ def _check_poly_contacts(rules, source):
     if high - low < need - tolerance:
         raise RuleError(f"{source}: the poly contacts beside full fingers lie {high - low:g} um apart at "
                         f"y = {low:g} and {high:g} um, under the {need:g} um that two pads on one gate column need")
-    for side, space in (("n", drc.npc_gate_space), ("p", drc.npc_gate_space)):
-        gap = low - drc.licon_size / 2 - bands.ndiff[1] if side == "n" else bands.pdiff[0] - high - drc.licon_size / 2
-        if gap - drc.npc_enclosure < space - tolerance:
+    half = drc.licon_size / 2
+    for side, gap in (("n", low - half - bands.ndiff[1]), ("p", bands.pdiff[0] - high - half)):
+        if gap - drc.npc_enclosure < drc.npc_gate_space - tolerance:
             raise RuleError(f"{source}: npc around the {side} contact beside a full finger cannot enclose it by "
-                            f"{drc.npc_enclosure:g} um and keep {space:g} um from the gate")
+                            f"{drc.npc_enclosure:g} um and keep {drc.npc_gate_space:g} um from the gate")
 
 
 def load(path=None):

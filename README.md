@@ -83,7 +83,7 @@ The router works on the cell's own grid of half-site columns (x = 0.24 k) and me
 
 | Layer | Resources |
 |---|---|
-| poly | a stub from each gate to its contact height, a vertical piece joining the two heights on a gate column, horizontal poly between neighbouring gate columns at either height, and heads into the contact column beside a gate |
+| poly | a stub from each gate to its contact height, a vertical piece joining the two heights on a gate column, horizontal poly between neighbouring gate columns on either side, at the one of their two heights nearer that side's diffusion with a jog on the other column, and heads into the contact column beside a gate |
 | licon on poly | on the gate column at either of its heights, with a poly pad long across or along the column and an li1 pad long either way that joins the nearest li1 row or carries an mcon and met1 to the nearest track; or at the end of a head, with its li1 pad |
 | li1 | nodes on every column and row inside the cell, vertical runs, and horizontal runs of half a site |
 | mcon and met1 | on every column and inner row, with horizontal runs of half a site and vertical jogs |
@@ -102,20 +102,21 @@ The router suite is a set of test cells, not library cells, in tests/cases/route
 
 `rift suite` routes every suite cell, writes the views of those that route under build/suite/, and runs `signoff run` with `--only drc,lvs,abutment,lef` on build/suite/router_suite.toml, which it writes for them and rs_tap_1. It prints the table below and fails when a cell that misses the aim (routed with no miss, clean in DRC and LVS, at no more sites than the hs cell, with no empty site) has no row `plan:suite:CELL` in signoff/pending that gives what it misses, or when such a row stands for a cell that meets it. The hs sites come from the kit's LEF in $FLOW_HOME.
 
-| Cell | Nets | Nets routed | Miss list | Sites | hs sites | DRC | LVS | Router CPU s |
-|---|---|---|---|---|---|---|---|---|
-| rt_nand3 | 6 | 6 | none | 4 | 5 (nand3_1) | pass | pass | 1.3 |
-| rt_nor3 | 6 | 6 | none | 4 | 4 (nor3_1) | pass | pass | 0.9 |
-| rt_aoi21 | 7 | 7 | none | 4 | 4 (a21oi_1) | pass | pass | 1.1 |
-| rt_oai21 | 7 | 7 | none | 4 | 5 (o21ai_1) | pass | pass | 1.0 |
-| rt_mux2 | 7 | 7 | none | 6 | 9 (mux2_1) | pass | pass | 1.2 |
-| rt_latch | 8 | 8 | none | 10 | 16 (dlxtp_1) | pass | pass | 10.0 |
-| rt_maj3 | 9 | 9 | none | 7 | 8 (maj3_1) | pass | pass | 2.5 |
-| rt_xor_cmos12 | 7 | 3 | BN, X, AN, A (conflict after negotiation) | 7 | 8 (xor2_1) | not run | not run | 17.1 |
-| rt_xor_tg8 | 7 | 7 | none | 8 | 8 (xor2_1) | pass | pass | 7.3 |
-| rt_xor_dpl10 | 8 | 5 | A, BN, AN (conflict after negotiation) | 7 | 8 (xor2_1) | not run | not run | 19.3 |
+| Cell | Nets | Nets routed | Miss list | Sites | Empty sites | hs sites | DRC | LVS | Router CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| rt_nand3 | 6 | 6 | none | 4 | 0 | 5 (nand3_1) | pass | pass | 1.7 |
+| rt_nor3 | 6 | 6 | none | 4 | 0 | 4 (nor3_1) | pass | pass | 1.7 |
+| rt_aoi21 | 7 | 7 | none | 4 | 0 | 4 (a21oi_1) | pass | pass | 1.1 |
+| rt_oai21 | 7 | 7 | none | 4 | 0 | 5 (o21ai_1) | pass | pass | 1.9 |
+| rt_mux2 | 7 | 7 | none | 5 | 0 | 9 (mux2_1) | pass | pass | 4.7 |
+| rt_latch | 8 | 8 | none | 9 | 0 | 16 (dlxtp_1) | pass | pass | 10.7 |
+| rt_maj3 | 9 | 9 | none | 7 | 0 | 8 (maj3_1) | pass | pass | 6.3 |
+| rt_xor_cmos12 | 7 | 5 | B, A (conflict after negotiation) | 7 | 0 | 8 (xor2_1) | not run | not run | 10.3 |
+| rt_xor_tg8 | 7 | 7 | none | 6 | 0 | 8 (xor2_1) | pass | pass | 3.0 |
+| rt_xor_dpl10 | 8 | 6 | B, A (conflict after negotiation) | 7 | 0 | 8 (xor2_1) | not run | not run | 12.6 |
+| rt_dff | 13 | 13 | none | 17 | 0 | 17 (dfxtp_1) | pass | pass | 53.3 |
 
-Eight of the ten cells route clean, in 47 sites against 59 for the same hs cells. The table comes from the `.ci/run` of commit 65693ad in the Run times section, and the miss lists are those of the attempt that missed least. The two XOR arrangements that miss put different n and p gates on neighbouring columns. None of the recipes of 8 sites or fewer that were tried while the router was reworked routed them, so both stand in signoff/pending with their miss lists. At the study's sizes, where each pfet takes two or three fingers and the recipe places every finger, xs_cmos12 and xs_dpl10 route in 17 and 15 sites.
+Nine of the eleven cells route clean, in 60 sites against 76 for the same hs cells, and no recipe has an empty site. The table comes from the `.ci/run` of commit c0dd69f in the Run times section, and the miss lists are those of the attempt that missed least. The recipes were found by a search over the diffusion orders of both rows, each order aligned with the other row's so that few columns are split, and each candidate was routed. rt_dff routes in the 17 sites of sky130_fd_sc_hs__dfxtp_1 and in no recipe of 16 sites tried, where CLKN, whose six gates span both latches, finds no track left. rt_xor_cmos12 and rt_xor_dpl10 are kept at 7 sites. Every recipe of 7 sites with no empty site was routed for both (8 for cmos12, 96 for dpl10), and each misses two nets or more, so both stand in signoff/pending. At the 8 sites of the hs cell both route clean with recipes that split no column; the rows in signoff/pending give them.
 
 ## XOR study
 
@@ -166,7 +167,7 @@ The unit tests compare figures through `close()` in tests/figures.py, which need
 
 The study's measurements are compared twice. tests/test_study.py feeds them waveforms drawn by hand, with known delays in both senses and a known charge at each rising output, so a swapped edge, a lost factor or a wrong leakage term fails. tests/test_study_ngspice.py simulates cmos12 in the test circuit again at a 1 ps step and compares each of the eight delays (within 1 ps) and the energy (within 1 %) with ngspice's own `meas` and `integ` on that run.
 
-The contact rule is tested on drawn cells in tests/test_contacts.py. Full fingers take y = 1.225 and 1.71 um. A 0.595 um finger beside a 0.65 um one takes 1.215 um with the wide finger on either side, where the wide diffusion 0.07 um aside holds the licon up by sqrt(0.19^2 - 0.07^2) um. Two split columns side by side at 0.625 and 0.965 um take all four contacts, and the same pair with either finger 5 nm wider is refused. The npc pieces are held to npc.4 with two gates given in both orders, and a licon 5 nm past the enclosure is found.
+The contact rule is tested on drawn cells in tests/test_contacts.py. Full fingers take y = 1.225 and 1.71 um. A 0.595 um finger beside a 0.65 um one takes 1.215 um with the wide finger on either side, where the wide diffusion 0.07 um aside holds the licon up by sqrt(0.19^2 - 0.07^2) um. Two split columns side by side at 0.625 and 0.965 um take all four contacts, and the same pair with either finger 5 nm wider is refused. The npc pieces are held to npc.4 with two gates given in both orders, and a licon 5 nm past the enclosure is found. The router's search by entry is tested on gen_step, whose n and p gates of one net stand alone on neighbouring columns: the search that settles each node once finds no way between them, and the search by entry finds one that keeps the net's own spacings.
 
 Each `[[fault]]` of signoff/rift.toml is a patch in tests/cases/faults/ that `signoff run` applies to a copy of the project, where the named unit tests must fail.
 
@@ -194,20 +195,20 @@ A missing tool, model file or input stops the run with a message that names it a
 
 ## Run times
 
-CI prints the wall and CPU time of each step. The figures below come from one `.ci/run` on a clean clone of commit 65693ad, held to two cores with `taskset -c 0,1` on the 8-core development machine, with an empty HOME. CPU time counts the step's child processes.
+CI prints the wall and CPU time of each step. The figures below come from one `.ci/run` on a clean clone of commit c0dd69f, held to two cores with `taskset -c 0,1` on an 8-core machine, with an empty HOME. CPU time counts the step's child processes.
 
 | Step | Wall (s) | CPU (s) |
 |---|---|---|
-| apt (make, python3-venv) | 3.1 | 2.6 |
-| setup (venv and PyPI packages) | 17.1 | 14.4 |
-| unit tests (494) | 67.7 | 59.9 |
-| build (3 cells, views, extraction, tap bench, characterisation at tt and ss) | 92.4 | 146.1 |
-| XOR study (ratio, 3 cells drawn, extraction, 8 bench runs, report) | 91.6 | 148.1 |
-| signoff run (with its 4 faults) | 24.5 | 39.2 |
-| router suite (10 cells on 2 workers, then signoff's drc, lvs, abutment and lef) | 53.7 | 86.5 |
-| whole .ci/run, from `time` (user CPU only) | 351.0 | 485.7 |
+| apt (make, python3-venv) | 7.7 | 6.8 |
+| setup (venv and PyPI packages) | 27.2 | 26.7 |
+| unit tests (518) | 112.5 | 118.3 |
+| build (3 cells, views, extraction, tap bench, characterisation at tt and ss) | 137.0 | 245.5 |
+| XOR study (ratio, 3 cells drawn, extraction, 8 bench runs, report) | 128.7 | 214.1 |
+| signoff run (with its 4 faults) | 49.8 | 79.8 |
+| router suite (11 cells on 2 workers, then signoff's drc, lvs, abutment and lef) | 108.6 | 163.0 |
+| whole .ci/run, from `time` (user CPU only) | 573.5 | 822.7 |
 
-In that run rs_inv_1 took 10.4 CPU s to characterise at tt and 10.3 CPU s at ss, in two ngspice jobs a corner, and rs_xor2_1 took 48.8 and 48.2 CPU s in five jobs a corner. Loading the combined models takes about 3 CPU s in each job (one ngspice run of an operating point at tt, on the development machine). In the study, the ratio sweep took 19 s, the router took 20.3, 29.3 and 20.5 CPU s on xs_cmos12, xs_tg8 and xs_dpl10, and the eight bench runs took 54.4 CPU s. The study's whole 148 CPU s is over the plan's estimate of 120 CPU s, mostly because of the router, so it stands in signoff/pending as plan:budget:study. The largest suite cell by transistor count, rt_latch, took 10.0 CPU s to route.
+That machine is slower than the one of the earlier figures. In that run rs_inv_1 took 26.0 CPU s to characterise at tt and 25.2 CPU s at ss, against 10.4 and 10.3 CPU s for the same two ngspice jobs in the `.ci/run` of 65693ad, and the study's ratio sweep 34.8 s against 19 s. rs_xor2_1 took 86.3 and 82.1 CPU s in five jobs a corner. In the study the router took 15.4, 8.6 and 9.5 CPU s on xs_cmos12, xs_tg8 and xs_dpl10 (20.3, 29.3 and 20.5 CPU s in the run of 65693ad), and the eight bench runs took 136.0 CPU s. The kit cell's bench deck at tt of that run, run again alone on one core of the same machine, took 16.5 CPU s. The study's whole 214 CPU s is over the plan's estimate of 120 CPU s, and so are the router times of rt_latch, rt_maj3, the two XOR cells of 7 sites and rt_dff against the aims of 5 CPU s for a cell of 14 transistors or fewer and 20 CPU s for rt_dff. Both stand in signoff/pending.
 
 ## Repository
 
