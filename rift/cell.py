@@ -47,7 +47,7 @@ def generate(name, rules, cells_dir=CELLS):
         terminals = devices.transistors(layout, placement, rules)
         result = router.route_cell(layout, terminals, rules, schematic.signal_ports())
         if any(k[0] in router.CONTACTS for r in result.routes.values() for k in r.resources):
-            npc(layout, rules)
+            npc(layout, rules, result.grid.npc)
         layout.info["placement"] = placement
     else:
         raise CellError(f"{name}: unknown cell kind {kind!r}")
@@ -58,8 +58,7 @@ def generate(name, rules, cells_dir=CELLS):
     return layout
 
 
-def npc(layout, rules):
-    pieces = devices.npc_band(rules, layout)
+def npc(layout, rules, pieces):
     licons = set(devices.diffusion_licons(layout))
     contacts = [rect for rect, _ in layout.shapes["licon"] if rect not in licons]
     loose = devices.unenclosed(rules, pieces, contacts)

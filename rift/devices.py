@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from .geometry import Layout, Rect, box
-from .rules import pad_pitch, snap, track_y
+from .rules import contact_space, pad_pitch, snap, track_y
 
 SIDES = ("n", "p")
 
@@ -180,11 +180,6 @@ def channel_y(rules, row):
 def diffusion(layout, rules):
     edge = rules.bands.implant_edge
     return [(rect, "n" if rect.y1 < edge else "p") for rect, _ in layout.shapes.get("diff", [])]
-
-
-def contact_space(rules, kind):
-    drc = rules.drc
-    return max(drc.poly_licon_diff_space, drc.poly_licon_pdiff_space) if kind == "p" else drc.poly_licon_diff_space
 
 
 def contact_height(rules, shapes, x, side):

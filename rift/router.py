@@ -87,11 +87,11 @@ class RoutingGrid:
         self._npc()
 
     def _npc(self):
-        # a poly contact that the npc of the drawn devices cannot enclose is never offered
-        pieces = devices.npc_band(self.rules, self.layout)
+        # the npc follows the drawn devices alone, so a poly contact that it cannot enclose is never offered
+        self.npc = devices.npc_band(self.rules, self.layout)
         for resource in self.resources.values():
             licons = [rect for layer, rect in resource.shapes if layer == "pcon"]
-            if licons and devices.unenclosed(self.rules, pieces, licons):
+            if licons and devices.unenclosed(self.rules, self.npc, licons):
                 resource.blocked = True
 
     # grid positions
@@ -189,10 +189,10 @@ class RoutingGrid:
         drc = self.rules.drc
         long = drc.licon_size + 2 * drc.li1_licon_enclosure_end
         width = drc.li1_width
+        target = None if row is None else self.y(row)
         pads = []
         for variant, pad in (("w", box(x, y, long, width)), ("t", box(x, y, width, long))):
             shapes = [("li1", pad)]
-            target = None if row is None else self.y(row)
             if target is not None and (target - width / 2 < pad.y0 - 1e-9 or target + width / 2 > pad.y1 + 1e-9):
                 shapes.append(("li1", Rect(x - width / 2, min(y, target), x + width / 2, max(y, target))))
             pads.append((variant, shapes))
@@ -219,13 +219,14 @@ class RoutingGrid:
                 self._add(("pnode", column, side), [("poly", box(x, y, width))], 0.2)
                 # a contact on the gate column itself, its pad long across or along the column, joined
                 # by li1 to a row or by an mcon stacked on it and met1 to a track
+                rows = self.contact_rows(side, y)
                 for pad, reach, rise in pads:
                     poly = [("pcon", box(x, y, drc.licon_size)), ("poly", Rect(x - reach, y - rise, x + reach, y + rise))]
-                    for row in self.contact_rows(side, y):
+                    for row in rows:
                         for variant, li1 in self._li1_pads(x, y, row):
                             self._add(("gcon", column, side, pad, variant, row), poly + li1, 1.5,
                                       (("pnode", column, side), ("li1", column, row)))
-                    for row in self.contact_rows(side, y):
+                    for row in rows:
                         for variant, li1 in self._li1_pads(x, y, None):
                             self._add(("gvia", column, side, pad, variant, row), poly + li1 + self._via(x, y, row),
                                       3.0, (("pnode", column, side), ("met1", column, row)))
@@ -238,7 +239,7 @@ class RoutingGrid:
                         self._add(("head", column, step, side, variant), [("poly", head)], 1.5,
                                   (("pnode", column, side), ("hpad", column + step, side, column)))
                     self._add(("hpad", column + step, side, column), [], 0.0)
-                    for row in self.contact_rows(side, y):
+                    for row in rows:
                         for variant, li1 in self._li1_pads(xh, y, row):
                             self._add(("hcon", column + step, side, column, variant, row),
                                       [("pcon", box(xh, y, drc.licon_size))] + li1, 0.5,
@@ -260,7 +261,7 @@ class RoutingGrid:
                       0.5, (("pnode", column, "n"), ("pnode", column, "p")))
 
     def contact_point(self, key):
-        # (x, y) of the licon of a gcon or hcon
+        # (x, y) of the licon of a gcon, gvia or hcon
         if key[0] in ("gcon", "gvia"):
             return self.x(key[1]), self.heights[key[1], key[2]]
         return self.x(key[1]), self.heights[key[3], key[2]]

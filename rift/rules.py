@@ -126,13 +126,18 @@ def parse(data, source="rules"):
     return rules
 
 
+def contact_space(rules, kind):
+    """Least distance from a poly contact to n or p diffusion."""
+    drc = rules.drc
+    return max(drc.poly_licon_diff_space, drc.poly_licon_pdiff_space) if kind == "p" else drc.poly_licon_diff_space
+
+
 def full_heights(rules):
     """The poly contact heights of a gate column between fingers that fill their bands."""
-    drc, bands = rules.drc, rules.bands
-    half = drc.licon_size / 2
-    pdiff = max(drc.poly_licon_diff_space, drc.poly_licon_pdiff_space)
-    return (snap(bands.ndiff[1] + drc.poly_licon_diff_space + half, rules.grid),
-            snap(bands.pdiff[0] - pdiff - half, rules.grid))
+    bands = rules.bands
+    half = rules.drc.licon_size / 2
+    return (snap(bands.ndiff[1] + contact_space(rules, "n") + half, rules.grid),
+            snap(bands.pdiff[0] - contact_space(rules, "p") - half, rules.grid))
 
 
 def pad_pitch(rules, along):

@@ -109,7 +109,8 @@ def test_every_missed_net_is_listed_once_in_the_result(missed_cell):
     result = missed_cell["raised"][0].result
     nets = [net for net, _ in result.misses]
     assert len(nets) == len(set(nets)), result.misses
-    assert nets and set(nets) <= {"A", "B"}
+    # B routes since the contact heights follow the diffusion, so A alone is missed
+    assert nets == ["A"]
     assert all(why for _, why in result.misses)
     # a missed net keeps no route of its own, and every net that is not missed has one
     routed = {net for net in result.nets if net in result.routes and not result.missed(net)}

@@ -22,7 +22,7 @@ def template_table(rules):
     top = tracks.met1_count - 1
     low, high = rule_table.full_heights(rules)
     nfet, pfet = devices.split_fingers(rules)
-    pdiff = max(drc.poly_licon_diff_space, drc.poly_licon_pdiff_space)
+    pdiff = rule_table.contact_space(rules, "p")
     rows = [
         ("site", f"{site.name}, {site.width:g} x {site.height:g} um"),
         ("met1 tracks", f"y = {tracks.met1_offset:g} + {tracks.met1_pitch:g} k, k = 0 to {top}; "
