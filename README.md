@@ -94,7 +94,7 @@ Routing runs in a channel phase (left-edge order, with doglegs between two track
 
 A gate column whose n and p gates belong to different nets (a split column) needs both contact heights. The heights are taken for each gate column from the diffusion drawn within reach of a contact on it, its own fingers' and its neighbours', so a narrower finger lets its contact move towards it. Beside full fingers they are 1.225 and 1.71 um, where a pad long across the column fits but reaches 0.165 um to each side, so two such columns next to each other cannot both take their contacts there. With the fingers of the template table's split column rule they are 1.2 and 1.745 um, where pads long along the column fit on both. Each search for a way first settles every node once, by its cheapest way; when it finds none it searches again with a node settled once for each edge it is entered by, because whether a step keeps the net's own spacings depends on the way behind it.
 
-The heights were first chosen by routing the suite. With the starting template (contacts on heads at the two channel rows, y = 1.295 and 1.665 um) none of the ten cells of the time routed, because the channel rows leave 0.37 um between the pads of a split column. Fixed heights at 1.225 and 1.71 um routed eight of them, those whose split columns had a gate net shared with a neighbour or an empty site beside them.
+The heights were first chosen by routing the suite. With the starting template (contacts on heads at the two channel rows, y = 1.295 and 1.665 um) none of the ten cells of the time routed, because the channel rows leave 0.37 um between the pads of a split column. Fixed heights at 1.225 and 1.71 um routed eight of them in the `.ci/run` of 65693ad, those whose split columns had a gate net shared with a neighbour or an empty site beside them.
 
 ## Router suite
 
@@ -116,7 +116,7 @@ The router suite is a set of test cells, not library cells, in tests/cases/route
 | rt_xor_dpl10 | 8 | 6 | B, A (conflict after negotiation) | 7 | 0 | 8 (xor2_1) | not run | not run | 12.6 |
 | rt_dff | 13 | 13 | none | 17 | 0 | 17 (dfxtp_1) | pass | pass | 53.3 |
 
-Nine of the eleven cells route clean, in 60 sites against 76 for the same hs cells, and no recipe has an empty site. The table comes from the `.ci/run` of commit c0dd69f in the Run times section, and the miss lists are those of the attempt that missed least. The recipes were found by a search over the diffusion orders of both rows, each order aligned with the other row's so that few columns are split, and each candidate was routed. rt_dff routes in the 17 sites of sky130_fd_sc_hs__dfxtp_1 and in no recipe of 16 sites tried, where CLKN, whose six gates span both latches, finds no track left. rt_xor_cmos12 and rt_xor_dpl10 are kept at 7 sites. Every recipe of 7 sites with no empty site was routed for both (8 for cmos12, 96 for dpl10), and each misses two nets or more, so both stand in signoff/pending. At the 8 sites of the hs cell both route clean with recipes that split no column; the rows in signoff/pending give them.
+Nine of the eleven cells route clean, in 60 sites against 76 for the same hs cells, and no recipe has an empty site. The table comes from the `.ci/run` of commit c0dd69f in the Run times section, and the miss lists are those of the attempt that missed least. The recipes were found by a search over the diffusion orders of both rows, each order aligned with the other row's so that few columns are split, and each candidate was routed. rt_dff routes in the 17 sites of sky130_fd_sc_hs__dfxtp_1. In the recipe search made with this router (local runs, not CI) it routed in no recipe of 16 sites tried, where CLKN, whose six gates span both latches, finds no track left. rt_xor_cmos12 and rt_xor_dpl10 are kept at 7 sites. That search routed every recipe of 7 sites with no empty site for both (8 for cmos12, 96 for dpl10), and each misses two nets or more, so both stand in signoff/pending. At the 8 sites of the hs cell both route clean in a local run with recipes that split no column; the rows in signoff/pending give them.
 
 ## XOR study
 
@@ -155,7 +155,7 @@ In the `.ci/run` of the Run times section the ratio was 2.93 (wp 1.23 um), and t
 | not ranked | tg8 | xs_tg8 | 140.0 | 308.0 | 19.18 |
 | kit cell | | sky130_fd_sc_hd__xor2_1 | 236.4 | 267.6 | 8.76 |
 
-rs_xor2_1 is dpl10 at the study's sizes. Its schematic is written out in cells/rs_xor2_1.spice, and a full study run fails when that schematic is no longer the winner as sized. Until the split column rule, cmos12 won (192.4 ps and 464.5 fJ against 225.4 ps and 420.7 fJ for dpl10, then drawn in 15 sites). Its old recipe of 15 sites misses net AN with the present router, and the recipe found for it by a search over diffusion orders routes in 11 sites. Drawn that way, dpl10 measured 185.4 ps and 359.5 fJ, and cmos12, redrawn with the new contact heights in its same 17 sites, 189.3 ps and 455.7 fJ. It takes 17.58 um2 against 8.76 um2 for sky130_fd_sc_hd__xor2_1 and 12.79 um2 for sky130_fd_sc_hs__xor2_1.
+rs_xor2_1 is dpl10 at the study's sizes. Its schematic is written out in cells/rs_xor2_1.spice, and a full study run fails when that schematic is no longer the winner as sized. Until the split column rule, cmos12 won (192.4 ps and 464.5 fJ against 225.4 ps and 420.7 fJ for dpl10, then drawn in 15 sites, in the `.ci/run` of 65693ad). Its old recipe of 15 sites misses net AN with the present router, and the recipe found for it by a search over diffusion orders routes in 11 sites. Drawn that way, dpl10 measured 185.4 ps and 359.5 fJ, and cmos12, redrawn with the new contact heights in its same 17 sites, 189.3 ps and 455.7 fJ. It takes 17.58 um2 against 8.76 um2 for sky130_fd_sc_hd__xor2_1 and 12.79 um2 for sky130_fd_sc_hs__xor2_1.
 
 ## Characterisation
 
