@@ -3,17 +3,19 @@ import os
 import re
 import shutil
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from . import flow
 from .char import deck, measure
 from .netlist import SUPPLIES
 from .rules import snap
 from .study_report import StudyError
 from .suite import config_text
+from .tools import workers
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ROOT / "cells" / "study"
@@ -80,8 +82,7 @@ def fill(template, values):
 
 
 def corner_values(name):
-    from .char import corner_data
-    corner = corner_data(name)
+    corner = flow.corner_data(name)
     return corner, {"MODELS": deck.models(corner.process).split('"')[1], "PROCESS": corner.process,
                     "TEMP": f"{corner.temp:g}", "VDD": f"{corner.vdd:g}"}
 
@@ -250,7 +251,7 @@ def output_driver(pairs, ports, output="X"):
 
 def draw(topology, wn, wp, build, rules_path=None):
     """One worker: sizes, draws and writes the views of one study cell."""
-    from . import cli, rules as rule_table
+    from . import rules as rule_table
     rules = rule_table.load(rules_path) if rules_path else rule_table.load()
     entry = TOPOLOGIES[topology]
     cells_dir = Path(build) / "cells"
@@ -258,8 +259,8 @@ def draw(topology, wn, wp, build, rules_path=None):
     (cells_dir / f"{entry.cell}.spice").write_text(text)
     shutil.copy(SOURCES / f"{entry.cell}.py", cells_dir / f"{entry.cell}.py")
     start = time.process_time()
-    layout = cli.generate(entry.cell, rules, cells_dir)
-    cli.write_views(layout, rules, build, cells_dir, with_mag=False)
+    layout = flow.generate(entry.cell, rules, cells_dir)
+    flow.write_views(layout, rules, build, cells_dir, with_mag=False)
     pairs, ports = channels(cells_dir / f"{entry.cell}.spice")
     return {"topology": topology, "cell": entry.cell, "sizes": sizes, "driver": output_driver(pairs, ports),
             "sites": layout.info["placement"].sites, "width": layout.width, "height": layout.height,
@@ -269,8 +270,7 @@ def draw(topology, wn, wp, build, rules_path=None):
 def extract(cells, build, log):
     config = Path(build) / f"{NAME}.toml"
     config.write_text(config_text(cells, build, Path(build) / "cells", name=NAME))
-    from .char import extract as extract_cells
-    return extract_cells(list(cells) + [KIT], log, os.path.relpath(config, ROOT))
+    return flow.extract(list(cells) + [KIT], Path(build).parent, log, flow.project_path(config), defines=False)
 
 
 def kit_area(path, name):
@@ -341,10 +341,6 @@ def prepare(cell, corner, netlist, wn, wp, folder):
     planned = job(cell, corner_data, folder)
     planned.deck.write_text(text)
     return planned
-
-
-def _run(job):
-    return deck.run(job)
 
 
 def levels(waves, vdd):
@@ -430,7 +426,7 @@ def row(cell, topology, corner, vdd, count, area, driver, restoring, found):
 # the whole study
 
 def run(topologies, build, jobs, log, rules_path=None):
-    from . import cli, rules as rule_table
+    from . import rules as rule_table
     from .study_report import rank, read_csv, report, write_csv, write_report
     from .views import lef
 
@@ -455,14 +451,14 @@ def run(topologies, build, jobs, log, rules_path=None):
     log(f"[{time.time() - start:6.1f} s] ratio {sweep['ratio']:.2f} (wp {wp:g} um)")
 
     lef.write(lef.site(rules), build / "lef" / "rs_site.lef")
-    cli.write_views(cli.generate(TAP, rules), rules, build, with_mag=False)
+    flow.write_views(flow.generate(TAP, rules), rules, build, with_mag=False)
     drawn = {}
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(names))), max_tasks_per_child=1) as pool:
+    with workers(min(jobs, len(names))) as pool:
         futures = {name: pool.submit(draw, name, wn, wp, str(build), rules_path) for name in names}
         for name, future in futures.items():
             try:
                 drawn[name] = future.result()
-            except cli.RouteMiss as miss:
+            except flow.RouteMiss as miss:
                 raise StudyError(f"{name}: {miss}; see rift cell {TOPOLOGIES[name].cell} --show-router") from None
             log(f"[{time.time() - start:6.1f} s] drew {drawn[name]['cell']} in {drawn[name]['sites']} sites "
                 f"({drawn[name]['cpu']:.1f} CPU s)")
@@ -474,10 +470,14 @@ def run(topologies, build, jobs, log, rules_path=None):
     planned = {(cell, corner): prepare(cell, corner, netlists_found[cell], wn, wp, build / "sim" / f"{cell}_{corner}")
                for cell, _ in cells for corner in CORNERS}
     seconds = {}
-    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {key: pool.submit(_run, bench) for key, bench in planned.items()}
-        for key, future in futures.items():
-            seconds[key] = future.result()
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        try:
+            futures = {key: pool.submit(deck.run, bench) for key, bench in planned.items()}
+            for key, future in futures.items():
+                seconds[key] = future.result()
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
     log(f"[{time.time() - start:6.1f} s] {len(planned)} bench runs, {sum(seconds.values()):.1f} CPU s")
 
     kit_lef = Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "sky130A") / KIT_LEF

@@ -6,12 +6,12 @@ import signal
 import subprocess
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from .tools import ToolError
+from . import flow
+from .tools import ToolError, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 SUITE_DIR = ROOT / "tests" / "cases" / "router"
@@ -228,22 +228,22 @@ def view_paths(build, name):
 
 def route_one(name, kit, cells_dir, build, rules_path=None):
     """One worker: draws and routes one cell, writes its views if it routed; touches only its own files."""
-    from . import cli, rules as rule_table
+    from . import rules as rule_table
     for path in view_paths(build, name):
         path.unlink(missing_ok=True)
     rules = rule_table.load(rules_path) if rules_path else rule_table.load()
     start = time.process_time()
     try:
-        layout = cli.generate(name, rules, cells_dir)
+        layout = flow.generate(name, rules, cells_dir)
         result = layout.info["router"]
-    except cli.RouteMiss as miss:
+    except flow.RouteMiss as miss:
         layout, result = miss.layout, miss.result
     cpu = time.process_time() - start
     if result is None:
         raise SuiteError(f"{name}: no router run (not a logic cell)")
     routed = sum(1 for net in result.nets if net in result.routes and not result.missed(net))
     if not result.misses:
-        cli.write_views(layout, rules, build, cells_dir, with_mag=False)
+        flow.write_views(layout, rules, build, cells_dir, with_mag=False)
     placement = layout.info["placement"]
     return Outcome(name, kit, len(result.nets), routed, [tuple(m) for m in result.misses], placement.sites,
                    len(layout.info["schematic"].devices), round(cpu, 3), empty=len(empty_sites(placement)))
@@ -259,7 +259,7 @@ def route_all(entries, cells_dir, build, rules_path=None, jobs=None):
     jobs = jobs or len(os.sched_getaffinity(0)) or 1
     outcomes = {}
     # a fresh worker for each cell, so that process_time holds that cell alone
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(entries))), max_tasks_per_child=1) as pool:
+    with workers(min(jobs, len(entries))) as pool:
         futures = {e.name: pool.submit(route_one, e.name, e.kit, str(cells_dir), str(build), rules_path)
                    for e in entries}
         for name, future in futures.items():
@@ -272,7 +272,8 @@ def route_all(entries, cells_dir, build, rules_path=None, jobs=None):
 
 def config_text(cells, build, cells_dir, root=ROOT, name=NAME):
     def rel(path):
-        return os.path.relpath(Path(path), root)
+        path = Path(path).resolve()
+        return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
 
     names = ", ".join(f'"{name}"' for name in list(cells) + [TAP])
     return "\n".join([
@@ -327,6 +328,13 @@ def run_signoff(command, timeout, cwd=ROOT):
             pass
         output, _ = process.communicate()
         return output, None, f"signoff timed out after {timeout:g} s"
+    except BaseException:
+        try:
+            os.killpg(process.pid, signal.SIGTERM)
+        except ProcessLookupError:
+            pass
+        process.wait()
+        raise
     return output, process.returncode, verdict(output, process.returncode)[1]
 
 
@@ -479,7 +487,7 @@ def run(options):
     lef_path, tlef_path = kit_paths()
     kits = kit_cells([e.kit for e in entries], lef_path, tlef_path)
 
-    from . import cli, rules as rule_table
+    from . import rules as rule_table
     from .views import lef
     rules = rule_table.load(options.rules_path) if options.rules_path else rule_table.load()
     for kit in kits.values():
@@ -493,7 +501,7 @@ def run(options):
     jobs = options.jobs or len(os.sched_getaffinity(0)) or 1
     log(f"routing {len(entries)} suite cells on {min(jobs, len(entries))} workers")
     lef.write(lef.site(rules), build / "lef" / "rs_site.lef")
-    cli.write_views(cli.generate(TAP, rules), rules, build, with_mag=False)
+    flow.write_views(flow.generate(TAP, rules), rules, build, with_mag=False)
     outcomes = route_all(entries, cells_dir, build, options.rules_path, jobs)
     for outcome in outcomes:
         outcome.hs_sites = kits[outcome.kit].sites
@@ -502,9 +510,11 @@ def run(options):
 
     config = build / f"{NAME}.toml"
     config.write_text(config_text(routed, build, cells_dir))
-    report = ROOT / "build" / "signoff" / NAME / "report.json"
+    out = Path(options.build) / "signoff" / NAME
+    report = out / "report.json"
     report.unlink(missing_ok=True)
-    command = list(options.signoff) + ["run", os.path.relpath(config, ROOT), "--only", ",".join(CHECKS)]
+    command = list(options.signoff) + ["run", flow.project_path(config), "--out", flow.project_path(out),
+                                       "--only", ",".join(CHECKS)]
     log(" ".join(command))
     output, code, problem = run_signoff(command, options.timeout)
     log(output.rstrip())

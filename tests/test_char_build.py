@@ -1,6 +1,7 @@
 import pytest
 
 import rift.char as char
+from rift import flow
 from rift.char import deck
 
 
@@ -42,16 +43,16 @@ def test_netlist_without_a_subcircuit_fails(tmp_path):
         char.subckt_ports(path, "rs_inv_1")
 
 
-def test_corners_come_from_the_command_line_table():
-    assert char.corner_data("ss") == deck.Corner("ss", "ss", 1.6, 100.0)
+def test_corners_come_from_the_flow_table():
+    assert flow.corner_data("ss") == deck.Corner("ss", "ss", 1.6, 100.0)
 
 
 def test_unknown_corner_fails():
     with pytest.raises(char.CharError, match="unknown corner ff"):
-        char.corner_data("ff")
+        flow.corner_data("ff")
 
 
 def test_missing_signoff_fails(monkeypatch):
-    monkeypatch.setattr(char.shutil, "which", lambda name: None)
+    monkeypatch.setattr(flow.shutil, "which", lambda name: None)
     with pytest.raises(char.CharError, match="signoff not found"):
-        char.extract(["rs_inv_1"], print)
+        flow.extract(["rs_inv_1"], flow.BUILD, print)

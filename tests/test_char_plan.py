@@ -1,6 +1,6 @@
 import dataclasses
 import math
-import subprocess
+import os
 
 import pytest
 
@@ -145,11 +145,12 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_ngspice_time_out_fails_the_job(tmp_path, monkeypatch):
-    job = plan.jobs("rs_inv_1", TT, PORTS, {"Y": "!A"}, tmp_path)[0]
-
-    def hang(command, timeout, **options):
-        raise subprocess.TimeoutExpired(command, timeout)
-
-    monkeypatch.setattr(deck.subprocess, "run", hang)
-    with pytest.raises(ToolError, match="ngspice timed out after 1200 s"):
-        deck.run(job)
+    job = plan.jobs("rs_inv_1", TT, PORTS, {"Y": "!A"}, tmp_path / "job")[0]
+    job.folder.mkdir(parents=True)
+    hanging = tmp_path / "bin" / "ngspice"
+    hanging.parent.mkdir()
+    hanging.write_text("#!/bin/sh\nexec sleep 30\n")
+    hanging.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{hanging.parent}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(ToolError, match="ngspice timed out after 0.5 s"):
+        deck.run(job, timeout=0.5)

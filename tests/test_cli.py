@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from rift import cli
+from rift import cli, flow
 
 
 def test_unknown_cell_is_named(capsys):
@@ -50,19 +50,19 @@ def missed_cell(tmp_path_factory, cases):
         shutil.copy(cases / f"{MISSED}{suffix}", cells / f"{MISSED}{suffix}")
     build = tmp_path_factory.mktemp("build")
     raised = []
-    generate = cli.generate
+    generate = flow.generate
 
     def recording(*args, **kwargs):
         try:
             return generate(*args, **kwargs)
-        except cli.RouteMiss as miss:
+        except flow.RouteMiss as miss:
             raised.append(miss)
             raise
 
     out, err = io.StringIO(), io.StringIO()
     with pytest.MonkeyPatch.context() as patch, contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        patch.setattr(cli, "CELLS", cells)
-        patch.setattr(cli, "generate", recording)
+        patch.setattr(flow, "CELLS", cells)
+        patch.setattr(flow, "generate", recording)
         code = cli.main(["--build", str(build), "cell", MISSED, "--show-router", "--no-mag"])
     return {"code": code, "out": out.getvalue(), "err": err.getvalue(), "raised": raised,
             "build": build, "cells": cells}
@@ -126,9 +126,9 @@ def test_missed_cell_writes_no_view(missed_cell):
 
 
 def build_missed(tmp_path, monkeypatch, cells, root=None):
-    monkeypatch.setattr(cli, "CELLS", cells)
+    monkeypatch.setattr(flow, "CELLS", cells)
     if root is not None:
-        monkeypatch.setattr(cli, "ROOT", root)
+        monkeypatch.setattr(flow, "ROOT", root)
     build = tmp_path / "build"
     code = cli.main(["--rules", str(ROOT / "tech" / "rules.toml"), "--build", str(build),
                      "build", "--cells", MISSED, "--no-char"])
@@ -154,7 +154,7 @@ def test_build_of_a_missed_cell_fails_and_writes_no_view(tmp_path, monkeypatch, 
     assert views_of(build, MISSED) == []
 
 
-def test_build_finds_cells_through_cli_cells(tmp_path, monkeypatch, capsys, cell_root):
+def test_build_finds_cells_through_flow_cells(tmp_path, monkeypatch, capsys, cell_root):
     code, build = build_missed(tmp_path, monkeypatch, cell_root / "cells")
     err = capsys.readouterr().err
     assert views_of(build, MISSED) == []
@@ -167,10 +167,10 @@ def test_build_finds_cells_through_cli_cells(tmp_path, monkeypatch, capsys, cell
 WRITE = """
 import sys
 from pathlib import Path
-from rift import cli, rules
+from rift import flow, rules
 table = rules.load()
-layout = cli.generate(sys.argv[1], table, cells_dir=Path(sys.argv[2]))
-cli.write_views(layout, table, Path(sys.argv[3]), cells_dir=Path(sys.argv[2]), with_mag=False)
+layout = flow.generate(sys.argv[1], table, cells_dir=Path(sys.argv[2]))
+flow.write_views(layout, table, Path(sys.argv[3]), cells_dir=Path(sys.argv[2]), with_mag=False)
 """
 
 

@@ -1,3 +1,5 @@
+import shutil
+import sys
 import tomllib
 from decimal import Decimal
 from pathlib import Path
@@ -275,3 +277,57 @@ def test_largest_cell_is_found_in_either_order(order):
     cells = [outcome("rt_a", transistors=10, sites=9), outcome("rt_b", transistors=12, sites=7),
              outcome("rt_c", transistors=12, sites=8)][::order]
     assert suite.largest(cells).name == "rt_c"
+
+
+# a whole run with signoff stood in by a script
+
+FAKE_SIGNOFF = '''
+import json, sys
+from pathlib import Path
+arguments = sys.argv[1:]
+out = Path(arguments[arguments.index("--out") + 1])
+out.mkdir(parents=True, exist_ok=True)
+(out / "arguments.txt").write_text(" ".join(arguments))
+items = lambda check: [{"name": cell, "status": "pass", "text": "clean"} for cell in ("rs_tap_1", "rt_nand3")]
+checks = {"drc": {"status": "pass", "items": items("drc")}, "lvs": {"status": "pass", "items": items("lvs")},
+          "abutment": {"status": "pass", "items": []},
+          "lef": {"status": "pass", "items": [{"name": "rt_nand3/size", "status": "pass", "text": "ok"}]}}
+(out / "report.json").write_text(json.dumps({"name": "router_suite", "verdict": "PASS", "checks": checks}))
+print("SIGNOFF PASS")
+'''
+
+
+@pytest.fixture(scope="module")
+def stood_in_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("suite")
+    cells = folder / "cells"
+    cells.mkdir()
+    for suffix in (".spice", ".py"):
+        shutil.copy(ROUTER / f"rt_nand3{suffix}", cells / f"rt_nand3{suffix}")
+    (cells / "suite.toml").write_text('[[cell]]\nname = "rt_nand3"\nkit = "sky130_fd_sc_hs__nand3_1"\n')
+    (folder / "pending").write_text("")
+    fake = folder / "signoff.py"
+    fake.write_text(FAKE_SIGNOFF)
+    build = folder / "build"
+    lines = []
+    options = suite.Options(build=build, cells_dir=cells, jobs=1, pending=folder / "pending",
+                            signoff=[sys.executable, str(fake)], log=lines.append)
+    return {"code": suite.run(options), "build": build, "log": lines}
+
+
+def test_run_reads_its_report_from_the_build_folder(stood_in_run):
+    build = stood_in_run["build"]
+    assert stood_in_run["code"] == 0, stood_in_run["log"]
+    arguments = (build / "signoff" / "router_suite" / "arguments.txt").read_text().split()
+    assert arguments[arguments.index("--out") + 1] == str(build / "signoff" / "router_suite")
+    assert arguments[1] == str(build / "suite" / "router_suite.toml")
+
+
+def test_run_writes_its_table_above_its_summary(stood_in_run):
+    lines = (stood_in_run["build"] / "suite" / "table.md").read_text().splitlines()
+    assert lines[0].startswith("| cell | nets |") and lines[1].startswith("|---|")
+    assert lines[2].startswith("| rt_nand3 | ") and "| pass | pass |" in lines[2]
+    assert lines[3] == ""
+    assert lines[4].startswith("1 of 1 suite cells routed clean")
+    assert lines[5].startswith("router time of the largest suite cell (rt_nand3")
+    assert len(lines) == 6

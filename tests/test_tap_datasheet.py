@@ -1,6 +1,6 @@
 import pytest
 
-from rift import char, netlist, rules as rule_table
+from rift import flow, netlist, rules as rule_table
 from rift.char import CharError
 from rift.views import datasheet
 
@@ -10,17 +10,17 @@ row tap_substrate_tie, met: 345.13 ohm (at most 600) at tt
 
 
 def test_sim_figures_are_read():
-    assert char.parse_sim(PRINTED, "tap", "tt") == {"substrate_ohm": 345.13, "well_ohm": 136.18}
+    assert flow.parse_sim(PRINTED, "tap", "tt") == {"substrate_ohm": 345.13, "well_ohm": 136.18}
 
 
 def test_sim_figures_of_another_corner_are_missing():
     with pytest.raises(CharError, match="no figures of the tap bench at ss"):
-        char.parse_sim(PRINTED, "tap", "ss")
+        flow.parse_sim(PRINTED, "tap", "ss")
 
 
 def test_garbled_sim_figure_fails():
     with pytest.raises(CharError, match="garbled tap figure at tt: well_ohm=lots"):
-        char.parse_sim("tap tt: substrate_ohm=345.13, well_ohm=lots\n", "tap", "tt")
+        flow.parse_sim("tap tt: substrate_ohm=345.13, well_ohm=lots\n", "tap", "tt")
 
 
 def test_tap_page_quotes_both_corners(tmp_path):

@@ -1,48 +1,18 @@
 import re
-import shutil
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import cell as cells
 from .. import netlist, rules as rule_table
-from ..tools import ToolError, run as run_tool
+from ..tools import ToolError
 from . import deck, logic, measure, plan, tables
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-CONFIG = "signoff/rift.toml"
-TYPICAL = "tt"
-# table points as (slew row, load column): the datasheet quotes both, the Verilog model carries the second
-QUOTED = ((1, 1), (2, 2))
-SPECIFY = (2, 2)
 
 
 class CharError(ToolError):
     pass
-
-
-def corner_data(name):
-    from ..cli import CORNERS
-    if name not in CORNERS:
-        raise CharError(f"unknown corner {name} (known: {', '.join(CORNERS)})")
-    values = CORNERS[name]
-    return deck.Corner(name, values["process"], float(values["vdd"]), float(values["temp"]))
-
-
-def extract(names, log, config=CONFIG):
-    if not shutil.which("signoff"):
-        raise CharError("signoff not found on PATH; it extracts the netlists that are characterised")
-    for name in names:
-        (ROOT / "build" / "extracted" / f"{name}.spice").unlink(missing_ok=True)
-    log(f"extract {' '.join(names)} with signoff")
-    run_tool(["signoff", "extract", str(config), *names], cwd=ROOT, timeout=1800)
-    found = {}
-    for name in names:
-        path = ROOT / "build" / "extracted" / f"{name}.spice"
-        if not path.is_file():
-            raise CharError(f"signoff extract wrote no {path}")
-        found[name] = path
-    return found
 
 
 def subckt_ports(path, name):
@@ -125,31 +95,9 @@ def result_path(build_dir, corner, name):
     return Path(build_dir) / "char" / corner / name / "result.json"
 
 
-def library_members(corner, fresh, build_dir, log):
-    """This run's results, and those of earlier runs for the other logic cells of the library."""
-    from ..cli import LIBRARY
-    members = dict(fresh)
-    for name in LIBRARY:
-        if name in members or cells.read_recipe(ROOT / "cells" / f"{name}.py").get("kind", "logic") != "logic":
-            continue
-        path = result_path(build_dir, corner, name)
-        if path.is_file():
-            members[name] = tables.load(path)
-            log(f"[{corner}] {name} is taken from an earlier run ({path})")
-        else:
-            log(f"[{corner}] {name} has no characterisation and is left out of the Liberty file")
-    return [members[name] for name in sorted(members)]
-
-
-def _run(job):
-    return deck.run(job)
-
-
-def characterise(infos, corners, netlists, build_dir, jobs, log):
-    """{corner: {cell: result}} for the logic cells, with the failures. Each corner's Liberty file is written
-    as soon as all of its cells are measured."""
-    from ..views import liberty
-
+def characterise(infos, corners, netlists, build_dir, jobs, log, corner_done=None):
+    """{corner: {cell: result}} for the logic cells, with the failures. corner_done(corner, results) is
+    called as soon as every cell of a corner is measured."""
     planned = {}
     for corner in corners:
         for name, info in infos.items():
@@ -160,9 +108,11 @@ def characterise(infos, corners, netlists, build_dir, jobs, log):
     count = sum(len(group) for group in planned.values())
     log(f"characterise {len(infos)} cells at {len(corners)} corners in {count} ngspice jobs, {jobs} at a time")
 
+    # threads are enough: each job is an ngspice process, and the pool must be cancelled on an interrupt
     failures, results = [], {corner.name: {} for corner in corners}
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {key: [pool.submit(_run, job) for job in group] for key, group in planned.items()}
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    try:
+        futures = {key: [pool.submit(deck.run, job) for job in group] for key, group in planned.items()}
         for corner in corners:
             complete = True
             for name, info in infos.items():
@@ -181,105 +131,8 @@ def characterise(infos, corners, netlists, build_dir, jobs, log):
                 log(f"[{corner.name}] {name}: {len(planned[corner.name, name])} jobs, {seconds:.1f} CPU s")
             if not complete:
                 log(f"[{corner.name}] Liberty file not written, since a cell failed")
-                continue
-            members = library_members(corner.name, results[corner.name], build_dir, log)
-            conditions = {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
-            path = liberty.write(liberty.library(f"rift_{corner.name}", conditions, members),
-                                 Path(build_dir) / "lib" / f"rift_{corner.name}.lib")
-            log(f"[{corner.name}] wrote {path}")
+            elif corner_done:
+                corner_done(corner, results[corner.name])
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
     return results, failures
-
-
-def write_models(infos, results, build_dir, log):
-    """The Verilog model and datasheet of each cell, from this run's results or, for a corner that this run
-    left out, an earlier run's."""
-    from ..cli import CORNERS
-    from ..views import datasheet, verilog
-
-    failures = []
-    for name, info in infos.items():
-        if any(name not in found for found in results.values()):
-            log(f"{name}: Verilog model and datasheet not written, since a corner failed")
-            continue
-        measured = {}
-        for corner in CORNERS:
-            path = result_path(build_dir, corner, name)
-            if corner in results:
-                measured[corner] = results[corner][name]
-            elif path.is_file():
-                measured[corner] = tables.load(path)
-                log(f"{name}: {corner} figures are taken from an earlier run ({path})")
-        if TYPICAL not in measured:
-            failures.append(f"{name}: no {TYPICAL} characterisation, so no Verilog model or datasheet")
-            continue
-        row, column = SPECIFY
-        delays = [(arc["related"], arc["output"], arc["sense"], arc["cell_rise"][row][column] * 1e9,
-                   arc["cell_fall"][row][column] * 1e9) for arc in measured[TYPICAL]["arcs"]]
-        text = verilog.module(name, info["ports"], info["inputs"], info["outputs"], info["function"], delays)
-        log(f"wrote {verilog.write(text, Path(build_dir) / 'verilog' / f'{name}.v')}")
-        text = datasheet.page(name, info["schematic"], measured, QUOTED, SPECIFY)
-        log(f"wrote {datasheet.write(text, Path(build_dir) / 'doc' / 'datasheets' / f'{name}.md')}")
-    return failures
-
-
-def parse_sim(text, bench, corner):
-    match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.+)$", text, re.M)
-    if not match:
-        raise CharError(f"signoff sim printed no figures of the {bench} bench at {corner}")
-    figures = {}
-    for item in match.group(1).split(","):
-        key, _, value = item.strip().partition("=")
-        try:
-            figures[key] = float(value)
-        except ValueError:
-            raise CharError(f"signoff sim printed a garbled {bench} figure at {corner}: {item.strip()}") from None
-    return figures
-
-
-def tap_figures(corner, log):
-    log(f"[{corner}] tap bench through signoff sim")
-    done = run_tool(["signoff", "sim", CONFIG, "tap", "--corner", corner], cwd=ROOT, timeout=600)
-    return parse_sim(done.stdout, "tap", corner)
-
-
-def tap_datasheet(info, corners, build_dir, log):
-    """A tap has no logic: its datasheet quotes the tap bench at each corner."""
-    from ..views import datasheet
-    figures, conditions = {}, {}
-    for corner in corners:
-        figures[corner.name] = tap_figures(corner.name, log)
-        conditions[corner.name] = {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
-        missing = [key for key, _, _ in datasheet.TAP_FIGURES if key not in figures[corner.name]]
-        if missing:
-            raise CharError(f"the tap bench gave no {', '.join(missing)} at {corner.name}")
-    distance = rule_table.load().taps.distance
-    text = datasheet.tap_page(info["cell"], info["schematic"], info["width"], info["height"], figures, conditions,
-                              distance)
-    log(f"wrote {datasheet.write(text, Path(build_dir) / 'doc' / 'datasheets' / (info['cell'] + '.md'))}")
-
-
-def build(names, corners, build_dir, jobs, log):
-    """Extract, characterise and write the Liberty, Verilog and datasheet views of the named cells."""
-    build_dir = Path(build_dir)
-    corners = [corner_data(name) for name in corners]
-    infos = {name: describe(name, build_dir) for name in names}
-    netlists = extract(list(names), log)
-    for name, path in netlists.items():
-        ports = subckt_ports(path, name)
-        if ports != infos[name]["ports"]:
-            raise CharError(f"{path}: ports {' '.join(ports)} differ from cells/{name}.spice ({' '.join(infos[name]['ports'])})")
-    for name, info in infos.items():
-        if info["kind"] == "tap":
-            tap_datasheet(info, corners, build_dir, log)
-        elif info["kind"] != "logic":
-            log(f"{name} is a {info['kind']} cell with no logic, so it has no Liberty entry, Verilog model or datasheet")
-    logic_cells = {name: info for name, info in infos.items() if info["kind"] == "logic"}
-    if not logic_cells:
-        log("no logic cell to characterise")
-        return 0
-
-    results, failures = characterise(logic_cells, corners, netlists, build_dir, max(1, jobs), log)
-    failures += write_models(logic_cells, results, build_dir, log)
-    if failures:
-        raise CharError("characterisation failed:\n  " + "\n  ".join(failures))
-    return 0

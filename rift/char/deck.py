@@ -1,11 +1,10 @@
 import math
 import os
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..netlist import SUPPLIES
-from ..tools import ToolError, pdk_root, require
+from ..tools import ToolError, pdk_root, run_logged
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 OPTIONS = ".option klu method=gear reltol=1e-4 trtol=0.2 chgtol=1e-16 abstol=1e-13 vntol=1e-7 itl4=100 seed=1"
@@ -187,16 +186,6 @@ def prepare(job, netlist):
 
 
 def run(job, timeout=1200):
-    require("ngspice")
+    """CPU seconds of one ngspice run; the time-out is only a watchdog."""
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    before = os.times()
-    try:
-        done = subprocess.run(["ngspice", "-b", job.deck.name], cwd=job.folder, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise ToolError(f"ngspice timed out after {timeout} s on {job.deck}") from None
-    after = os.times()
-    job.log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise ToolError(f"ngspice exited with {done.returncode} on {job.deck}; see {job.log}")
-    return (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    return run_logged(["ngspice", "-b", job.deck.name], job.folder, job.log, env=env, timeout=timeout)

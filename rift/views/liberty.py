@@ -151,8 +151,19 @@ def cell(result):
     return lines + ["  }"]
 
 
-def library(name, corner, results):
-    """The Liberty text of one corner, from characterisation results in SI units."""
+def physical_cell(name, area, ports):
+    """A cell with no logic (a tap): area and supplies, kept out of synthesis and sizing."""
+    lines = [f"  cell ({name}) {{", f"    area : {number(area)};", "    dont_touch : true;", "    dont_use : true;"]
+    for port in ports:
+        if port not in PG_PINS:
+            raise ValueError(f"{name}: port {port} is no supply, so the cell needs characterisation")
+        lines += [f"    pg_pin ({port}) {{", f"      pg_type : {PG_PINS[port][0]};", f"      voltage_name : {port};", "    }"]
+    return lines + ["  }"]
+
+
+def library(name, corner, results, physical=()):
+    """The Liberty text of one corner, from characterisation results in SI units, and the cells with no
+    logic as (name, area, ports)."""
     timed = list(results)
     if not timed:
         raise ValueError(f"library {name} has no characterised cell")
@@ -163,6 +174,9 @@ def library(name, corner, results):
             if result[key] != timed[0][key]:
                 raise ValueError(f"library {name}: {result['cell']} has other {key} than {timed[0]['cell']}")
     lines = _header(name, corner, timed[0]["thresholds"], slews, loads)
-    for result in sorted(results, key=lambda result: result["cell"]):
-        lines += cell(result)
+    cells = {result["cell"]: cell(result) for result in results}
+    for physical_name, area, ports in physical:
+        cells[physical_name] = physical_cell(physical_name, area, ports)
+    for cell_name in sorted(cells):
+        lines += cells[cell_name]
     return "\n".join(lines + ["}"]) + "\n"
