@@ -44,6 +44,31 @@ SCHEMA = {
         "boundary").split()},
 }
 
+# plausible values for a sky130 standard cell in um, by section and then by rule; areas in um2
+LENGTH = (0.01, 10.0)
+OFFSET = (-10.0, 10.0)
+AREA = (0.001, 10.0)
+RANGES = {
+    "grid": (0.001, 0.05),
+    "site": (0.1, 10.0),
+    "rails": LENGTH,
+    "tracks": LENGTH,
+    "pin_grid": LENGTH,
+    "columns": LENGTH,
+    "bands": (-10.0, 20.0),
+    "taps": (1.0, 100.0),
+    "devices": (0.1, 10.0),
+    "drc": LENGTH,
+    "tracks.met1_offset": OFFSET,
+    "pin_grid.x_offset": OFFSET,
+    "pin_grid.y_offset": OFFSET,
+    "columns.end_contact_shift": OFFSET,
+    "bands.diff_to_side": LENGTH,
+    "drc.li1_area": AREA,
+    "drc.met1_area": AREA,
+}
+AREAS = ("drc.li1_area", "drc.met1_area")
+
 DEFAULT_PATH = Path(__file__).resolve().parent.parent / "tech" / "rules.toml"
 
 
@@ -122,8 +147,38 @@ def parse(data, source="rules"):
             raise RuleError(f"{source}: devices.{name} must be an increasing pair of widths")
     if rules.tracks.met1_count < 3:
         raise RuleError(f"{source}: tracks.met1_count needs the two rail tracks and one more")
+    # a finger pair from zero is named as a bad pair above, before its range
+    _check_ranges(rules, source)
     _check_poly_contacts(rules, source)
     return rules
+
+
+def lengths(schema=SCHEMA, where=""):
+    """The name and kind of every rule that holds a length or an area."""
+    for key, kind in schema.items():
+        name = f"{where}.{key}" if where else key
+        if isinstance(kind, dict):
+            yield from lengths(kind, name)
+        elif kind in (NUMBER, POSITIVE, PAIR):
+            yield name, kind
+
+
+def limits(name):
+    """The range of a length or area rule, and its unit."""
+    low, high = RANGES.get(name) or RANGES[name.split(".")[0]]
+    return low, high, "um2" if name in AREAS else "um"
+
+
+def _check_ranges(rules, source):
+    for name, kind in lengths():
+        value = rules
+        for key in name.split("."):
+            value = getattr(value, key)
+        low, high, unit = limits(name)
+        values = value if kind == PAIR else (value,)
+        if not all(low <= number <= high for number in values):
+            shown = f"[{', '.join(f'{number:.12g}' for number in values)}]" if kind == PAIR else f"{value:.12g}"
+            raise RuleError(f"{source}: {name} = {shown} lies outside {low:g} to {high:g} {unit}")
 
 
 def contact_space(rules, kind):

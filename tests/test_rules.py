@@ -169,3 +169,101 @@ def test_fixed_contact_heights_are_gone_from_the_table(rule_data, path):
     edit(rule_data, path, [1.225, 1.71])
     with pytest.raises(RuleError, match=f"unknown key {re.escape(path)}"):
         rule_table.parse(rule_data)
+
+
+# ranges of the length rules
+
+def test_met1_pitch_a_thousand_times_too_large_is_refused(tmp_path):
+    text = rule_table.DEFAULT_PATH.read_text()
+    assert text.count("met1_pitch = 0.37\n") == 1
+    path = tmp_path / "rules.toml"
+    path.write_text(text.replace("met1_pitch = 0.37\n", "met1_pitch = 0.37e3\n"))
+    with pytest.raises(RuleError, match=rf"^{re.escape(f'{path}: tracks.met1_pitch = 370 lies outside 0.01 to 10 um')}$"):
+        rule_table.load(path)
+
+
+def test_every_length_rule_has_a_range_around_its_value(rules):
+    names = [name for name, kind in rule_table.lengths()]
+    assert {"grid", "tracks.met1_pitch", "bands.ndiff", "devices.length", "drc.met1_area"} <= set(names)
+    assert "tracks.met1_count" not in names and "layers.met1" not in names
+    for name in names:
+        low, high, unit = rule_table.limits(name)
+        assert unit == ("um2" if name.endswith("_area") else "um")
+        value = rules
+        for key in name.split("."):
+            value = getattr(value, key)
+        assert all(low < number < high for number in (value if isinstance(value, tuple) else (value,))), name
+
+
+RANGE_CASES = [
+    ("site.height", 0.1, 10),
+    ("tracks.met1_pitch", 0.01, 10),
+    ("pin_grid.x_offset", -10, 10),
+    ("columns.end_contact_shift", -10, 10),
+    ("bands.nsdm_bottom", -10, 20),
+    ("bands.nwell", -10, 20),
+    ("bands.diff_to_side", 0.01, 10),
+    ("taps.distance", 1, 100),
+    ("devices.length", 0.1, 10),
+    ("devices.pfet_finger", 0.1, 10),
+    ("drc.met1_space", 0.01, 10),
+    ("drc.met1_area", 0.001, 10),
+]
+
+
+def set_bound(data, path, end, value):
+    """Set value at the end of the range it bounds, the other end of a pair kept, and give the text
+    the loader shows for it."""
+    *tables, key = path.split(".")
+    for name in tables:
+        data = data[name]
+    if isinstance(data[key], list):
+        data[key][end] = value
+        return f"[{data[key][0]:.12g}, {data[key][1]:.12g}]"
+    data[key] = value
+    return f"{value:.12g}"
+
+
+@pytest.mark.parametrize("end", [0, 1], ids=["low", "high"])
+@pytest.mark.parametrize("path, low, high", RANGE_CASES)
+def test_value_just_inside_a_range_loads(rule_data, path, low, high, end):
+    margin = 1e-6 * (high - low)
+    value = low + margin if end == 0 else high - margin
+    set_bound(rule_data, path, end, value)
+    rule_table.parse(rule_data)
+
+
+@pytest.mark.parametrize("end", [0, 1], ids=["low", "high"])
+@pytest.mark.parametrize("path, low, high", RANGE_CASES)
+def test_value_just_past_a_range_fails(rule_data, path, low, high, end):
+    margin = 1e-6 * (high - low)
+    value = low - margin if end == 0 else high + margin
+    shown = set_bound(rule_data, path, end, value)
+    unit = "um2" if path.endswith("_area") else "um"
+    message = f"rules: {path} = {shown} lies outside {low:g} to {high:g} {unit}"
+    with pytest.raises(RuleError, match=rf"^{re.escape(message)}$"):
+        rule_table.parse(rule_data)
+
+
+@pytest.mark.parametrize("path, value", [
+    ("tracks.met1_offset", 0.0),
+    ("pin_grid.x_offset", -0.24),
+    ("columns.end_contact_shift", 0.0),
+    ("bands.nsdm_bottom", -0.5),
+])
+def test_offset_may_be_zero_or_negative(rule_data, path, value):
+    edit(rule_data, path, value)
+    rule_table.parse(rule_data)
+
+
+@pytest.mark.parametrize("path, value", [
+    ("tracks.met1_pitch", "370"),
+    ("tracks.met1_pitch", math.nan),
+    ("bands.nsdm_bottom", -math.inf),
+    ("drc.met1_area", True),
+    ("devices.pfet_finger", [0.42, math.inf]),
+])
+def test_garbled_value_still_fails_before_its_range(rule_data, path, value):
+    edit(rule_data, path, value)
+    with pytest.raises(RuleError, match=rf"^rules: {re.escape(path)}: expected"):
+        rule_table.parse(rule_data)
