@@ -435,3 +435,84 @@ size and stand in signoff/pending with it.
        a row that leaves the empty site out. rt_mux2, rt_latch and rt_xor_tg8 route
        with no empty site.
 
+
+A new user's run
+----------------
+
+These cases were met by trying the project as a new user would, from a fresh clone
+with an empty HOME. The three gaps of the unit tests (N6) were found by changing one
+line of the code at a time in a copy and running the unit tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - high
+     - ``rift --build DIR build`` drew into DIR but extracted and characterised the
+       layouts under ./build, because signoff/rift.toml named build/gds and the
+       extraction wrote to build/extracted. An older layout under ./build was
+       characterised without a word. ``rift suite`` read its report from
+       build/signoff/router_suite whatever ``--build`` said.
+     - The build flow moved into rift/flow.py. signoff/rift.toml and its limits
+       name their built files through the variable ``build``. Every signoff call
+       of the flow passes ``-D build=DIR``, ``--to DIR/extracted`` and
+       ``--out DIR/signoff/...``, and the suite and the study write their own
+       configurations under DIR.
+     - tests/test_flow.py builds rs_inv_1 at tt in a copy of the project with a
+       stale file in place of its layout under ./build. The build succeeds from
+       DIR and ./build holds only the stale file afterwards. The suite test with
+       signoff stood in by a script reads its report from DIR.
+   * - N2
+     - high
+     - SIGINT to ``rift build`` during characterisation left the process and its
+       pool running, and new ngspice jobs started 23 s after the signal before it
+       ended with a traceback.
+     - ngspice jobs run from a thread pool, each in a session of its own. On SIGINT
+       or SIGTERM the jobs not started are cancelled, each running job's process
+       group is ended, and the command prints one line and exits 130 or 143. Process
+       pools of the study and the suite are ended the same way.
+     - The interrupt test of tests/test_flow.py, for both signals: no ngspice child
+       is left or started after the signal, the exit code and the single line are
+       as stated, and the files finished before the signal, an earlier run's result
+       among them, are unchanged.
+   * - N3
+     - medium
+     - rift/char, rift/cli, rift/study and rift/suite imported each other in a
+       circle, through imports inside functions.
+     - cli.py parses the command line and calls rift/flow.py. char holds
+       characterisation alone, and writes no view.
+     - The import graph test of tests/test_flow.py reads every import with ``ast``
+       and fails on an import of rift.cli outside it or on a circle.
+   * - N4
+     - medium
+     - A netlist written by OpenROAD after tapcell did not compile in iverilog, and
+       OpenSTA linked rs_tap_1 as a black box.
+     - rs_tap_1 has a Verilog model of its supplies alone, as the kit's tap cell
+       has, and a Liberty cell with its area and supplies, marked dont_use and
+       dont_touch.
+     - tests/test_tap_model.py compiles and runs a tapped netlist with and without
+       power pins, and links it in OpenSTA at both corners with no warning.
+   * - N5
+     - low
+     - A rule value off by a unit (met1 pitch 0.37e3) stopped the generator with
+       "inverted rectangle".
+     - The rule loader holds a range for every length rule and names the rule, its
+       value and the range.
+     - tests/test_rules.py, with the met1 pitch 1000 times too large and values
+       just past and just inside each end of twelve ranges.
+   * - N6
+     - medium
+     - A timing deck could hold its side inputs at 1 V instead of VDD, the leakage
+       deck could lose its title line or put its circuit inside ``.control``, and
+       ``rift suite`` could write its summary above its table, with every unit test
+       passing.
+     - Unit tests of the deck's structure and of a whole suite run.
+     - tests/test_char_deck.py and tests/test_suite.py, and the faults
+       held_input_at_one_volt, leakage_title_dropped, leakage_circuit_in_control and
+       suite_summary_above_table.

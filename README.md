@@ -6,23 +6,29 @@ rift-sentinel is a SKY130 standard-cell library of error-detecting sequentials, 
 
 On a fresh machine with the tools below, two commands are needed:
 
-    make         # installs the Python packages into .venv and builds the library
+    make         # installs the Python packages into .venv, builds the library and runs the XOR study
     make test    # the same set-up, the unit tests, the build, the XOR study, signoff run and the router suite
 
-`make views` copies the built LEF, Liberty, Verilog, datasheets and the XOR study report from build/ into their committed folders and refreshes the template table below.
+`make` also refreshes the committed views (lef/, lib/, verilog/, doc/datasheets/ and the XOR study report in doc/) from build/ and the template table below, through `make views`. The other tables of this README give the figures of the runs that they name.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| signoff | the project's sign-off (`signoff run signoff/rift.toml`) and extraction (`signoff extract`) |
-| magic | the .mag view, written from the GDS |
-| ngspice | characterisation |
+| Python 3.11 or later | the `rift` package (pyproject.toml asks for 3.11) |
+| signoff | the project's sign-off (`signoff run signoff/rift.toml`), extraction (`signoff extract`) and the tap bench (`signoff sim`) |
+| Magic | the .mag view, written from the GDS; signoff's DRC and extraction |
+| Netgen | signoff's LVS |
+| KLayout | signoff's DRC, which runs the kit's KLayout deck beside Magic's rules |
+| ngspice | characterisation and the XOR study |
+| Icarus Verilog (iverilog, vvp) | the unit test that simulates a tapped netlist with the Verilog models |
+| OpenSTA (sta) | the unit test that links a tapped netlist against the Liberty files |
+| OpenROAD-flow-scripts under $FLOW_HOME | the hs cells' LEF that the router suite compares sites with |
 | sky130A under $PDK_ROOT | device models, layer numbers, the kit's DRC and LVS set-up |
 
 `signoff` is a tool the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is printed by CI.
 
-The Python packages are installed from PyPI into .venv: gdstk (layout database and GDS writer), numpy (used by gdstk) and pytest (unit tests). .ci/run also installs make and python3-venv from Debian.
+The Python packages are installed from PyPI into .venv: gdstk (layout database and GDS writer), numpy (used by gdstk) and pytest (unit tests). .ci/run also installs make and python3-venv from Debian, and stops at once when one of the other tools is not on PATH.
 
 ## Library
 
@@ -169,6 +175,8 @@ The study's measurements are compared twice. tests/test_study.py feeds them wave
 
 The contact rule is tested on drawn cells in tests/test_contacts.py. Full fingers take y = 1.225 and 1.71 um. A 0.595 um finger beside a 0.65 um one takes 1.215 um with the wide finger on either side, where the wide diffusion 0.07 um aside holds the licon up by sqrt(0.19^2 - 0.07^2) um. Two split columns side by side at 0.625 and 0.965 um take all four contacts, and the same pair with either finger 5 nm wider is refused. The npc pieces are held to npc.4 with two gates given in both orders, and a licon 5 nm past the enclosure is found. The router's search by entry is tested on gen_step, whose n and p gates of one net stand alone on neighbouring columns: the search that settles each node once finds no way between them, and the search by entry finds one that keeps the net's own spacings.
 
+tests/test_flow.py runs `rift build` on rs_inv_1 at tt in a copy of the project. One run uses a build folder elsewhere, with a stale file in place of the layout under ./build, and must leave ./build as it was. Two more send SIGINT and SIGTERM once the first ngspice job has started, and check that every child has ended and none started within a bounded number of polls, and that the files finished before the signal are unchanged. The same file reads every import under rift/ with `ast` and fails on a circle or on an import of rift.cli outside it. tests/test_tap_model.py simulates a netlist with rs_tap_1 instances in iverilog with verilog/*.v and links it in OpenSTA against both Liberty files.
+
 Each `[[fault]]` of signoff/rift.toml is a patch in tests/cases/faults/ that `signoff run` applies to a copy of the project, where the named unit tests must fail.
 
 | Fault | Planted bug | Unit tests that fail |
@@ -177,12 +185,18 @@ Each `[[fault]]` of signoff/rift.toml is a patch in tests/cases/faults/ that `si
 | fall_capacitance_times_vdd | the fall capacitance multiplies the input charge by VDD | tests/test_char_tables.py |
 | slew_over_nanosecond | the plan divides each slew by 1e-9, so 10 ps becomes 1e7 s | tests/test_char_plan.py |
 | terminal_order_by_nodes | a net's terminals join its tree in the order of their node sets, not of their columns | tests/test_router.py |
+| held_input_at_one_volt | a timing deck holds its side inputs at 1 V instead of VDD | tests/test_char_deck.py |
+| leakage_title_dropped | the leakage deck loses its title line, so ngspice reads the .lib line as the title | tests/test_char_deck.py |
+| leakage_circuit_in_control | the leakage deck opens .control above its circuit | tests/test_char_deck.py |
+| suite_summary_above_table | `rift suite` writes its summary above its table in build/suite/table.md | tests/test_suite.py |
 
 ## Commands
 
 | Command | Does |
 |---|---|
 | rift build --corner tt --corner ss | every cell from source, every view, characterisation, datasheets |
+| rift build --cells rs_inv_1 --corner tt | the same for the named cells and corners; the Liberty file still holds the other library cells, from their earlier results in the build folder |
+| rift build --no-char | every cell drawn, with its LEF, GDS, .mag and CDL, and nothing characterised |
 | rift cell CELL --show-router | one cell drawn, with its router tracks and miss list |
 | rift cell CELL --from DIR --show-router | the same for a cell kept elsewhere, such as tests/cases/router |
 | rift suite | the router suite through the router and signoff's drc, lvs, abutment and lef, with its table |
@@ -192,6 +206,10 @@ Each `[[fault]]` of signoff/rift.toml is a patch in tests/cases/faults/ that `si
 | make test | set-up, unit tests, the build, the study, `signoff run` and `rift suite` |
 
 A missing tool, model file or input stops the run with a message that names it and leaves earlier results in place.
+
+Every command takes `--build DIR` before the command name (default build/). Drawing, extraction, the tap bench, characterisation, the XOR study and the router suite then read and write under DIR alone, including signoff's own output (DIR/extracted and DIR/signoff). signoff/rift.toml names its built files through the variable `build`, so `signoff run signoff/rift.toml -D build=DIR` judges such a build.
+
+Ctrl-C or SIGTERM stops a run. The jobs not yet started are cancelled and every running ngspice, signoff or pool worker is ended by its process group. The command then prints one line that says it was interrupted and exits with 130 (SIGINT) or 143 (SIGTERM). Files finished before the signal stay in place, and each view is written through a temporary file, so none is left half written.
 
 ## Run times
 
@@ -214,7 +232,7 @@ That machine is slower than the one of the earlier figures. In that run rs_inv_1
 
 | Folder | Holds |
 |---|---|
-| rift/ | the package: netlist, place, devices, router, views, char, suite, study, study_report, cli |
+| rift/ | the package: netlist, place, devices, router, views, char, flow, suite, study, study_report, cli |
 | cells/ | one schematic and one recipe per cell; cells/study/ holds the study's schematics and recipes |
 | tech/ | the rule table |
 | benches/ | the project's own SPICE benches |
