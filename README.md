@@ -38,7 +38,7 @@ The Python packages are installed from PyPI into .venv: gdstk (layout database a
 | rs_tap_1 | well and substrate tap, no logic | VGND, VPWR | 0.48 x 3.33 um (1.60 um2) |
 | rs_xor2_1 | X = A ^ B | A, B, X | 5.28 x 3.33 um (17.58 um2) |
 
-The areas are those of each cell's boundary, as signoff's lvs check reported them (rs_inv_1.area_um2 = 3.1968, rs_tap_1.area_um2 = 1.5984, rs_xor2_1.area_um2 = 17.582) in the run of the Run times section. rs_xor2_1 is dpl10, the winner of the XOR study below, at the study's sizes. Each row cell has the supply ports VGND, VNB, VPB and VPWR in the kit's order (inputs, VGND, VNB, VPB, VPWR, outputs). Wells and substrate are not tied inside a logic cell. rs_tap_1 ties the nwell to VPWR and the substrate to VGND, so the library is tapless like the kit's. Like the kit's tapvpwrvgnd_1 it has only the ports VGND and VPWR, because its wells are tied inside. The cells still to come are listed in signoff/pending.
+The areas are those of each cell's boundary, as signoff's lvs check reported them (rs_inv_1.area_um2 = 3.1968, rs_tap_1.area_um2 = 1.5984, rs_xor2_1.area_um2 = 17.582) in the run of the Run times section. rs_xor2_1 is dpl10, the winner of the XOR study below, at the study's sizes. Each row cell has the supply ports VGND, VNB, VPB and VPWR in the kit's order (inputs, VGND, VNB, VPB, VPWR, outputs). Wells and substrate are not tied inside a logic cell. rs_tap_1 ties the nwell to VPWR and the substrate to VGND, so the library is tapless like the kit's. Like the kit's tapvpwrvgnd_1 it has only the ports VGND and VPWR, because its wells are tied inside, and its Verilog model holds those supplies alone. Unlike the kit, the Liberty files hold it too, with its area and supplies and marked dont_use and dont_touch, so that OpenSTA links a netlist written after tapcell with no black box. The cells still to come are listed in signoff/pending.
 
 ## Template
 
