@@ -1,3 +1,2 @@
-rows = {"n": "XN2 XN1 XN8 . . XN6 . . . XN10",
-        "p": "XP2_0 XP7_0 XP5_0 XP5_1 XP7_1 XP2_1 XP1_0 XP1_1 XP9_0 XP9_1"}
+rows = {"n": "XN10 XN1 XN8 XN6 . XN2 .", "p": "XP9 XP1 . XP2 XP7 . XP5"}
 function = {"X": "A ^ B"}

@@ -385,10 +385,9 @@ Review of the plan's changes
 ----------------------------
 
 A third review read the plan's changes for split gate columns, the router suite, the
-library XOR and the build flow against the README and the built views. The two cases
-below are those of the template and the router suite. The others (U2 to U4, the
-study's second sizing and the unate-split XOR arcs) belong to rs_xor2_1 at library
-size and stand in signoff/pending with it.
+library XOR and the build flow against the README and the built views. U1 and U5 are
+those of the template and the router suite, U2 to U4 those of rs_xor2_1 at library
+size.
 
 .. list-table::
    :header-rows: 1
@@ -421,6 +420,40 @@ size and stand in signoff/pending with it.
        its wide neighbour on either side. The router suite at library sizes, in
        which rt_xor_cmos12 still misses at 7 sites and keeps its row in
        signoff/pending.
+   * - U2
+     - high
+     - Once rs_xor2_1 is resized for the library, the study's check, which compares it
+       device by device with the winner as the study sizes it, stops the study. A
+       library row labelled cmos12 would overwrite the study's row, and one labelled
+       otherwise would be ranked with the study's arrangements.
+     - The study draws every arrangement at two sizings, the dissertation's (xs_*
+       cells) and the library's (xl_* cells), and ranks each sizing apart. Each row
+       of the CSV names its sizing. rs_xor2_1 is compared with the winner at the
+       library sizing.
+     - tests/test_study.py: the library check passes on cells/rs_xor2_1.spice and
+       names the difference on copies with XN6 removed, with A and B swapped on XN6,
+       and with XP7 5 nm narrower, and the dissertation's dpl10 is not taken for it.
+       A full study run ends with the check in CI.
+   * - U3
+     - high
+     - cmos12 led dpl10 by 6 % at the dissertation's sizes, and library sizing
+       shrinks cmos12's pull-up stacks most, so the cell that ships might not be the
+       winner at its own size.
+     - Both sizings are ranked by the same rule, and rs_xor2_1 takes the winner at
+       the library sizing, whichever it is. In the study run of this change dpl10
+       won both (55,770 against 67,166 ps*fJ for cmos12 at the library sizing).
+     - Both rankings in doc/xor_study.md, recomputed from the CSV. tests/test_study_report.py
+       ranks unequal products at each sizing with the rows in both orders.
+   * - U4
+     - medium
+     - Unate-split timing groups without conditions: the Verilog model would hold
+       both ``(A +=> X)`` and ``(A -=> X)``, and iverilog would use one side state's
+       delay for both.
+     - Each group of rs_xor2_1 carries its side state as ``when`` and ``sdf_cond``,
+       and the specify block uses ``if (!B)`` and ``if (B)`` paths, each with its
+       own group's delays.
+     - An iverilog run of the specify block in the unit tests, and signoff's liberty
+       and arcs checks at tt and ss.
    * - U5
      - medium
      - A ban on empty sites removes the only remedy that routed rt_mux2, rt_latch

@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -117,18 +119,115 @@ def test_output_driver(tmp_path, rules):
         study.channels(tmp_path / "none.spice")
 
 
-def test_library_cell_against_the_winner(rules):
+def library_winner(rules):
+    text, _ = study.size(study.SOURCES / "xor_dpl10.spice", "xl_dpl10", 0.42, 1.23, rules, study.LIBRARY)
+    return text.replace("xl_dpl10", "rs_xor2_1")
+
+
+def test_library_cell_is_the_winner_as_sized(rules):
+    assert study.library_match(library_winner(rules), study.ROOT / "cells" / "rs_xor2_1.spice", rules) == []
+
+
+@pytest.mark.parametrize("old, new, difference", [
+    ("XN6 I B A VNB sky130_fd_pr__nfet_01v8 w=0.625 l=0.15\n", "", "XN6 is missing"),
+    ("XN6 I B A VNB", "XN6 I A B VNB", "XN6 is I A B VNB 0.625 0.15, the winner's I B A VNB 0.625 0.15"),
+    ("XP7 I A BN VPB sky130_fd_pr__pfet_01v8 w=0.965", "XP7 I A BN VPB sky130_fd_pr__pfet_01v8 w=0.96",
+     "XP7 is I A BN VPB 0.96 0.15, the winner's I A BN VPB 0.965 0.15"),
+])
+def test_library_cell_check_names_each_difference(tmp_path, rules, old, new, difference):
+    text = (study.ROOT / "cells" / "rs_xor2_1.spice").read_text()
+    assert old in text
+    (tmp_path / "rs_xor2_1.spice").write_text(text.replace(old, new))
+    assert study.library_match(library_winner(rules), tmp_path / "rs_xor2_1.spice", rules) == [difference]
+
+
+def test_library_cell_is_not_the_dissertation_winner(rules):
     text, _ = study.size(study.SOURCES / "xor_dpl10.spice", "xs_dpl10", 0.42, 1.23, rules)
-    sized = text.replace("xs_dpl10", "rs_xor2_1")
-    assert study.library_match(sized, study.ROOT / "cells" / "rs_xor2_1.spice", rules) == []
-    moved = sized.replace("XP5_1 I AN B VPB sky130_fd_pr__pfet_01v8 w=0.615",
-                          "XP5_1 I AN B VPB sky130_fd_pr__pfet_01v8 w=0.62")
-    assert study.library_match(moved, study.ROOT / "cells" / "rs_xor2_1.spice", rules) == [
-        "XP5_1 is I AN B VPB 0.615 0.15, the winner's I AN B VPB 0.62 0.15"]
-    other, _ = study.size(study.SOURCES / "xor_cmos12.spice", "xs_cmos12", 0.42, 1.23, rules)
-    differences = study.library_match(other.replace("xs_cmos12", "rs_xor2_1"),
+    differences = study.library_match(text.replace("xs_dpl10", "rs_xor2_1"),
                                       study.ROOT / "cells" / "rs_xor2_1.spice", rules)
-    assert "XN12_1 is missing" in differences and "XP9_0 is not in the winner" in differences
+    assert "XP1_0 is missing" in differences and "XP1 is not in the winner" in differences
+
+
+def test_library_sizing_gives_one_finger_each(rules):
+    found = {}
+    for name, entry in study.TOPOLOGIES.items():
+        text, sizes = study.size(study.SOURCES / f"{entry.source}.spice", entry.library_cell, 0.42, 1.23, rules,
+                                 study.LIBRARY)
+        assert text.splitlines()[1].startswith(f".subckt {entry.library_cell} A B ")
+        assert all(device["fingers"] == 1 for device in sizes)
+        found[name] = {device["device"]: device["w_um"] for device in sizes}
+    inverters = {"XN1": 0.65, "XP1": 1.0, "XN2": 0.65, "XP2": 1.0}
+    assert found["cmos12"] == inverters | {name: 0.965 for name in ("XP5", "XP6", "XP7", "XP8")} | {
+        name: 0.625 for name in ("XN9", "XN10", "XN11", "XN12")}
+    assert found["tg8"] == inverters | {"XP5": 0.965, "XN6": 0.625, "XP7": 0.965, "XN8": 0.625}
+    assert found["dpl10"] == inverters | {"XP5": 0.965, "XN6": 0.625, "XP7": 0.965, "XN8": 0.625, "XP9": 1.0,
+                                          "XN10": 0.65}
+
+
+def test_unknown_sizing_and_library_source_names(rules):
+    with pytest.raises(StudyError, match="unknown sizing chip"):
+        study.size(study.SOURCES / "xor_tg8.spice", "xs_tg8", 0.42, 1.23, rules, "chip")
+    with pytest.raises(StudyError, match="the subcircuit is xs_tg8, expected xs_dpl10"):
+        study.size(study.SOURCES / "xor_tg8.spice", "xl_dpl10", 0.42, 1.23, rules, study.LIBRARY)
+
+
+# restoring mark
+
+@pytest.mark.parametrize("high, mark", [(0.91, "no"), (0.89, "yes")])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_restoring_from_the_swing_at_either_corner(corner, high, mark):
+    vdd = {"tt": 1.8, "ss": 1.6}
+    levels = {"tt": (0.0, 1.8), "ss": (0.0, 1.6)}
+    levels[corner] = (0.0, high * vdd[corner])
+    assert study.restoring(levels, vdd) == mark
+
+
+@pytest.mark.parametrize("low, mark", [(0.09, "no"), (0.11, "yes")])
+def test_restoring_from_the_low_level(low, mark):
+    assert study.restoring({"tt": (low * 1.8, 1.8), "ss": (0.0, 1.6)}, {"tt": 1.8, "ss": 1.6}) == mark
+
+
+@pytest.mark.parametrize("levels, message", [
+    ({"tt": (0.0, 1.8)}, "no output levels at ss"),
+    ({"tt": (0.0, 1.8), "ss": None}, "no output levels at ss"),
+    ({"tt": (0.0, None), "ss": (0.0, 1.6)}, "no output levels at tt"),
+    ({"tt": (0.0, float("nan")), "ss": (0.0, 1.6)}, "are not numbers"),
+])
+def test_restoring_without_a_swing_figure_fails(levels, message):
+    with pytest.raises(StudyError, match=message):
+        study.restoring(levels, {"tt": 1.8, "ss": 1.6})
+
+
+# drc of the study cells
+
+def drc_report(tmp_path, items):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"checks": {"drc": {"status": "pass", "items": items}}}))
+    return path
+
+
+def test_drc_failures_name_each_unclean_cell(tmp_path):
+    path = drc_report(tmp_path, [{"name": "xs_tg8", "status": "pass", "text": "no violation"},
+                                 {"name": "xl_tg8", "status": "fail", "text": "li.3: 1 error"},
+                                 {"name": "rs_tap_1", "status": "pass", "text": "no violation"}])
+    assert study.drc_failures(path, ["xs_tg8"]) == {}
+    assert study.drc_failures(path, ["xs_tg8", "xl_tg8"]) == {"xl_tg8": "fail: li.3: 1 error"}
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "not found"),
+    ("{not json", "no drc items"),
+    (json.dumps({"checks": {"lvs": {}}}), "no drc items"),
+    (json.dumps({"checks": {"drc": {"items": "none"}}}), "no drc items"),
+    (json.dumps({"checks": {"drc": {"items": [{"name": "xs_tg8", "status": "pass"}]}}}),
+     "the drc check has no item for xl_tg8"),
+])
+def test_drc_report_missing_or_garbled_fails(tmp_path, content, message):
+    path = tmp_path / "report.json"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(StudyError, match=message):
+        study.drc_failures(path, ["xs_tg8", "xl_tg8"])
 
 
 def test_kit_area(tmp_path):

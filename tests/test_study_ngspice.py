@@ -6,8 +6,6 @@ from figures import close
 from rift import study
 from rift.char import deck
 
-pytestmark = pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is not on PATH")
-
 VDD = 1.8
 WN, WP = 0.42, 1.23
 
@@ -30,16 +28,19 @@ def second_deck(bench):
     return head + "\n".join(lines)
 
 
-@pytest.fixture(scope="module")
-def runs(tmp_path_factory, rules):
+# one cell at each sizing: cmos12 as the dissertation sizes it, dpl10 as rs_xor2_1 ships
+@pytest.fixture(scope="module", params=[("xor_cmos12", "xs_cmos12", study.DISSERTATION),
+                                        ("xor_dpl10", "xl_dpl10", study.LIBRARY)], ids=["cmos12", "dpl10_library"])
+def runs(request, tmp_path_factory, rules):
+    source, cell, sizing = request.param
     folder = tmp_path_factory.mktemp("study")
-    text, _ = study.size(study.SOURCES / "xor_cmos12.spice", "xs_cmos12", WN, WP, rules)
-    (folder / "xs_cmos12.spice").write_text(text)
-    job = study.prepare("xs_cmos12", "tt", folder / "xs_cmos12.spice", WN, WP, folder / "bench")
+    text, _ = study.size(study.SOURCES / f"{source}.spice", cell, WN, WP, rules, sizing)
+    (folder / f"{cell}.spice").write_text(text)
+    job = study.prepare(cell, "tt", folder / f"{cell}.spice", WN, WP, folder / "bench")
     deck.run(job)
     found = study.measure_job(job, VDD)
 
-    second = study.job("xs_cmos12", study.corner_values("tt")[0], folder / "second")
+    second = study.job(cell, study.corner_values("tt")[0], folder / "second")
     shutil.copytree(job.folder, second.folder)
     second.deck.write_text(second_deck(job.deck.read_text()))
     deck.run(second)

@@ -36,9 +36,9 @@ The Python packages are installed from PyPI into .venv: gdstk (layout database a
 |---|---|---|---|
 | rs_inv_1 | Y = !A | A, Y | 0.96 x 3.33 um (3.20 um2) |
 | rs_tap_1 | well and substrate tap, no logic | VGND, VPWR | 0.48 x 3.33 um (1.60 um2) |
-| rs_xor2_1 | X = A ^ B | A, B, X | 5.28 x 3.33 um (17.58 um2) |
+| rs_xor2_1 | X = A ^ B | A, B, X | 3.84 x 3.33 um (12.79 um2) |
 
-The areas are those of each cell's boundary, as signoff's lvs check reported them (rs_inv_1.area_um2 = 3.1968, rs_tap_1.area_um2 = 1.5984, rs_xor2_1.area_um2 = 17.582) in the run of the Run times section. rs_xor2_1 is dpl10, the winner of the XOR study below, at the study's sizes. Each row cell has the supply ports VGND, VNB, VPB and VPWR in the kit's order (inputs, VGND, VNB, VPB, VPWR, outputs). Wells and substrate are not tied inside a logic cell. rs_tap_1 ties the nwell to VPWR and the substrate to VGND, so the library is tapless like the kit's. Like the kit's tapvpwrvgnd_1 it has only the ports VGND and VPWR, because its wells are tied inside, and its Verilog model holds those supplies alone. Unlike the kit, the Liberty files hold it too, with its area and supplies and marked dont_use and dont_touch, so that OpenSTA links a netlist written after tapcell with no black box. The cells still to come are listed in signoff/pending.
+The areas are those of each cell's boundary, as signoff's lvs check reported them (rs_inv_1.area_um2 = 3.1968, rs_tap_1.area_um2 = 1.5984, rs_xor2_1.area_um2 = 12.787) in the run of the Run times section. rs_xor2_1 is dpl10, the winner of the XOR study below at the library sizing. Each row cell has the supply ports VGND, VNB, VPB and VPWR in the kit's order (inputs, VGND, VNB, VPB, VPWR, outputs). Wells and substrate are not tied inside a logic cell. rs_tap_1 ties the nwell to VPWR and the substrate to VGND, so the library is tapless like the kit's. Like the kit's tapvpwrvgnd_1 it has only the ports VGND and VPWR, because its wells are tied inside, and its Verilog model holds those supplies alone. Unlike the kit, the Liberty files hold it too, with its area and supplies and marked dont_use and dont_touch, so that OpenSTA links a netlist written after tapcell with no black box. The cells still to come are listed in signoff/pending.
 
 ## Template
 
@@ -126,7 +126,7 @@ Nine of the eleven cells route clean, in 60 sites against 76 for the same hs cel
 
 ## XOR study
 
-`rift xor-study --topologies cmos12,tg8,dpl10` sizes three XOR arrangements of the Comparison of Different XOR Gate Topologies in a 45-nm Technology for SKY130, draws each with the generator, extracts it with `signoff extract` and measures it in the dissertation's test circuit beside the kit's sky130_fd_sc_hd__xor2_1. It writes build/study/xor_study.csv and xor_study.md, which `make views` copies to doc/. The report is written from the CSV, and [[rebuilt]] holds both committed files to the fresh ones.
+`rift xor-study --topologies cmos12,tg8,dpl10` sizes three XOR arrangements of the Comparison of Different XOR Gate Topologies in a 45-nm Technology for SKY130 at two sizings, draws each with the generator, checks it with signoff's drc, extracts it with `signoff extract` and measures it in the dissertation's test circuit beside the kit's sky130_fd_sc_hd__xor2_1. It writes build/study/xor_study.csv and xor_study.md, which `make views` copies to doc/. The report is written from the CSV, and [[rebuilt]] holds both committed files to the fresh ones.
 
 | Name | Arrangement in the dissertation | Transistors | Schematic |
 |---|---|---|---|
@@ -136,7 +136,14 @@ Nine of the eleven cells route clean, in 60 sites against 76 for the same hs cel
 
 The P to N ratio is measured first, at tt, as in section 4.3.1 of the dissertation. In benches/pn_ratio.sp an inverter is driven by an equal inverter and loaded by four more. The nfet is 0.42 um, the narrowest finger of the template, and the pfet is widened from 2.5 to 3.3 times that in 10 nm steps. The ratio is taken where the 20 % to 80 % rise and fall times are closest. A minimum at either end of the sweep fails, because the ratio is then not bracketed.
 
-The schematics in cells/study/ are those of Appendix A, with the widths wn, wp, wn2 and wp2 (series devices doubled). The study fills in the measured widths and folds every device wider than its band into fingers. A folded series stack becomes parallel stacks, each with an inner node of its own that needs no contact. Every finger is written as a device of its own, so the recipes in cells/study/ can interleave them.
+The schematics in cells/study/ are those of Appendix A, with the widths wn, wp, wn2 and wp2 (series devices doubled). Each arrangement is drawn at two sizings from the same schematic.
+
+| Sizing | Cells | Rule |
+|---|---|---|
+| dissertation | xs_cmos12, xs_tg8, xs_dpl10 | the measured wn and wp, series devices doubled; every device wider than its band is folded into fingers, and a folded series stack becomes parallel stacks, each with an inner node of its own that needs no contact |
+| library | xl_cmos12, xl_tg8, xl_dpl10 | one finger per device; series and pass devices 0.625 um (n) and 0.965 um (p), the widest split columns that stand side by side; inverters, whose channel reaches a supply, a full finger of 0.65 um (n) and 1 um (p) |
+
+The dissertation's sizing ranks the arrangements on equal terms. The library sizing is the one a drive-1 cell ships with, close to the kit's xor2_1 (0.65 um nfets and 1 um pfets in each position). An input inverter drives one series or pass device of each row, so a full finger in each row is enough, and the router suite's XOR cells take the same sizes. Every finger is written as a device of its own, so the recipes in cells/study/ can interleave them. The study runs signoff's drc on the six study cells, beside the match that `signoff extract` makes, and stops when one is not clean, so every area it reports is that of a clean cell.
 
 benches/xor_study.sp is the test circuit of section 4.5. Two inverter pairs drive A and B, and four inverters load X, all with the ratio's sizes. The first driver stage, the second driver stage (which drives the gate's inputs), the gate and the load each have their own supply. The stimulus is the eight transitions of Appendix A, 2 ns apart, and the transient runs for 18 ns with a 2 ps step. An operating point in each of the four input states follows in the same ngspice job, and there is one job for each cell and corner.
 
@@ -150,18 +157,21 @@ benches/xor_study.sp is the test circuit of section 4.5. Two inverter pairs driv
 | leakage | power from the gate's supply in each of the four input states |
 | area | the cell's own boundary, from its LEF (for the kit cell, the kit's LEF) |
 
-An arrangement is ranked only if X reaches 10 % and 90 % at both corners and is driven from a supply through a channel. The study finds the second rule by walking the channels of the sized netlist from X; tg8 reaches input A that way and is listed with that reason. The ranked ones are ordered by worst delay times energy at tt, then by area. The dissertation's 45 nm figures are printed in the report as context only.
+Each sizing is ranked by the same rule, recomputed from the CSV. An arrangement is ranked only if X reaches 10 % and 90 % at both corners and is driven from a supply through a channel. The study finds the second rule by walking the channels of the sized netlist from X; tg8 reaches input A that way and is listed with that reason. The ranked ones are ordered by worst delay times energy at tt, then by area. An arrangement whose X misses 10 % or 90 % at either corner is marked as needing restoring inverters; the mark is taken from the measured levels, and the report refuses a CSV whose mark disagrees with its swing columns. The dissertation's 45 nm figures are printed in the report as context only.
 
-In the `.ci/run` of the Run times section the ratio was 2.93 (wp 1.23 um), and the ranking at tt was as follows.
+In the `.ci/run` of the Run times section the ratio was 2.93 (wp 1.23 um), and the rankings at tt were as follows.
 
-| Place | Arrangement | Cell | Worst delay (ps) | Energy (fJ) | Area (um2) |
-|---|---|---|---|---|---|
-| 1 | dpl10 | xs_dpl10 | 185.4 | 359.5 | 17.58 |
-| 2 | cmos12 | xs_cmos12 | 189.3 | 455.7 | 27.17 |
-| not ranked | tg8 | xs_tg8 | 140.0 | 308.0 | 19.18 |
-| kit cell | | sky130_fd_sc_hd__xor2_1 | 236.4 | 267.6 | 8.76 |
+| Sizing | Place | Arrangement | Cell | Sites | Worst delay (ps) | Energy (fJ) | Product (ps*fJ) | Area (um2) |
+|---|---|---|---|---|---|---|---|---|
+| dissertation | 1 | dpl10 | xs_dpl10 | 11 | 185.4 | 359.5 | 66,651 | 17.58 |
+| dissertation | 2 | cmos12 | xs_cmos12 | 17 | 189.3 | 455.7 | 86,264 | 27.17 |
+| dissertation | not ranked | tg8 | xs_tg8 | 12 | 140.0 | 308.0 | 43,120 | 19.18 |
+| library | 1 | dpl10 | xl_dpl10 | 8 | 163.5 | 341.1 | 55,770 | 12.79 |
+| library | 2 | cmos12 | xl_cmos12 | 8 | 213.7 | 314.3 | 67,166 | 12.79 |
+| library | not ranked | tg8 | xl_tg8 | 6 | 136.6 | 277.3 | 37,879 | 9.59 |
+| kit cell | | | sky130_fd_sc_hd__xor2_1 | | 236.4 | 267.6 | 63,261 | 8.76 |
 
-rs_xor2_1 is dpl10 at the study's sizes. Its schematic is written out in cells/rs_xor2_1.spice, and a full study run fails when that schematic is no longer the winner as sized. Until the split column rule, cmos12 won (192.4 ps and 464.5 fJ against 225.4 ps and 420.7 fJ for dpl10, then drawn in 15 sites, in the `.ci/run` of 65693ad). Its old recipe of 15 sites misses net AN with the present router, and the recipe found for it by a search over diffusion orders routes in 11 sites. Drawn that way, dpl10 measured 185.4 ps and 359.5 fJ, and cmos12, redrawn with the new contact heights in its same 17 sites, 189.3 ps and 455.7 fJ. It takes 17.58 um2 against 8.76 um2 for sky130_fd_sc_hd__xor2_1 and 12.79 um2 for sky130_fd_sc_hs__xor2_1.
+rs_xor2_1 is dpl10 at the library sizing, the winner there, in 8 sites (3.84 x 3.33 um, 12.79 um2). That is the area of sky130_fd_sc_hs__xor2_1 and 1.46 times the 8.76 um2 of sky130_fd_sc_hd__xor2_1. Its worst delay times energy at tt, 55,770 ps*fJ, is under the kit cell's 63,261 ps*fJ in the same run. Its schematic is written out in cells/rs_xor2_1.spice, and a full study run fails when that schematic is no longer the library winner as sized, device by device. dpl10 also leads at the dissertation's sizing. Library sizing shrinks cmos12's pull-up stacks from three fingers of 0.82 um to one of 0.965 um, which cuts its energy by 31 % and raises its worst delay by 13 %. Its product is then 20 % over dpl10's, against 29 % at the dissertation's sizing.
 
 ## Characterisation
 
