@@ -221,8 +221,18 @@ def write_models(infos, results, build, log):
         if TYPICAL not in measured:
             failures.append(f"{name}: no {TYPICAL} characterisation, so no Verilog model or datasheet")
             continue
+
+        # an earlier run may predate the split of state-dependent arcs
+        arcs = {corner: [(arc["related"], arc["output"], arc.get("when")) for arc in found["arcs"]]
+                for corner, found in measured.items()}
+        stale = [corner for corner in arcs if arcs[corner] != arcs[TYPICAL]]
+        if stale:
+            failures.append(f"{name}: the {' and '.join(stale)} results hold other arcs than the {TYPICAL} ones, so no "
+                            f"Verilog model or datasheet; characterise every corner again")
+            continue
+
         row, column = SPECIFY
-        delays = [(arc["related"], arc["output"], arc["sense"], arc["cell_rise"][row][column] * 1e9,
+        delays = [(arc["related"], arc["output"], arc["sense"], arc.get("when"), arc["cell_rise"][row][column] * 1e9,
                    arc["cell_fall"][row][column] * 1e9) for arc in measured[TYPICAL]["arcs"]]
         text = verilog.module(name, info["ports"], info["inputs"], info["outputs"], info["function"], delays)
         log(f"wrote {verilog.write(text, Path(build) / 'verilog' / f'{name}.v')}")

@@ -48,3 +48,22 @@ def test_garbled_function_fails(text):
 def test_function_of_an_unknown_input_fails():
     with pytest.raises(logic.FunctionError, match="names B"):
         logic.arcs({"Y": "!B"}, ["A"])
+
+
+def test_split_gives_the_xor_one_arc_for_each_side_state():
+    arcs = [(arc.related, arc.sense, arc.sides, arc.when) for arc in logic.arcs({"X": "A ^ B"}, ["A", "B"], split=True)]
+    assert arcs == [("A", "positive_unate", [{"B": 0}], "!B"), ("A", "negative_unate", [{"B": 1}], "B"),
+                    ("B", "positive_unate", [{"A": 0}], "!A"), ("B", "negative_unate", [{"A": 1}], "A")]
+
+
+def test_split_keeps_a_unate_arc_whole():
+    arcs = logic.arcs({"Y": "!(A & (B | C))"}, ["A", "B", "C"], split=True)
+    first = arcs[0]
+    assert (first.related, first.sense, first.when) == ("A", "negative_unate", None)
+    assert first.sides == [{"B": 0, "C": 1}, {"B": 1, "C": 0}, {"B": 1, "C": 1}]
+
+
+def test_split_of_three_inputs_names_every_side_input():
+    arcs = [arc for arc in logic.arcs({"X": "A ^ (B & C)"}, ["A", "B", "C"], split=True) if arc.related == "A"]
+    assert [(arc.sense, arc.when) for arc in arcs] == [("positive_unate", "!B&!C"), ("positive_unate", "!B&C"),
+                                                      ("positive_unate", "B&!C"), ("negative_unate", "B&C")]

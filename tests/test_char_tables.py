@@ -59,7 +59,7 @@ def grid(rise_delay=20e-12, fall_delay=15e-12, energy=5e-15):
 
 def test_rise_energy_loses_the_load_charge():
     arc = logic.arcs({"Y": "!A"}, ["A"])[0]
-    result = tables.arc_tables(arc, [grid()], 1.8)
+    result = tables.arc_tables(arc, [({}, grid())], 1.8)
     load = plan.LOADS[-1] * 1e-12
     assert result["rise_power"][0][-1] == close(5e-15 - load * 1.8 ** 2, rel=1e-9)
     assert result["fall_power"][0][-1] == close(5e-16, rel=1e-9)
@@ -74,14 +74,56 @@ def test_energy_just_past_its_tolerance_is_told_apart(table):
     # the rise table is the difference of two larger terms, so its step is set from its own size
     step = {"rise_power": 2e-9 * abs(expected), "fall_power": 2e-9 * 5e-15}[table]
     arc = logic.arcs({"Y": "!A"}, ["A"])[0]
-    result = tables.arc_tables(arc, [grid(energy=5e-15 + step)], 1.8)
+    result = tables.arc_tables(arc, [({}, grid(energy=5e-15 + step))], 1.8)
     assert result[table][0][-1] != close(expected, rel=1e-9)
 
 
 def test_zero_delay_fails():
     arc = logic.arcs({"Y": "!A"}, ["A"])[0]
     with pytest.raises(measure.MeasureError, match="cell_fall"):
-        tables.arc_tables(arc, [grid(fall_delay=0.0)], 1.8)
+        tables.arc_tables(arc, [({}, grid(fall_delay=0.0))], 1.8)
+
+
+def xor_states():
+    """The two side states of A in X = A ^ B, each slower on one edge."""
+    return [({"B": 0}, grid(20e-12, 15e-12, energy=5e-15)), ({"B": 1}, grid(30e-12, 10e-12, energy=8e-15))]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_xor_group_takes_its_own_state(order):
+    arcs = logic.arcs({"X": "A ^ B"}, ["A", "B"], split=True)[:2]
+    low, high = (tables.arc_tables(arc, xor_states()[::order], 1.8) for arc in arcs)
+    assert (low["cell_rise"][4][4], low["cell_fall"][4][4], low["fall_power"][4][4]) == (20e-12, 15e-12, 5e-15 / 10)
+    assert (high["cell_rise"][4][4], high["cell_fall"][4][4], high["fall_power"][4][4]) == (30e-12, 10e-12, 8e-15 / 10)
+
+
+def test_tables_do_not_depend_on_the_order_of_the_states():
+    for arc in logic.arcs({"X": "A ^ B"}, ["A", "B"], split=True)[:2]:
+        assert tables.arc_tables(arc, xor_states(), 1.8) == tables.arc_tables(arc, xor_states()[::-1], 1.8)
+    arc = logic.arcs({"Y": "!(A & (B | C))"}, ["A", "B", "C"])[0]
+    delays = (10e-12, 30e-12, 20e-12)
+    states = [(side, grid(delay, 40e-12 - delay, energy=delay * 1e-3)) for side, delay in zip(arc.sides, delays)]
+    first = tables.arc_tables(arc, states, 1.8)
+    for order in itertools.permutations(states):
+        assert tables.arc_tables(arc, list(order), 1.8) == first
+    assert (first["cell_rise"][0][0], first["cell_fall"][0][0]) == (30e-12, 30e-12)
+
+
+@pytest.mark.parametrize("kept", [0, 1])
+def test_missing_side_state_fails_naming_it(kept):
+    arcs = logic.arcs({"X": "A ^ B"}, ["A", "B"], split=True)[:2]
+    missing = arcs[1 - kept]
+    tables.arc_tables(arcs[kept], [xor_states()[kept]], 1.8)
+    message = rf"^arc A to X when {missing.when}: side state {missing.when} is missing from the results$"
+    with pytest.raises(measure.MeasureError, match=message):
+        tables.arc_tables(missing, [xor_states()[kept]], 1.8)
+
+
+def test_missing_state_of_a_unate_arc_fails():
+    arc = logic.arcs({"Y": "!(A & (B | C))"}, ["A", "B", "C"])[0]
+    states = [(side, grid()) for side in arc.sides[:2]]
+    with pytest.raises(measure.MeasureError, match=r"^arc A to Y: side state B&C is missing"):
+        tables.arc_tables(arc, states, 1.8)
 
 
 def test_missing_point_fails():
@@ -89,7 +131,7 @@ def test_missing_point_fails():
     points = grid()
     del points["s3l1"]
     with pytest.raises(measure.MeasureError, match="s3l1"):
-        tables.arc_tables(arc, [points], 1.8)
+        tables.arc_tables(arc, [({}, points)], 1.8)
 
 
 def test_result_round_trip(tmp_path):

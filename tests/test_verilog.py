@@ -7,7 +7,7 @@ PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 
 
 def inverter():
-    return verilog.module("rs_inv_1", PORTS, ["A"], ["Y"], {"Y": "!A"}, [("A", "Y", "negative_unate", 0.0888, 0.0751)])
+    return verilog.module("rs_inv_1", PORTS, ["A"], ["Y"], {"Y": "!A"}, [("A", "Y", "negative_unate", None, 0.0888, 0.0751)])
 
 
 def test_first_line_names_the_generator():
@@ -24,6 +24,20 @@ def test_supplies_are_ports_only_with_power_pins():
 
 def test_specify_delay_in_ns():
     assert "        (A -=> Y) = (0.089, 0.075);" in inverter().splitlines()
+
+
+def test_state_dependent_paths_carry_their_condition():
+    text = verilog.module("rs_xor2_1", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"], ["A", "B"], ["X"], {"X": "A ^ B"},
+                          [("A", "X", "positive_unate", "!B", 0.1234, 0.0981), ("A", "X", "negative_unate", "B", 0.2, 0.3)])
+    lines = text.splitlines()
+    assert "        if (!B) (A +=> X) = (0.123, 0.098);" in lines
+    assert "        if (B) (A -=> X) = (0.200, 0.300);" in lines
+
+
+@pytest.mark.parametrize("when, text", [("!B", "!B"), ("B", "B"), ("!B&C", "!B && C"), ("A&!B&!C", "A && !B && !C"),
+                                        ("!(A&B)|C", "!(A && B) || C"), ("A^B&1", "(A ^ B) && 1'b1")])
+def test_condition_in_verilog(when, text):
+    assert verilog.condition(when) == text
 
 
 def test_output_follows_the_function_only_when_powered():

@@ -31,8 +31,10 @@ module rs_xor2_1 (
     assign X = VPWR === 1'b1 && VGND === 1'b0 ? (A ^ B) : 1'bx;
 
     specify
-        (A => X) = (0.188, 0.165);
-        (B => X) = (0.148, 0.201);
+        if (!B) (A +=> X) = (0.188, 0.165);
+        if (B) (A -=> X) = (0.143, 0.147);
+        if (!A) (B +=> X) = (0.130, 0.201);
+        if (A) (B -=> X) = (0.148, 0.151);
     endspecify
 endmodule
 `endcelldefine

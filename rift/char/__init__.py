@@ -58,18 +58,23 @@ def measure_cell(info, corner, jobs):
     vdd = corner.vdd
     timing = [job for job in jobs if job.kind == "timing"]
     leakage = next(job for job in jobs if job.kind == "leakage")
+
+    # edges of each arc and side state
+    by_state = {}
+    for job in timing:
+        _, points = by_state.setdefault((job.related, job.output, logic.when(job.side)), (job.side, {}))
+        points |= tables.edges(job)
+
+    # an arc whose sense depends on the side state gets one timing group for each state
     arcs, by_input = [], {pin: [] for pin in info["inputs"]}
-    for arc in logic.arcs(info["function"], info["inputs"]):
-        measured = []
-        for side in arc.sides:
-            points = {}
-            for job in timing:
-                if (job.related, job.output, job.side) == (arc.related, arc.output, side):
-                    points |= tables.edges(job)
-            measured.append(points)
-        arcs.append({"related": arc.related, "output": arc.output, "sense": arc.sense,
-                     **tables.arc_tables(arc, measured, vdd)})
-        by_input[arc.related] += measured
+    for arc in logic.arcs(info["function"], info["inputs"], split=True):
+        states = [state for key, state in by_state.items() if key[:2] == (arc.related, arc.output)]
+        found = {"related": arc.related, "output": arc.output, "sense": arc.sense}
+        if arc.when:
+            found["when"] = arc.when
+        arcs.append(found | tables.arc_tables(arc, states, vdd))
+    for (related, _, _), (_, points) in by_state.items():
+        by_input[related].append(points)
 
     pins = {}
     for pin, measured in by_input.items():

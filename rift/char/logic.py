@@ -99,10 +99,15 @@ class Arc:
     output: str
     sense: str
     sides: list
+    when: str = None
 
 
-def arcs(function, inputs):
-    """The combinational arcs, each with the side states of the other inputs under which it switches."""
+def arcs(function, inputs, split=False):
+    """The combinational arcs, each with the side states of the other inputs under which it switches.
+
+    An arc whose sense depends on the side state is non_unate, or with split one arc for each side state,
+    under that state's condition.
+    """
     trees = {output: parse(text) for output, text in function.items()}
     for output, tree in trees.items():
         unknown = names(tree) - set(inputs)
@@ -112,13 +117,19 @@ def arcs(function, inputs):
     for output, tree in trees.items():
         for related in inputs:
             others = [pin for pin in inputs if pin != related]
-            sides, senses = [], set()
+            sides, senses = [], []
             for levels in itertools.product((0, 1), repeat=len(others)):
                 side = dict(zip(others, levels))
                 low, high = value(tree, side | {related: 0}), value(tree, side | {related: 1})
                 if low != high:
                     sides.append(side)
-                    senses.add("positive_unate" if high else "negative_unate")
-            if sides:
-                found.append(Arc(related, output, senses.pop() if len(senses) == 1 else "non_unate", sides))
+                    senses.append("positive_unate" if high else "negative_unate")
+            if not sides:
+                continue
+            if len(set(senses)) == 1:
+                found.append(Arc(related, output, senses[0], sides))
+            elif split:
+                found += [Arc(related, output, sense, [side], when(side)) for side, sense in zip(sides, senses)]
+            else:
+                found.append(Arc(related, output, "non_unate", sides))
     return found

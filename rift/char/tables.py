@@ -35,21 +35,35 @@ def worst(states):
     return rise, fall
 
 
+def state_name(side):
+    return logic.when(side) or "with no other input"
+
+
 def arc_tables(arc, measured, vdd):
     """Liberty's tables of one arc, in s and J, indexed [slew][load].
 
-    measured holds, for each side state, {point name: (edge where the output rises, edge where it falls)}.
-    An output rise draws the load's C V2 from the supply, which is taken out to leave the internal energy.
+    measured holds (side state, {point name: (edge where the output rises, edge where it falls)}) pairs in any
+    order, and must hold each side state of the arc. An arc of several side states takes the slowest of them
+    at each point. An output rise draws the load's C V2 from the supply, which is taken out to leave the
+    internal energy.
     """
+    title = f"arc {arc.related} to {arc.output}" + (f" when {arc.when}" if arc.when else "")
+    states = []
+    for side in arc.sides:
+        matches = [points for other, points in measured if other == side]
+        if not matches:
+            raise measure.MeasureError(f"{title}: side state {state_name(side)} is missing from the results")
+        states.append((side, matches[0]))
+
     shape = (len(plan.SLEWS), len(plan.LOADS))
     names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
     found = {name: np.zeros(shape) for name in names}
     for row, column in np.ndindex(shape):
         name = f"s{row}l{column}"
-        missing = [number for number, points in enumerate(measured) if name not in points]
+        missing = [side for side, points in states if name not in points]
         if missing:
-            raise measure.MeasureError(f"arc {arc.related} to {arc.output}: point {name} missing for side state {missing[0]}")
-        rise, fall = worst([points[name] for points in measured])
+            raise measure.MeasureError(f"{title}: point {name} missing for side state {state_name(missing[0])}")
+        rise, fall = worst([points[name] for _, points in states])
         load = plan.LOADS[column] * 1e-12
         found["cell_rise"][row, column] = rise.delay
         found["cell_fall"][row, column] = fall.delay
@@ -59,7 +73,7 @@ def arc_tables(arc, measured, vdd):
         found["fall_power"][row, column] = fall.energy
     for name in names[:4]:
         if (found[name] <= 0).any():
-            raise measure.MeasureError(f"arc {arc.related} to {arc.output}: {name} holds a value of zero or less")
+            raise measure.MeasureError(f"{title}: {name} holds a value of zero or less")
     return {name: values.tolist() for name, values in found.items()}
 
 

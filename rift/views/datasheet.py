@@ -61,17 +61,24 @@ def page(cell, schematic, results, points, verilog_point):
                  "`signoff extract` writes from the layout, with the kit's combined models. Delay runs from 50 % of "
                  "the input swing to 50 % of the output swing, and slew from 20 % to 80 %. The input is a straight "
                  "ramp with the stated slew, and the load is a capacitor to ground.")
+    if any(arc.get("when") for arc in first["arcs"]):
+        lines.append("")
+        lines.append("Where an output follows an input under some states of the other inputs and inverts it under "
+                     "others, each of those states has figures of its own, marked with its condition as Liberty writes "
+                     "it. The Liberty file and the specify block of the Verilog model carry the same state-dependent "
+                     "arcs.")
     lines += [""] + [f"- {_corner_text(name, results[name]['conditions'])}" for name in corners] + [""]
     rows = []
     for arc in first["arcs"]:
+        state = f"when {arc['when']}, " if arc.get("when") else ""
         for row, column in points:
-            condition = f"slew {figure(first['slews'][row] * 1e12)} ps, load {figure(first['loads'][column] * 1e15)} fF"
+            condition = f"{state}slew {figure(first['slews'][row] * 1e12)} ps, load {figure(first['loads'][column] * 1e15)} fF"
             for kind, words in (("cell_rise", f"{arc['output']} rise delay"), ("cell_fall", f"{arc['output']} fall delay"),
                                 ("rise_transition", f"{arc['output']} rise slew"), ("fall_transition", f"{arc['output']} fall slew")):
                 rows.append([f"{words} from {arc['related']}", condition, "ps",
                              *[figure(_arc(results[name], arc)[kind][row][column] * 1e12) for name in corners]])
         row, column = points[0]
-        condition = f"slew {figure(first['slews'][row] * 1e12)} ps, load {figure(first['loads'][column] * 1e15)} fF"
+        condition = f"{state}slew {figure(first['slews'][row] * 1e12)} ps, load {figure(first['loads'][column] * 1e15)} fF"
         rows.append([f"{arc['output']} internal energy, rise plus fall, from {arc['related']}", condition, "fJ",
                      *[figure((_arc(results[name], arc)["rise_power"][row][column]
                                + _arc(results[name], arc)["fall_power"][row][column]) * 1e15) for name in corners]])
@@ -90,10 +97,11 @@ def page(cell, schematic, results, points, verilog_point):
         lines.append("")
         for arc in tt["arcs"]:
             rise, fall = arc["cell_rise"][row][column], arc["cell_fall"][row][column]
+            state, under = (f"when {arc['when']} ", " under the same condition") if arc.get("when") else ("", "")
             lines.append(f"At tt, with a slew of {figure(tt['slews'][row] * 1e12)} ps and a load of "
-                         f"{figure(tt['loads'][column] * 1e15)} fF, the rise delay of {arc['output']} from {arc['related']} "
-                         f"is {figure(rise / fall)} times its fall delay. The specify block of the Verilog model "
-                         f"carries these two delays.")
+                         f"{figure(tt['loads'][column] * 1e15)} fF, {state}the rise delay of {arc['output']} from "
+                         f"{arc['related']} is {figure(rise / fall)} times its fall delay. The specify block of the "
+                         f"Verilog model carries these two delays{under}.")
     return "\n".join(lines) + "\n"
 
 
@@ -126,9 +134,10 @@ def tap_page(cell, schematic, width, height, figures, conditions, distance):
 
 def _arc(result, arc):
     for other in result["arcs"]:
-        if (other["related"], other["output"]) == (arc["related"], arc["output"]):
+        if (other["related"], other["output"], other.get("when")) == (arc["related"], arc["output"], arc.get("when")):
             return other
-    raise ValueError(f"{result['cell']} at {result['corner']} has no arc from {arc['related']} to {arc['output']}")
+    state = f" when {arc['when']}" if arc.get("when") else ""
+    raise ValueError(f"{result['cell']} at {result['corner']} has no arc from {arc['related']} to {arc['output']}{state}")
 
 
 def _state(result, when):

@@ -41,29 +41,49 @@ The sizes are those of the schematic, cells/rs_xor2_1.spice.
 
 The figures were measured by `rift build --corner tt --corner ss` in ngspice on the netlist that `signoff extract` writes from the layout, with the kit's combined models. Delay runs from 50 % of the input swing to 50 % of the output swing, and slew from 20 % to 80 %. The input is a straight ramp with the stated slew, and the load is a capacitor to ground.
 
+Where an output follows an input under some states of the other inputs and inverts it under others, each of those states has figures of its own, marked with its condition as Liberty writes it. The Liberty file and the specify block of the Verilog model carry the same state-dependent arcs.
+
 - tt is process tt at 1.80 V and 25 C.
 - ss is process ss at 1.60 V and 100 C.
 
 | Figure | Condition | Unit | tt | ss |
 |---|---|---|---|---|
-| X rise delay from A | slew 35.0 ps, load 1.70 fF | ps | 134 | 217 |
-| X fall delay from A | slew 35.0 ps, load 1.70 fF | ps | 109 | 170 |
-| X rise slew from A | slew 35.0 ps, load 1.70 fF | ps | 33.5 | 52.6 |
-| X fall slew from A | slew 35.0 ps, load 1.70 fF | ps | 34.5 | 55.5 |
-| X rise delay from A | slew 120 ps, load 5.50 fF | ps | 188 | 288 |
-| X fall delay from A | slew 120 ps, load 5.50 fF | ps | 165 | 243 |
-| X rise slew from A | slew 120 ps, load 5.50 fF | ps | 57.2 | 84.9 |
-| X fall slew from A | slew 120 ps, load 5.50 fF | ps | 60.8 | 98.0 |
-| X internal energy, rise plus fall, from A | slew 35.0 ps, load 1.70 fF | fJ | 38.5 | 31.4 |
-| X rise delay from B | slew 35.0 ps, load 1.70 fF | ps | 103 | 157 |
-| X fall delay from B | slew 35.0 ps, load 1.70 fF | ps | 139 | 214 |
-| X rise slew from B | slew 35.0 ps, load 1.70 fF | ps | 34.2 | 53.6 |
-| X fall slew from B | slew 35.0 ps, load 1.70 fF | ps | 35.1 | 56.0 |
-| X rise delay from B | slew 120 ps, load 5.50 fF | ps | 148 | 216 |
-| X fall delay from B | slew 120 ps, load 5.50 fF | ps | 201 | 295 |
-| X rise slew from B | slew 120 ps, load 5.50 fF | ps | 58.9 | 86.9 |
-| X fall slew from B | slew 120 ps, load 5.50 fF | ps | 61.2 | 98.4 |
-| X internal energy, rise plus fall, from B | slew 35.0 ps, load 1.70 fF | fJ | 55.3 | 45.0 |
+| X rise delay from A | when !B, slew 35.0 ps, load 1.70 fF | ps | 134 | 217 |
+| X fall delay from A | when !B, slew 35.0 ps, load 1.70 fF | ps | 109 | 170 |
+| X rise slew from A | when !B, slew 35.0 ps, load 1.70 fF | ps | 33.5 | 52.6 |
+| X fall slew from A | when !B, slew 35.0 ps, load 1.70 fF | ps | 34.5 | 55.5 |
+| X rise delay from A | when !B, slew 120 ps, load 5.50 fF | ps | 188 | 288 |
+| X fall delay from A | when !B, slew 120 ps, load 5.50 fF | ps | 165 | 243 |
+| X rise slew from A | when !B, slew 120 ps, load 5.50 fF | ps | 57.2 | 84.9 |
+| X fall slew from A | when !B, slew 120 ps, load 5.50 fF | ps | 60.8 | 98.0 |
+| X internal energy, rise plus fall, from A | when !B, slew 35.0 ps, load 1.70 fF | fJ | 38.5 | 31.4 |
+| X rise delay from A | when B, slew 35.0 ps, load 1.70 fF | ps | 83.5 | 123 |
+| X fall delay from A | when B, slew 35.0 ps, load 1.70 fF | ps | 99.8 | 166 |
+| X rise slew from A | when B, slew 35.0 ps, load 1.70 fF | ps | 26.3 | 39.3 |
+| X fall slew from A | when B, slew 35.0 ps, load 1.70 fF | ps | 27.0 | 43.1 |
+| X rise delay from A | when B, slew 120 ps, load 5.50 fF | ps | 143 | 192 |
+| X fall delay from A | when B, slew 120 ps, load 5.50 fF | ps | 147 | 234 |
+| X rise slew from A | when B, slew 120 ps, load 5.50 fF | ps | 48.9 | 69.1 |
+| X fall slew from A | when B, slew 120 ps, load 5.50 fF | ps | 51.8 | 84.0 |
+| X internal energy, rise plus fall, from A | when B, slew 35.0 ps, load 1.70 fF | fJ | 20.2 | 16.8 |
+| X rise delay from B | when !A, slew 35.0 ps, load 1.70 fF | ps | 80.5 | 124 |
+| X fall delay from B | when !A, slew 35.0 ps, load 1.70 fF | ps | 139 | 214 |
+| X rise slew from B | when !A, slew 35.0 ps, load 1.70 fF | ps | 25.6 | 38.2 |
+| X fall slew from B | when !A, slew 35.0 ps, load 1.70 fF | ps | 35.1 | 56.0 |
+| X rise delay from B | when !A, slew 120 ps, load 5.50 fF | ps | 130 | 188 |
+| X fall delay from B | when !A, slew 120 ps, load 5.50 fF | ps | 201 | 295 |
+| X rise slew from B | when !A, slew 120 ps, load 5.50 fF | ps | 48.8 | 68.5 |
+| X fall slew from B | when !A, slew 120 ps, load 5.50 fF | ps | 61.2 | 98.4 |
+| X internal energy, rise plus fall, from B | when !A, slew 35.0 ps, load 1.70 fF | fJ | 38.2 | 31.4 |
+| X rise delay from B | when A, slew 35.0 ps, load 1.70 fF | ps | 103 | 157 |
+| X fall delay from B | when A, slew 35.0 ps, load 1.70 fF | ps | 85.6 | 130 |
+| X rise slew from B | when A, slew 35.0 ps, load 1.70 fF | ps | 34.2 | 53.6 |
+| X fall slew from B | when A, slew 35.0 ps, load 1.70 fF | ps | 26.1 | 42.4 |
+| X rise delay from B | when A, slew 120 ps, load 5.50 fF | ps | 148 | 216 |
+| X fall delay from B | when A, slew 120 ps, load 5.50 fF | ps | 151 | 211 |
+| X rise slew from B | when A, slew 120 ps, load 5.50 fF | ps | 58.9 | 86.9 |
+| X fall slew from B | when A, slew 120 ps, load 5.50 fF | ps | 50.5 | 83.1 |
+| X internal energy, rise plus fall, from B | when A, slew 35.0 ps, load 1.70 fF | fJ | 18.3 | 15.2 |
 | A capacitance, rising | charge over swing | fF | 7.58 | 7.27 |
 | A capacitance, falling | charge over swing | fF | 12.1 | 12.0 |
 | B capacitance, rising | charge over swing | fF | 11.4 | 11.7 |
@@ -73,5 +93,7 @@ The figures were measured by `rift build --corner tt --corner ss` in ngspice on 
 | leakage | when A&!B | pW | 679 | 5140 |
 | leakage | when A&B | pW | 1020 | 7710 |
 
-At tt, with a slew of 120 ps and a load of 5.50 fF, the rise delay of X from A is 1.14 times its fall delay. The specify block of the Verilog model carries these two delays.
-At tt, with a slew of 120 ps and a load of 5.50 fF, the rise delay of X from B is 0.736 times its fall delay. The specify block of the Verilog model carries these two delays.
+At tt, with a slew of 120 ps and a load of 5.50 fF, when !B the rise delay of X from A is 1.14 times its fall delay. The specify block of the Verilog model carries these two delays under the same condition.
+At tt, with a slew of 120 ps and a load of 5.50 fF, when B the rise delay of X from A is 0.978 times its fall delay. The specify block of the Verilog model carries these two delays under the same condition.
+At tt, with a slew of 120 ps and a load of 5.50 fF, when !A the rise delay of X from B is 0.645 times its fall delay. The specify block of the Verilog model carries these two delays under the same condition.
+At tt, with a slew of 120 ps and a load of 5.50 fF, when A the rise delay of X from B is 0.983 times its fall delay. The specify block of the Verilog model carries these two delays under the same condition.
