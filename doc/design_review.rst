@@ -380,6 +380,18 @@ its time-out), and each fails the unit tests named below after it.
      - The fault terminal_order_by_nodes, and the router tests on rt_oai21, whose
        output has its n-side terminal right of the p-side one, and on rt_latch,
        each with the terminals given in both orders.
+   * - T4
+     - medium
+     - The leakage of rs_xor2_1 counted the supplies alone. Its inputs reach the
+       diffusion of pass devices, so an input held high feeds the cell from its
+       driver, and signoff's arcs check, which counts every source, gave 679.1 pW
+       where the Liberty file said 344.1 pW (dpl10 at the dissertation's sizes,
+       state !A&B at tt). The check passed it.
+     - The leakage deck adds the power of every input held high to that of the
+       supplies.
+     - tests/test_char_deck.py, on the leakage deck of a two-input cell; the arcs
+       check now gives the same figure as the Liberty file at a gmin of 1e-15 in
+       every state it judges.
 
 Review of the plan's changes
 ----------------------------

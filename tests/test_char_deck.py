@@ -66,3 +66,14 @@ def test_leakage_control_holds_only_commands(leakage):
 def test_leakage_deck_ends_with_endc_then_end(leakage):
     assert leakage[-2:] == [".endc", ".end"]
     assert leakage.count(".control") == leakage.count(".endc") == leakage.count(".end") == 1
+
+
+def test_leakage_counts_every_held_input_as_a_source(leakage):
+    lets = {line.split()[1]: line.split("=", 1)[1].strip() for line in leakage if line.startswith("let ")}
+    supplies = "1.6 * (-i(vvpb)) + 1.6 * (-i(vvpwr))"
+    by_inputs = {tuple(sorted(expression.count(f"(-i(v{pin}))") for pin in "ab")): expression
+                 for expression in lets.values()}
+    assert len(lets) == 4
+    assert all(expression.startswith(supplies) for expression in lets.values())
+    assert by_inputs[0, 0] == supplies
+    assert by_inputs[1, 1] == supplies + " + 1.6 * (-i(va)) + 1.6 * (-i(vb))"

@@ -31,10 +31,10 @@ module rs_xor2_1 (
     assign X = VPWR === 1'b1 && VGND === 1'b0 ? (A ^ B) : 1'bx;
 
     specify
-        if (!B) (A +=> X) = (0.188, 0.165);
-        if (B) (A -=> X) = (0.143, 0.147);
-        if (!A) (B +=> X) = (0.130, 0.201);
-        if (A) (B -=> X) = (0.148, 0.151);
+        if (!B) (A +=> X) = (0.156, 0.147);
+        if (B) (A -=> X) = (0.137, 0.116);
+        if (!A) (B +=> X) = (0.114, 0.186);
+        if (A) (B -=> X) = (0.147, 0.135);
     endspecify
 endmodule
 `endcelldefine

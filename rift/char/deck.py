@@ -158,7 +158,10 @@ def leakage_deck(job):
     for state in job.states:
         for pin, level in state["inputs"].items():
             lines.append(f"alter v{node(pin)} dc = {vdd * level:g}")
-        lines += ["op", f"let leak_{state['name']} = {power}", f"print leak_{state['name']}"]
+        # an input that reaches diffusion (a pass device) feeds the cell from its driver, so every held
+        # input is a source of the cell's leakage too
+        held = "".join(f" + {vdd * level:g} * (-i(v{node(pin)}))" for pin, level in state["inputs"].items() if level)
+        lines += ["op", f"let leak_{state['name']} = {power}{held}", f"print leak_{state['name']}"]
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 

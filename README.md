@@ -177,6 +177,8 @@ rs_xor2_1 is dpl10 at the library sizing, the winner there, in 8 sites (3.84 x 3
 
 `rift build` characterises the extracted netlist of each logic cell in ngspice, with one job for each arc and side state and one for leakage, each on one thread. Each table point is one transient in which the related input rises and then falls through a straight ramp while a capacitor loads the output. Every deck is written before the first job runs, and each is checked as it is written. The slew, ramp, load and stop time of every point, and the number of samples it takes at its largest time step, must lie within `LIMITS` of rift/char/deck.py, so a unit slip in the plan fails at once with a message that names the point and the figure, and nothing of that job is written. The time-out of 1200 s on each ngspice job is only a watchdog, and a job that reaches it fails.
 
+An input whose effect on an output depends on the other inputs gets one timing group for each state of those inputs, measured in that state alone. For rs_xor2_1 the A arc is a positive_unate group with `when : "!B"` and a negative_unate group with `when : "B"`, each with its own delay, transition and power tables, and the same holds for B. The Verilog model gives each group a state-dependent path (`if (!B) (A +=> X)` and `if (B) (A -=> X)`) with that group's delays, and the datasheet lists each group with its condition. A unate arc, such as that of rs_inv_1, keeps one group that takes the slower side state at each point. Pin capacitance is the largest over all states. Leakage is the power of every source that holds the cell in its state, the supplies and the inputs held high, because an input that reaches a pass device's diffusion feeds the cell from its driver.
+
 ## Tests
 
 The unit tests compare figures through `close()` in tests/figures.py, which needs a stated `rel=` or `abs=`. Note that `pytest.approx` given only `rel=` still passes anything within 1e-12, which covers every capacitance and energy of a cell. `close()` therefore takes an unstated tolerance as zero, and it refuses a tolerance wide enough to pass half, double or the negative of the figure. A unit test fails on any other comparison by tolerance under tests/. Each test of a measured figure also holds a case moved just past its tolerance.
