@@ -110,19 +110,19 @@ The router suite is a set of test cells, not library cells, in tests/cases/route
 
 | Cell | Nets | Nets routed | Miss list | Sites | Empty sites | hs sites | DRC | LVS | Router CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| rt_nand3 | 6 | 6 | none | 4 | 0 | 5 (nand3_1) | pass | pass | 1.7 |
-| rt_nor3 | 6 | 6 | none | 4 | 0 | 4 (nor3_1) | pass | pass | 1.7 |
-| rt_aoi21 | 7 | 7 | none | 4 | 0 | 4 (a21oi_1) | pass | pass | 1.1 |
-| rt_oai21 | 7 | 7 | none | 4 | 0 | 5 (o21ai_1) | pass | pass | 1.9 |
-| rt_mux2 | 7 | 7 | none | 5 | 0 | 9 (mux2_1) | pass | pass | 4.7 |
-| rt_latch | 8 | 8 | none | 9 | 0 | 16 (dlxtp_1) | pass | pass | 10.7 |
-| rt_maj3 | 9 | 9 | none | 7 | 0 | 8 (maj3_1) | pass | pass | 6.3 |
-| rt_xor_cmos12 | 7 | 5 | B, A (conflict after negotiation) | 7 | 0 | 8 (xor2_1) | not run | not run | 10.3 |
-| rt_xor_tg8 | 7 | 7 | none | 6 | 0 | 8 (xor2_1) | pass | pass | 3.0 |
-| rt_xor_dpl10 | 8 | 6 | B, A (conflict after negotiation) | 7 | 0 | 8 (xor2_1) | not run | not run | 12.6 |
-| rt_dff | 13 | 13 | none | 17 | 0 | 17 (dfxtp_1) | pass | pass | 53.3 |
+| rt_nand3 | 6 | 6 | none | 4 | 0 | 5 (nand3_1) | pass | pass | 1.5 |
+| rt_nor3 | 6 | 6 | none | 4 | 0 | 4 (nor3_1) | pass | pass | 1.6 |
+| rt_aoi21 | 7 | 7 | none | 4 | 0 | 4 (a21oi_1) | pass | pass | 1.5 |
+| rt_oai21 | 7 | 7 | none | 4 | 0 | 5 (o21ai_1) | pass | pass | 1.5 |
+| rt_mux2 | 7 | 7 | none | 5 | 0 | 9 (mux2_1) | pass | pass | 5.2 |
+| rt_latch | 8 | 8 | none | 9 | 0 | 16 (dlxtp_1) | pass | pass | 9.0 |
+| rt_maj3 | 9 | 9 | none | 7 | 0 | 8 (maj3_1) | pass | pass | 6.2 |
+| rt_xor_cmos12 | 7 | 5 | B, A (conflict after negotiation) | 7 | 0 | 8 (xor2_1) | not run | not run | 12.5 |
+| rt_xor_tg8 | 7 | 7 | none | 6 | 0 | 8 (xor2_1) | pass | pass | 2.9 |
+| rt_xor_dpl10 | 8 | 6 | B, A (conflict after negotiation) | 7 | 0 | 8 (xor2_1) | not run | not run | 13.1 |
+| rt_dff | 13 | 13 | none | 17 | 0 | 17 (dfxtp_1) | pass | pass | 51.1 |
 
-Nine of the eleven cells route clean, in 60 sites against 76 for the same hs cells, and no recipe has an empty site. The table comes from the `.ci/run` of commit c0dd69f in the Run times section, and the miss lists are those of the attempt that missed least. The recipes were found by a search over the diffusion orders of both rows, each order aligned with the other row's so that few columns are split, and each candidate was routed. rt_dff routes in the 17 sites of sky130_fd_sc_hs__dfxtp_1. In the recipe search made with this router (local runs, not CI) it routed in no recipe of 16 sites tried, where CLKN, whose six gates span both latches, finds no track left. rt_xor_cmos12 and rt_xor_dpl10 are kept at 7 sites. That search routed every recipe of 7 sites with no empty site for both (8 for cmos12, 96 for dpl10), and each misses two nets or more, so both stand in signoff/pending. At the 8 sites of the hs cell both route clean in a local run with recipes that split no column; the rows in signoff/pending give them.
+Nine of the eleven cells route clean, in 60 sites against 76 for the same hs cells, and no recipe has an empty site. The table comes from the `.ci/run` of commit b93bf9d in the Run times section, and the miss lists are those of the attempt that missed least. The recipes were found by a search over the diffusion orders of both rows, each order aligned with the other row's so that few columns are split, and each candidate was routed. rt_dff routes in the 17 sites of sky130_fd_sc_hs__dfxtp_1. In the recipe search made with this router (local runs, not CI) it routed in no recipe of 16 sites tried, where CLKN, whose six gates span both latches, finds no track left. rt_xor_cmos12 and rt_xor_dpl10 are kept at 7 sites. That search routed every recipe of 7 sites with no empty site for both (8 for cmos12, 96 for dpl10), and each misses two nets or more, so both stand in signoff/pending. At the 8 sites of the hs cell both route clean in a local run with recipes that split no column; the rows in signoff/pending give them.
 
 ## XOR study
 
@@ -225,20 +225,20 @@ Ctrl-C or SIGTERM stops a run. The jobs not yet started are cancelled and every 
 
 ## Run times
 
-CI prints the wall and CPU time of each step. The figures below come from one `.ci/run` on a clean clone of commit c0dd69f, held to two cores with `taskset -c 0,1` on an 8-core machine, with an empty HOME. CPU time counts the step's child processes.
+CI prints the wall and CPU time of each step. The figures below come from one `.ci/run` on a clean clone of commit b93bf9d, held to two cores with `taskset -c 0,1` on an 8-core machine, with an empty HOME. CPU time counts the step's child processes.
 
 | Step | Wall (s) | CPU (s) |
 |---|---|---|
-| apt (make, python3-venv) | 7.7 | 6.8 |
-| setup (venv and PyPI packages) | 27.2 | 26.7 |
-| unit tests (518) | 112.5 | 118.3 |
-| build (3 cells, views, extraction, tap bench, characterisation at tt and ss) | 137.0 | 245.5 |
-| XOR study (ratio, 3 cells drawn, extraction, 8 bench runs, report) | 128.7 | 214.1 |
-| signoff run (with its 4 faults) | 49.8 | 79.8 |
-| router suite (11 cells on 2 workers, then signoff's drc, lvs, abutment and lef) | 108.6 | 163.0 |
-| whole .ci/run, from `time` (user CPU only) | 573.5 | 822.7 |
+| apt (make, python3-venv) | 5.9 | 5.7 |
+| setup (venv and PyPI packages) | 28.0 | 26.7 |
+| unit tests (675) | 162.2 | 177.6 |
+| build (3 cells, views, extraction, tap bench, characterisation at tt and ss) | 116.7 | 206.1 |
+| XOR study (ratio, 6 cells drawn, extraction, drc, 14 bench runs, report) | 192.4 | 326.0 |
+| signoff run (with its 8 faults) | 72.2 | 102.0 |
+| router suite (11 cells on 2 workers, then signoff's drc, lvs, abutment and lef) | 115.4 | 164.5 |
+| whole .ci/run, from `time` (user CPU only) | 695.0 | 968.8 |
 
-That machine is slower than the one of the earlier figures. In that run rs_inv_1 took 26.0 CPU s to characterise at tt and 25.2 CPU s at ss, against 10.4 and 10.3 CPU s for the same two ngspice jobs in the `.ci/run` of 65693ad, and the study's ratio sweep 34.8 s against 19 s. rs_xor2_1 took 86.3 and 82.1 CPU s in five jobs a corner. In the study the router took 15.4, 8.6 and 9.5 CPU s on xs_cmos12, xs_tg8 and xs_dpl10 (20.3, 29.3 and 20.5 CPU s in the run of 65693ad), and the eight bench runs took 136.0 CPU s. The kit cell's bench deck at tt of that run, run again alone on one core of the same machine, took 16.5 CPU s. The study's whole 214 CPU s is over the plan's estimate of 120 CPU s, and so are the router times of rt_latch, rt_maj3, the two XOR cells of 7 sites and rt_dff against the aims of 5 CPU s for a cell of 14 transistors or fewer and 20 CPU s for rt_dff. Both stand in signoff/pending.
+In that run rs_inv_1 took 21.6 CPU s to characterise at tt and 22.0 CPU s at ss, and rs_xor2_1 67.2 and 77.6 CPU s in five jobs a corner. In the study the router took 17.0, 9.1 and 10.8 CPU s on xs_cmos12, xs_tg8 and xs_dpl10 and 4.0, 2.5 and 5.5 CPU s on xl_cmos12, xl_tg8 and xl_dpl10, and the fourteen bench runs took 213.5 CPU s. The study's whole 326 CPU s is over the plan's estimate of 120 CPU s, and so are the router times of rt_latch, rt_maj3, the two XOR cells of 7 sites and rt_dff against the aims of 5 CPU s for a cell of 14 transistors or fewer and 20 CPU s for rt_dff. Both stand in signoff/pending.
 
 ## Repository
 
