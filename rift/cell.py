@@ -22,7 +22,7 @@ def read_recipe(path):
     except Exception as error:
         raise CellError(f"recipe {path} failed: {error}") from None
     recipe = {k: v for k, v in values.items() if not k.startswith("__")}
-    known = {"rows", "sites", "kind", "function"}
+    known = {"rows", "sites", "kind", "function", "clock"}
     unknown = set(recipe) - known
     if unknown:
         raise CellError(f"recipe {path}: unknown setting {', '.join(sorted(unknown))}")
@@ -40,7 +40,7 @@ def generate(name, rules, cells_dir=CELLS):
         layout = devices.template(rules, name, int(recipe.get("sites", 1)))
         devices.tap(layout, rules)
         result = None
-    elif kind == "logic":
+    elif kind in ("logic", "flop"):
         placement = place.place(schematic, recipe, rules)
         layout = devices.template(rules, name, placement.sites)
         devices.implants(layout, rules)
