@@ -24,7 +24,7 @@ def condition_name(corner):
     return f"{corner['process']}_{corner['temp']:03.0f}C_{volts}"
 
 
-def _header(name, corner, thresholds, slews, loads):
+def _header(name, corner, thresholds, slews, loads, constraint_slews=None):
     vdd = corner["vdd"]
     condition = condition_name(corner)
     span = thresholds["slew_upper"] - thresholds["slew_lower"]
@@ -77,6 +77,17 @@ def _header(name, corner, thresholds, slews, loads):
         f'    index_1 ("{row(slews)}");',
         f'    index_2 ("{row(loads)}");',
         "  }",
+    ]
+    if constraint_slews:
+        lines += [
+            "  lu_table_template (constraint_template) {",
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            f'    index_1 ("{row(constraint_slews["data"])}");',
+            f'    index_2 ("{row(constraint_slews["clock"])}");',
+            "  }",
+        ]
+    lines += [
         "  lu_table_template (driver_waveform_template) {",
         "    variable_1 : input_net_transition;",
         "    variable_2 : normalized_voltage;",
@@ -113,8 +124,34 @@ def _pg_pins(ports):
     return lines
 
 
+def _scalar(kind, value, scale):
+    return [f"        {kind} (scalar) {{", f'          values ("{number(value / scale)}");', "        }"]
+
+
+def _flop_input(result, pin):
+    """Internal energy, and the pulse widths of the clock or the setup and hold of the data."""
+    energy = result["pin_power"][pin]
+    lines = ["      internal_power () {", *_scalar("rise_power", energy["rise"], PICO),
+             *_scalar("fall_power", energy["fall"], PICO), "      }"]
+    if pin == result["clock"]:
+        # Liberty states a high pulse as a rise constraint and a low one as a fall constraint
+        widths = result["min_pulse_width"]
+        lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;",
+                  *_scalar("rise_constraint", widths["high"], NANO), *_scalar("fall_constraint", widths["low"], NANO),
+                  "      }"]
+    for constraint in (found for found in result["constraints"] if found["pin"] == pin):
+        lines += ["      timing () {", f'        related_pin : "{constraint["related"]}";',
+                  f"        timing_type : {constraint['type']};"]
+        for kind in ("rise_constraint", "fall_constraint"):
+            lines += _table(kind, "constraint_template", constraint[kind], NANO)
+        lines.append("      }")
+    return lines
+
+
 def cell(result):
+    """The cell group of one characterised cell; a flop (kind flop) adds its state, clock pin and constraints."""
     name = result["cell"]
+    flop = result.get("kind") == "flop"
     lines = [f"  cell ({name}) {{", f"    area : {number(result['area'])};"]
     lines += _pg_pins(result["ports"])
     leakage = result["leakage"]
@@ -122,18 +159,27 @@ def cell(result):
     for state in leakage:
         lines += ["    leakage_power () {", f'      when : "{state["when"]}";',
                   f"      value : {number(state['power'] / NANO)};", "    }"]
+    if flop:
+        lines += ["    ff (IQ, IQN) {", f'      next_state : "{result["data"]}";', f'      clocked_on : "{result["clock"]}";',
+                  "    }"]
     for pin in result["inputs"]:
         values = result["pins"][pin]
         rise, fall = values["rise_capacitance"] / PICO, values["fall_capacitance"] / PICO
-        lines += [f"    pin ({pin}) {{", "      direction : input;",
-                  f"      capacitance : {number((rise + fall) / 2)};",
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if flop and pin == result["clock"]:
+            lines.append("      clock : true;")
+        lines += [f"      capacitance : {number((rise + fall) / 2)};",
                   f"      rise_capacitance : {number(rise)};",
                   f"      fall_capacitance : {number(fall)};",
                   f"      max_transition : {number(result['max_transition'] / NANO)};",
-                  "      related_power_pin : VPWR;", "      related_ground_pin : VGND;", "    }"]
+                  "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+        if flop:
+            lines += _flop_input(result, pin)
+        lines.append("    }")
     for pin in result["outputs"]:
+        function = verilog.stored(result, pin) if flop else result["function"][pin]
         lines += [f"    pin ({pin}) {{", "      direction : output;",
-                  f'      function : "{result["function"][pin]}";',
+                  f'      function : "{function}";',
                   f"      max_capacitance : {number(result['loads'][-1] / PICO)};",
                   f"      max_transition : {number(result['max_transition'] / NANO)};",
                   '      power_down_function : "!VPWR + VGND";',
@@ -141,7 +187,7 @@ def cell(result):
         for arc in (arc for arc in result["arcs"] if arc["output"] == pin):
             when = arc.get("when")
             lines += ["      timing () {", f'        related_pin : "{arc["related"]}";',
-                      f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
+                      f"        timing_sense : {arc['sense']};", f"        timing_type : {arc.get('type', 'combinational')};"]
             if when:
                 lines += [f'        when : "{when}";', f'        sdf_cond : "{verilog.condition(when)}";']
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
@@ -168,7 +214,7 @@ def physical_cell(name, area, ports):
 
 def library(name, corner, results, physical=()):
     """The Liberty text of one corner, from characterisation results in SI units, and the cells with no
-    logic as (name, area, ports)."""
+    logic as (name, area, ports). Results of kind flop bring the constraint template into the header."""
     timed = list(results)
     if not timed:
         raise ValueError(f"library {name} has no characterised cell")
@@ -178,7 +224,14 @@ def library(name, corner, results, physical=()):
         for key in ("slews", "loads", "thresholds"):
             if result[key] != timed[0][key]:
                 raise ValueError(f"library {name}: {result['cell']} has other {key} than {timed[0]['cell']}")
-    lines = _header(name, corner, timed[0]["thresholds"], slews, loads)
+    flops = [result for result in timed if result.get("kind") == "flop"]
+    constraint_slews = None
+    if flops:
+        for result in flops[1:]:
+            if result["constraint_slews"] != flops[0]["constraint_slews"]:
+                raise ValueError(f"library {name}: {result['cell']} has other constraint_slews than {flops[0]['cell']}")
+        constraint_slews = {key: [value / NANO for value in values] for key, values in flops[0]["constraint_slews"].items()}
+    lines = _header(name, corner, timed[0]["thresholds"], slews, loads, constraint_slews)
     cells = {result["cell"]: cell(result) for result in results}
     for physical_name, area, ports in physical:
         cells[physical_name] = physical_cell(physical_name, area, ports)

@@ -56,12 +56,7 @@ def _port_list(ports):
     return lines
 
 
-def module(name, ports, inputs, outputs, function, delays, header=HEADER):
-    """A behavioural model with supply ports as the kit has them, and a specify block.
-
-    delays holds (related, output, sense, when, rise, fall) with the delays in ns, and when the Liberty
-    condition of a state-dependent path or None.
-    """
+def _declarations(name, ports, inputs, outputs, header):
     supplies = [port for port in ports if port in SUPPLY_NETS]
     lines = [header, "`timescale 1ns / 1ps", "", "`celldefine", f"module {name} (", *_port_list(ports), ");"]
     lines += [f"    input {port};" for port in inputs] + [f"    output {port};" for port in outputs]
@@ -71,9 +66,23 @@ def module(name, ports, inputs, outputs, function, delays, header=HEADER):
         lines.append("`else")
         lines += [f"    {SUPPLY_NETS[port]} {port};" for port in supplies]
         lines.append("`endif")
+    return lines
+
+
+def _powered(ports):
+    return " && ".join(f"{port} === 1'b{1 if SUPPLY_NETS[port] == 'supply1' else 0}"
+                       for port in ("VPWR", "VGND") if port in ports) or "1'b1"
+
+
+def module(name, ports, inputs, outputs, function, delays, header=HEADER):
+    """A behavioural model with supply ports as the kit has them, and a specify block.
+
+    delays holds (related, output, sense, when, rise, fall) with the delays in ns, and when the Liberty
+    condition of a state-dependent path or None.
+    """
+    lines = _declarations(name, ports, inputs, outputs, header)
     if outputs:
-        powered = " && ".join(f"{port} === 1'b{1 if SUPPLY_NETS[port] == 'supply1' else 0}"
-                              for port in ("VPWR", "VGND") if port in supplies) or "1'b1"
+        powered = _powered(ports)
         lines.append("")
         for pin in outputs:
             lines.append(f"    assign {pin} = {powered} ? {expression(logic.parse(function[pin]))} : 1'bx;")
@@ -84,6 +93,68 @@ def module(name, ports, inputs, outputs, function, delays, header=HEADER):
             lines.append(f"        if ({condition(when)}) {path}" if when else f"        {path}")
         lines.append("    endspecify")
     lines += ["endmodule", "`endcelldefine"]
+    return "\n".join(lines) + "\n"
+
+
+def stored(result, pin):
+    """The state that a flop's output shows, as Liberty names it: IQ where it takes the data, IQN where it takes
+    its inverse."""
+    tree, data = logic.parse(result["function"][pin]), result["data"]
+    if tree == ("name", data):
+        return "IQ"
+    if tree == ("!", ("name", data)):
+        return "IQN"
+    raise ValueError(f"{result['cell']}: {pin} = {result['function'][pin]} is neither the data {data} nor its inverse")
+
+
+def constraint_point(table):
+    """The middle grid point of a constraint table, as (data slew row, clock slew column)."""
+    return len(table) // 2, len(table[0]) // 2
+
+
+def setup_hold(result):
+    """(setup, hold) in s at the middle constraint point, each the worse of the two data edges."""
+    found = {}
+    for kind in ("setup", "hold"):
+        tables = [table for constraint in result["constraints"] if constraint["pin"] == result["data"]
+                  and constraint["related"] == result["clock"] and constraint["type"] == f"{kind}_rising"
+                  for table in (constraint["rise_constraint"], constraint["fall_constraint"])]
+        if not tables:
+            raise ValueError(f"{result['cell']} has no {kind}_rising of {result['data']} to {result['clock']}")
+        row, column = constraint_point(tables[0])
+        found[kind] = max(table[row][column] for table in tables)
+    return found["setup"], found["hold"]
+
+
+def flop_module(name, ports, result, specify_point):
+    """The model of a rising-edge flop (a result of kind flop), with supply ports as module() has them.
+
+    The state takes the data at each rising clock edge while the cell is powered, and is lost with the supply;
+    each output shows the state, or its inverse, only while powered. The specify block carries, in ns, the
+    clock-to-output delays at specify_point (slew row, load column) of the result's tables, the setup and hold
+    that setup_hold() gives, and the least high and low clock pulses.
+    """
+    clock, data = result["clock"], result["data"]
+    inputs, outputs = result["inputs"], result["outputs"]
+    lines = _declarations(name, ports, inputs, outputs, HEADER)
+    lines += ["", f"    wire powered = {_powered(ports)};", "    reg IQ;", "",
+              f"    always @(posedge {clock} or negedge powered)", f"        IQ <= powered ? {data} : 1'bx;", ""]
+    polarity = {pin: "+" if stored(result, pin) == "IQ" else "-" for pin in outputs}
+    for pin in outputs:
+        lines.append(f"    assign {pin} = powered ? {'IQ' if polarity[pin] == '+' else '~IQ'} : 1'bx;")
+
+    row, column = specify_point
+    lines += ["", "    specify"]
+    for arc in result["arcs"]:
+        rise, fall = arc["cell_rise"][row][column] * 1e9, arc["cell_fall"][row][column] * 1e9
+        lines.append(f"        (posedge {arc['related']} => ({arc['output']} {polarity[arc['output']]}: {data})) = "
+                     f"({rise:.3f}, {fall:.3f});")
+    setup, hold = setup_hold(result)
+    widths = result["min_pulse_width"]
+    lines += [f"        $setuphold(posedge {clock}, {data}, {setup * 1e9:.3f}, {hold * 1e9:.3f});",
+              f"        $width(posedge {clock}, {widths['high'] * 1e9:.3f});",
+              f"        $width(negedge {clock}, {widths['low'] * 1e9:.3f});",
+              "    endspecify", "endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
 
