@@ -63,7 +63,7 @@ def tool(name):
 
 @pytest.fixture
 def flop():
-    return tables.load(CASES / "char_dff_result_tt.json")
+    return tables.load(CASES / "flop_views_tt.json")
 
 
 @pytest.fixture
