@@ -162,6 +162,54 @@ def run_logged(command, cwd, log, env=None, timeout=1200):
     return usage.ru_utime + usage.ru_stime
 
 
+def start_piped(command, cwd, env=None, timeout=1200):
+    """Starts an interactive child that reads commands on its standard input and answers on its output, with
+    its errors joined to the output. It is registered as every child is, so that an interrupt ends it, and a
+    watchdog kills it after timeout seconds. finish_piped reaps it."""
+    require(command[0])
+    process = _start(command, cwd=cwd, env=env, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+    process.folder, process.timeout, process.expired = cwd, timeout, False
+
+    def watchdog():
+        process.expired = True
+        _signal_group(process.pid, signal.SIGKILL)
+
+    process.watchdog = threading.Timer(timeout, watchdog)
+    process.watchdog.start()
+    return process
+
+
+def finish_piped(process):
+    """Closes the input of a child of start_piped, reaps it and returns its CPU seconds. A child that has not
+    ended within STOP_POLLS polls of closing its input is ended."""
+    process.watchdog.cancel()
+    with contextlib.suppress(OSError):
+        process.stdin.close()
+    try:
+        for _ in range(STOP_POLLS):
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            time.sleep(POLL_SECONDS)
+        else:
+            _signal_group(process.pid, signal.SIGKILL)
+            _, status, usage = os.wait4(process.pid, 0)
+    except BaseException:
+        _end(process)
+        raise
+    finally:
+        with _lock:
+            _running.pop(process.pid, None)
+        process.stdout.close()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if _stopping:
+        raise Interrupted(_stopping[0])
+    if process.expired:
+        raise ToolError(f"{process.args[0]} timed out after {process.timeout} s in {process.folder}")
+    return usage.ru_utime + usage.ru_stime
+
+
 # signals
 
 def _on_signal(number, frame):

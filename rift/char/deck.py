@@ -99,6 +99,11 @@ def _circuit(job, inputs):
     return lines + inputs
 
 
+def circuit(job, inputs):
+    """A deck's title, models, options, cell and supplies, then the lines of its inputs."""
+    return _circuit(job, inputs)
+
+
 def probes(job):
     names = [f"v({node(job.related)})", f"v({node(job.output)})"]
     names += [f"i(v{node(port)})" for port in SUPPLIES]

@@ -1,0 +1,204 @@
+import itertools
+import math
+from pathlib import Path
+
+import pytest
+
+from figures import close
+from rift import tools
+from rift.char import deck, flop, measure, plan, tables
+
+CASES = Path(__file__).parent / "cases"
+NETLIST = CASES / "char_dff_extracted.spice"
+PS = 1e-12
+TT = deck.Corner("tt", "tt", 1.8, 25.0)
+INFO = {"cell": "rs_dff_1", "kind": "flop", "inputs": ["CLK", "D"], "outputs": ["Q"], "function": {"Q": "D"},
+        "clock": "CLK", "ports": ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"],
+        "width": 8.16, "height": 3.33, "area": 27.1728}
+KEYS = {"cell", "corner", "kind", "conditions", "ports", "inputs", "outputs", "clock", "data", "function", "width",
+        "height", "area", "slews", "loads", "thresholds", "max_transition", "arcs", "constraint_slews",
+        "constraints", "min_pulse_width", "pins", "pin_power", "leakage", "cpu"}
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
+
+
+@pytest.fixture(scope="module")
+def fresh(tmp_path_factory):
+    build = tmp_path_factory.mktemp("flop")
+    lines = []
+    results, failures = flop.characterise({"rs_dff_1": INFO}, [TT], {"rs_dff_1": NETLIST}, build, 4, lines.append)
+    assert failures == []
+    saved = tables.load(build / "char" / "tt" / "rs_dff_1" / "result.json")
+    assert saved["cpu"] == results["tt"]["rs_dff_1"]["cpu"]
+    return results["tt"]["rs_dff_1"]
+
+
+def committed(corner):
+    return tables.load(CASES / f"char_dff_result_{corner}.json")
+
+
+@pytest.fixture(params=["fresh", "tt", "ss"])
+def result(request):
+    if request.param == "fresh":
+        return request.getfixturevalue("fresh")
+    return committed(request.param)
+
+
+def grid(table, rows, columns):
+    return len(table) == rows and all(len(row) == columns for row in table)
+
+
+# schema
+
+def test_result_has_every_key(result):
+    assert set(result) - {"generator"} == KEYS
+    assert (result["kind"], result["clock"], result["data"], result["function"]) == ("flop", "CLK", "D", {"Q": "D"})
+    assert set(result["conditions"]) == {"process", "vdd", "temp"}
+    assert result["thresholds"] == plan.THRESHOLDS
+    assert result["cpu"] > 0
+
+
+def test_index_values_are_in_seconds_and_farads(result):
+    assert result["slews"] == [value * 1e-9 for value in plan.SLEWS]
+    assert result["loads"] == [value * 1e-12 for value in plan.LOADS]
+    assert result["max_transition"] == plan.MAX_TRANSITION * 1e-9
+    assert result["constraint_slews"] == {"data": [value * 1e-9 for value in flop.CONSTRAINT_SLEWS],
+                                          "clock": [value * 1e-9 for value in flop.CONSTRAINT_SLEWS]}
+
+
+def test_clock_to_q_arc_has_every_table_with_positive_delays(result):
+    [arc] = result["arcs"]
+    assert {key: arc[key] for key in ("related", "output", "sense", "type")} == {
+        "related": "CLK", "output": "Q", "sense": "non_unate", "type": "rising_edge"}
+    for name in TABLES:
+        assert grid(arc[name], len(plan.SLEWS), len(plan.LOADS)), name
+    for name in TABLES[:4]:
+        assert min(itertools.chain(*arc[name])) > 0, name
+
+
+def test_delay_grows_with_the_load(result):
+    arc = result["arcs"][0]
+    for name in ("cell_rise", "cell_fall"):
+        for row in arc[name]:
+            assert row == sorted(row), name
+
+
+def test_constraints_are_setup_then_hold_of_d_against_clk(result):
+    setup, hold = result["constraints"]
+    assert [(part["related"], part["pin"], part["type"]) for part in (setup, hold)] == [
+        ("CLK", "D", "setup_rising"), ("CLK", "D", "hold_rising")]
+    for part in (setup, hold):
+        for name in ("rise_constraint", "fall_constraint"):
+            assert grid(part[name], 3, 3)
+            assert all(math.isfinite(value) for value in itertools.chain(*part[name]))
+
+
+def test_setup_and_hold_leave_a_window_at_each_point(result):
+    setup, hold = result["constraints"]
+    for name in ("rise_constraint", "fall_constraint"):
+        for row, column in itertools.product(range(3), repeat=2):
+            assert setup[name][row][column] + hold[name][row][column] > 0, (name, row, column)
+
+
+def test_pulse_widths_are_positive(result):
+    assert set(result["min_pulse_width"]) == {"high", "low"}
+    assert min(result["min_pulse_width"].values()) > 0
+
+
+def test_pins_have_capacitance_and_energy(result):
+    assert set(result["pins"]) == set(result["pin_power"]) == {"CLK", "D"}
+    for pin in ("CLK", "D"):
+        assert set(result["pins"][pin]) == {"rise_capacitance", "fall_capacitance"}
+        assert 0.1e-15 < min(result["pins"][pin].values())
+        assert max(result["pins"][pin].values()) < 20e-15
+        assert set(result["pin_power"][pin]) == {"rise", "fall"}
+        assert all(math.isfinite(value) for value in result["pin_power"][pin].values())
+
+
+def test_leakage_in_each_state_of_clk_d_and_q(result):
+    expected = {"&".join(name if level else f"!{name}" for name, level in zip(("CLK", "D", "Q"), levels))
+                for levels in itertools.product((0, 1), repeat=3)}
+    assert {state["when"] for state in result["leakage"]} == expected
+    assert len(result["leakage"]) == 8
+    assert min(state["power"] for state in result["leakage"]) > 0
+
+
+def test_slow_corner_is_slower():
+    typical, slow = committed("tt"), committed("ss")
+    assert slow["arcs"][0]["cell_rise"][2][2] > typical["arcs"][0]["cell_rise"][2][2]
+    assert slow["min_pulse_width"]["high"] > typical["min_pulse_width"]["high"]
+
+
+# a fresh run against the committed one: the same netlist, so only another machine's rounding differs
+
+def test_fresh_run_matches_the_committed_result(fresh):
+    expected = committed("tt")
+    for name in ("cell_rise", "cell_fall"):
+        assert fresh["arcs"][0][name][2][2] == close(expected["arcs"][0][name][2][2], rel=0.01)
+    for number, name in itertools.product(range(2), ("rise_constraint", "fall_constraint")):
+        assert fresh["constraints"][number][name][1][1] == close(expected["constraints"][number][name][1][1], abs=2 * PS)
+    for phase in ("high", "low"):
+        assert fresh["min_pulse_width"][phase] == close(expected["min_pulse_width"][phase], abs=2 * PS)
+    for pin in ("CLK", "D"):
+        assert fresh["pins"][pin]["rise_capacitance"] == close(expected["pins"][pin]["rise_capacitance"], rel=0.01)
+
+
+# setup against a plain sweep of the D edge, in a separate ngspice run measured by ngspice's own meas
+
+SWEEP_SLEW = 0.12e-9
+SWEEP_SPAN = 8
+CLOCK_START = 1e-9
+FAR = 0.8e-9
+
+
+def sweep_deck(separations):
+    """D rises before CLK by each separation (D 50 % to CLK 50 %), and once far before, at the grid's middle
+    slews and load, with Q low at the start."""
+    ramp = plan.ramp(SWEEP_SLEW)
+    middle = CLOCK_START + ramp / 2
+    stop = middle + 1.5e-9
+    lines = ["* sweep of the D edge of rs_dff_1 at tt", deck.models("tt"), '.include "cell.spice"', ".temp 25",
+             deck.OPTIONS, "xdut clk d vgnd vnb vpb vpwr q rs_dff_1",
+             "vvgnd vgnd 0 0", "vvnb vnb 0 0", "vvpb vpb 0 1.8", "vvpwr vpwr 0 1.8",
+             ".param dstart=0",
+             f"vclk clk 0 pwl(0 0 {CLOCK_START:.12g} 0 {CLOCK_START + ramp:.12g} 1.8)",
+             f"vd d 0 pwl(0 0 'dstart' 0 'dstart+{ramp:.12g}' 1.8)",
+             f"cload q 0 {flop.CONSTRAINT_LOAD * 1e-12:.12g}",
+             ".ic v(xdut.s)=1.8",
+             ".control"]
+    # meas prints the final value alone on its line, and the delay with its trigger and target after it
+    for number, separation in enumerate(separations):
+        lines += [f"alterparam dstart={middle - separation - ramp / 2:.15g}", "reset",
+                  f"tran 0.1p {stop:.12g} 0 2p",
+                  f"meas tran final_{number} find v(q) at={stop - 1e-12:.12g}",
+                  f"meas tran delay_{number} trig v(clk) val=0.9 rise=1 targ v(q) val=0.9 rise=last",
+                  f"print delay_{number}"]
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+def test_setup_agrees_with_a_plain_sweep(fresh, tmp_path):
+    found = fresh["constraints"][0]["rise_constraint"][1][1]
+    centre = round(found / PS)
+    separations = [FAR] + [(centre + step) * PS for step in range(-SWEEP_SPAN, SWEEP_SPAN + 1)]
+    (tmp_path / ".spiceinit").write_text(deck.SPICEINIT)
+    (tmp_path / "cell.spice").write_text(NETLIST.read_text())
+    (tmp_path / "sweep.sp").write_text(sweep_deck(separations))
+    assert tools.run_logged(["ngspice", "-b", "sweep.sp"], tmp_path, tmp_path / "sweep.log") > 0
+    values = measure.printed((tmp_path / "sweep.log").read_text(), "sweep.log")
+
+    taken = []
+    for number in range(len(separations)):
+        [final] = values[f"final_{number}"]
+        if final < 0.9 * 1.8:
+            taken.append(None)
+            continue
+        [delay] = values[f"delay_{number}"]
+        taken.append(delay)
+    reference, swept = taken[0], taken[1:]
+    assert reference is not None and reference > 0
+    passing = [delay is not None and delay <= 1.1 * reference for delay in swept]
+
+    # the sweep must hold the edge: it fails at its start, passes at its end, and changes once
+    assert not passing[0] and passing[-1]
+    assert sum(first != second for first, second in zip(passing, passing[1:])) == 1
+    setup = separations[1 + passing.index(True)]
+    assert found == close(setup, abs=2 * PS)
