@@ -8,9 +8,10 @@ is not built yet, the row names the later work that covers it, and the case stan
 signoff/pending until then.
 
 The library currently holds the template, the generator (netlist, placement with
-folding, device primitives, channel and maze router, views), rs_inv_1, rs_tap_1 and
-rs_xor2_1 (dpl10, the study's winner) through signoff, rs_inv_1 and rs_xor2_1
-characterised at tt and ss, the XOR study, and a router suite of eleven test cells.
+folding, device primitives, channel and maze router, views), rs_dff_1, rs_inv_1,
+rs_tap_1 and rs_xor2_1 (dpl10, the study's winner at the library sizing) through
+signoff, rs_dff_1, rs_inv_1 and rs_xor2_1 characterised at tt and ss, the XOR study,
+and a router suite of eleven test cells.
 
 First review
 ------------
@@ -36,8 +37,9 @@ First review
        a maze phase with negotiated congestion after the channel phase, and pins
        that cover two free access points.
      - The router unit test on the inverter contact case and
-       ``rift cell rs_inv_1 --show-router`` with no miss. The same run with no miss
-       on rs_dff_1 and rs_edff_1 comes with those cells, before the template is
+       ``rift cell rs_inv_1 --show-router`` with no miss. rs_dff_1 routes its 13
+       nets with no miss in the 17 sites of sky130_fd_sc_hs__dfxtp_1, in every
+       build. The same for rs_edff_1 comes with that cell, before the template is
        frozen.
    * - R2
      - high

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import cell as cells
 from . import char, rules as rule_table
-from .char import deck, tables
+from .char import deck, flop, tables
 from .tools import ToolError, run as run_tool
 from .views import cdl, datasheet, gds, lef, liberty, mag, verilog
 
@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 BUILD = ROOT / "build"
 CONFIG = "signoff/rift.toml"
-LIBRARY = ["rs_inv_1", "rs_tap_1", "rs_xor2_1"]
+LIBRARY = ["rs_dff_1", "rs_inv_1", "rs_tap_1", "rs_xor2_1"]
+TIMED = ("logic", "flop")
 CORNERS = {"tt": {"process": "tt", "vdd": 1.8, "temp": 25.0},
            "ss": {"process": "ss", "vdd": 1.6, "temp": 100.0}}
 TYPICAL = "tt"
@@ -169,7 +170,7 @@ def library_members(corner, fresh, build, log):
     """This run's results, and those of earlier runs for the other logic cells of the library."""
     members = dict(fresh)
     for name in LIBRARY:
-        if name in members or cells.read_recipe(CELLS / f"{name}.py").get("kind", "logic") != "logic":
+        if name in members or cells.read_recipe(CELLS / f"{name}.py").get("kind", "logic") not in TIMED:
             continue
         path = char.result_path(build, corner, name)
         if path.is_file():
@@ -184,7 +185,7 @@ def physical_members(build, log):
     """(name, area, ports) of the library's cells with no logic whose LEF is built."""
     members = []
     for name in LIBRARY:
-        if cells.read_recipe(CELLS / f"{name}.py").get("kind", "logic") == "logic":
+        if cells.read_recipe(CELLS / f"{name}.py").get("kind", "logic") in TIMED:
             continue
         if (Path(build) / "lef" / f"{name}.lef").is_file():
             info = char.describe(name, build)
@@ -220,6 +221,13 @@ def write_models(infos, results, build, log):
                 log(f"{name}: {corner} figures are taken from an earlier run ({path})")
         if TYPICAL not in measured:
             failures.append(f"{name}: no {TYPICAL} characterisation, so no Verilog model or datasheet")
+            continue
+
+        if info["kind"] == "flop":
+            text = verilog.flop_module(name, info["ports"], measured[TYPICAL], SPECIFY)
+            log(f"wrote {verilog.write(text, Path(build) / 'verilog' / f'{name}.v')}")
+            text = datasheet.flop_page(name, info["schematic"], measured, QUOTED, SPECIFY)
+            log(f"wrote {datasheet.write(text, Path(build) / 'doc' / 'datasheets' / f'{name}.md')}")
             continue
 
         # an earlier run may predate the split of state-dependent arcs
@@ -269,18 +277,27 @@ def characterise(names, corners, build, jobs, log):
     for name, info in infos.items():
         if info["kind"] == "tap":
             tap_views(info, corners, build, log)
-        elif info["kind"] != "logic":
+        elif info["kind"] not in TIMED:
             log(f"{name} is a {info['kind']} cell with no logic, so it has no Liberty entry, Verilog model or datasheet")
-    logic_cells = {name: info for name, info in infos.items() if info["kind"] == "logic"}
-    if not logic_cells:
+    timed = {kind: {name: info for name, info in infos.items() if info["kind"] == kind} for kind in TIMED}
+    if not any(timed.values()):
         log("no logic cell to characterise")
         return
 
-    def corner_done(corner, results):
-        write_liberty(corner, results, build, log)
-
-    results, failures = char.characterise(logic_cells, corners, netlists, build, max(1, jobs), log, corner_done)
-    failures += write_models(logic_cells, results, build, log)
+    results = {corner.name: {} for corner in corners}
+    failures = []
+    for kind, engine in (("logic", char.characterise), ("flop", flop.characterise)):
+        if timed[kind]:
+            found, failed = engine(timed[kind], corners, netlists, build, max(1, jobs), log)
+            failures += failed
+            for corner, members in found.items():
+                results[corner].update(members)
+    for corner in corners:
+        if all(name in results[corner.name] for kinds in timed.values() for name in kinds):
+            write_liberty(corner, results[corner.name], build, log)
+        else:
+            log(f"[{corner.name}] Liberty file not written, since a cell failed")
+    failures += write_models(timed["logic"] | timed["flop"], results, build, log)
     if failures:
         raise char.CharError("characterisation failed:\n  " + "\n  ".join(failures))
 

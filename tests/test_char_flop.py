@@ -312,9 +312,13 @@ def parts(setup=20 * PS, hold=10 * PS, order=1):
         for way, shift in (("rise", 0), ("fall", 50 * PS)):
             found[f"{kind}_{way}"] = {"constraint": {key: base + shift + value for key, value in grid.items()},
                                       "cpu": 25.0, "simulations": 80}
-    found["pulse_pin_leakage"] = {
-        "pulse": {(True, 1): high[0], (True, 0): high[1], (False, 1): low[0], (False, 0): low[1]},
-        "pins": pins, "leakage": [{"when": "!CLK&!D&!Q", "power": 1e-9}], "cpu": 25.0, "simulations": 43}
+    # each clock slew of the grid adds 10 ps to both widths
+    found["pulse"] = {"pulse": {key: value + column * 10 * PS for column, slew in enumerate(flop.CONSTRAINT_SLEWS)
+                                for key, value in (((True, 1, slew), high[0]), ((True, 0, slew), high[1]),
+                                                   ((False, 1, slew), low[0]), ((False, 0, slew), low[1]))},
+                      "cpu": 15.0, "simulations": 100}
+    found["pin_leakage"] = {"pins": pins, "leakage": [{"when": "!CLK&!D&!Q", "power": 1e-9}], "cpu": 25.0,
+                            "simulations": 43}
     return found
 
 
@@ -329,7 +333,10 @@ def test_constraint_tables_run_by_data_row_then_clock_column():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_pulse_widths_take_the_worse_of_both_outputs(order):
-    assert flop.assemble(INFO, TT, parts(order=order))["min_pulse_width"] == {"high": 185 * PS, "low": 164 * PS}
+    widths = flop.assemble(INFO, TT, parts(order=order))["min_pulse_width"]
+    assert set(widths) == {"high", "low"}
+    assert widths["high"] == [close(value * PS, abs=1e-6 * PS) for value in (185, 195, 205)]
+    assert widths["low"] == [close(value * PS, abs=1e-6 * PS) for value in (164, 174, 184)]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -354,7 +361,7 @@ def test_rise_power_loses_the_load_charge():
 
 
 def test_cpu_adds_every_job():
-    assert flop.assemble(INFO, TT, parts())["cpu"] == close(145.0, rel=1e-12)
+    assert flop.assemble(INFO, TT, parts())["cpu"] == close(160.0, rel=1e-12)
 
 
 def test_setup_and_hold_with_no_window_between_them_fail():

@@ -99,9 +99,11 @@ def test_setup_and_hold_leave_a_window_at_each_point(result):
             assert setup[name][row][column] + hold[name][row][column] > 0, (name, row, column)
 
 
-def test_pulse_widths_are_positive(result):
+def test_pulse_widths_are_positive_and_grow_with_the_clock_slew(result):
     assert set(result["min_pulse_width"]) == {"high", "low"}
-    assert min(result["min_pulse_width"].values()) > 0
+    for widths in result["min_pulse_width"].values():
+        assert len(widths) == len(result["constraint_slews"]["clock"])
+        assert 0 < widths[0] <= widths[1] <= widths[2]
 
 
 def test_pins_have_capacitance_and_energy(result):
@@ -125,7 +127,7 @@ def test_leakage_in_each_state_of_clk_d_and_q(result):
 def test_slow_corner_is_slower():
     typical, slow = committed("tt"), committed("ss")
     assert slow["arcs"][0]["cell_rise"][2][2] > typical["arcs"][0]["cell_rise"][2][2]
-    assert slow["min_pulse_width"]["high"] > typical["min_pulse_width"]["high"]
+    assert slow["min_pulse_width"]["high"][1] > typical["min_pulse_width"]["high"][1]
 
 
 # a fresh run against the committed one: the same netlist, so only another machine's rounding differs
@@ -136,8 +138,8 @@ def test_fresh_run_matches_the_committed_result(fresh):
         assert fresh["arcs"][0][name][2][2] == close(expected["arcs"][0][name][2][2], rel=0.01)
     for number, name in itertools.product(range(2), ("rise_constraint", "fall_constraint")):
         assert fresh["constraints"][number][name][1][1] == close(expected["constraints"][number][name][1][1], abs=2 * PS)
-    for phase in ("high", "low"):
-        assert fresh["min_pulse_width"][phase] == close(expected["min_pulse_width"][phase], abs=2 * PS)
+    for phase, column in itertools.product(("high", "low"), range(3)):
+        assert fresh["min_pulse_width"][phase][column] == close(expected["min_pulse_width"][phase][column], abs=2 * PS)
     for pin in ("CLK", "D"):
         assert fresh["pins"][pin]["rise_capacitance"] == close(expected["pins"][pin]["rise_capacitance"], rel=0.01)
 

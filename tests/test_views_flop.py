@@ -105,7 +105,8 @@ def scaled(result, factor):
     for constraint in other["constraints"]:
         for kind in ("rise_constraint", "fall_constraint"):
             constraint[kind] = [[value * factor for value in row] for row in constraint[kind]]
-    other["min_pulse_width"] = {level: value * factor for level, value in result["min_pulse_width"].items()}
+    other["min_pulse_width"] = {level: [value * factor for value in values]
+                                for level, values in result["min_pulse_width"].items()}
     return other
 
 
@@ -117,7 +118,10 @@ def test_constraint_template_only_with_a_flop(flop, inverter):
     assert "constraint_template" not in alone
     template = ("  lu_table_template (constraint_template) {\n    variable_1 : constrained_pin_transition;\n"
                 "    variable_2 : related_pin_transition;\n"
-                '    index_1 ("0.01, 0.12, 0.43");\n    index_2 ("0.01, 0.12, 0.43");\n  }\n')
+                '    index_1 ("0.01, 0.12, 0.43");\n    index_2 ("0.01, 0.12, 0.43");\n  }\n'
+                "  lu_table_template (pulse_template) {\n    variable_1 : related_pin_transition;\n"
+                '    index_1 ("0.01, 0.12, 0.43");\n  }\n')
+    assert "pulse_template" not in alone
     assert template in mixed
     assert mixed.replace(template, "").replace(cell_text(mixed, "rs_dff_1"), "") == alone
 
@@ -149,8 +153,8 @@ def test_flop_units(flop, library_file):
 def test_pulse_widths_in_ns(library_file):
     group = timing_group(cell_text(library_file.read_text(), "rs_dff_1"), "min_pulse_width")
     assert 'related_pin : "CLK";' in group
-    assert 'rise_constraint (scalar) {\n          values ("0.212");' in group
-    assert 'fall_constraint (scalar) {\n          values ("0.184");' in group
+    assert 'rise_constraint (pulse_template) {\n          values ("0.19, 0.212, 0.29");' in group
+    assert 'fall_constraint (pulse_template) {\n          values ("0.17, 0.184, 0.26");' in group
 
 
 @pytest.mark.parametrize("kind", ["setup_rising", "hold_rising"])
@@ -205,8 +209,9 @@ def test_opensta_times_through_the_flop(library_file, tmp_path):
     assert not COMPLAINT.findall(said), said
     assert re.search(r"\^ first/Q \(rs_dff_1\)", said)
     assert "library setup time" in said and "library hold time" in said
-    assert "0.2120   required pulse width (high)" in said
-    assert "0.1840   required pulse width (low)" in said
+    # an ideal clock has no slew, so OpenSTA extends the tables' first segment to 0 ns
+    assert "0.1880   required pulse width (high)" in said
+    assert "0.1687   required pulse width (low)" in said
 
 
 def test_yosys_reads_the_flop_library(library_file, tmp_path):
@@ -329,8 +334,9 @@ def test_flop_page_quotes_each_corner(flop):
     slow = datasheet.figure(flop["arcs"][0]["cell_rise"][2][2] * 1.4e12)
     assert f"| Q rise delay from CLK rising | CLK slew 120 ps, load 5.50 fF | ps | {delay} | {slow} |" in text
     assert "| Q fall slew from CLK rising | CLK slew 35.0 ps, load 1.70 fF | ps |" in text
-    assert "| least pulse width of CLK | CLK high | ps | 212 | 297 |" in text
-    assert "| least pulse width of CLK | CLK low | ps | 184 | 258 |" in text
+    assert "| least pulse width of CLK | CLK high, slew 120 ps | ps | 212 | 297 |" in text
+    assert "| least pulse width of CLK | CLK low, slew 120 ps | ps | 184 | 258 |" in text
+    assert "| least pulse width of CLK | CLK high, slew 10.0 ps | ps | 190 | 266 |" in text
     assert "| D capacitance, falling | charge over swing | fF | 1.72 | 1.72 |" in text
     assert len(re.findall(r"(?m)^\| leakage \| when ", text)) == 8
 

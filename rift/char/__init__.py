@@ -42,16 +42,21 @@ def describe(name, build_dir):
     recipe = cells.read_recipe(ROOT / "cells" / f"{name}.py")
     kind = recipe.get("kind", "logic")
     function = dict(recipe.get("function", {}))
-    if kind == "logic" and not function:
+    if kind in ("logic", "flop") and not function:
         raise CharError(f"cells/{name}.py states no function, so {name} cannot be characterised")
     for output in function:
         if output not in schematic.signal_ports():
             raise CharError(f"cells/{name}.py gives a function for {output}, which is no signal port of {name}")
     width, height = lef_size(Path(build_dir) / "lef" / f"{name}.lef")
-    return {"cell": name, "kind": kind, "schematic": schematic, "function": function, "ports": list(schematic.ports),
+    info = {"cell": name, "kind": kind, "schematic": schematic, "function": function, "ports": list(schematic.ports),
             "inputs": [port for port in schematic.signal_ports() if port not in function],
             "outputs": [port for port in schematic.signal_ports() if port in function],
             "width": width, "height": height, "area": round(width * height, 6)}
+    if kind == "flop":
+        info["clock"] = recipe.get("clock")
+        if info["clock"] not in info["inputs"]:
+            raise CharError(f"cells/{name}.py names clock {info['clock']!r}, which is no input of {name}")
+    return info
 
 
 def measure_cell(info, corner, jobs):

@@ -31,8 +31,7 @@ CAPTURED = 0.1
 SETTLE = 4
 SEARCH_STEP = 10e-12
 
-# pulse widths at the fastest slew, so that a short pulse still reaches the rails
-PULSE_SLEW = plan.SLEWS[0]
+# pulse widths at each clock slew of the constraint grid; a pulse shorter than the clock's ramp fails
 PULSE_LOAD = plan.LOADS[1]
 PULSE_GAP = 0.3e-9
 LONG_PULSE = 1e-9
@@ -56,7 +55,7 @@ STOPS = (0.5e-9, LEAKAGE_HOLD)
 SLAVE = "s"
 
 TIMEOUT = 1200
-KINDS = ("clock_to_q", "setup_rise", "setup_fall", "hold_rise", "hold_fall", "pulse_pin_leakage")
+KINDS = ("clock_to_q", "setup_rise", "setup_fall", "hold_rise", "hold_fall", "pulse", "pin_leakage")
 
 
 class SearchError(measure.MeasureError):
@@ -432,15 +431,16 @@ def constraint(session, kind, rising):
     return found
 
 
-def pulse_width(session, high, level):
-    """The shortest CLK high (or low) phase, 50 % to 50 %, after which Q takes level within PUSH_OUT.
+def pulse_width(session, high, level, slew):
+    """The shortest CLK high (or low) phase, 50 % to 50 %, with CLK edges of slew (ns), after which Q takes
+    level within PUSH_OUT.
 
     High: D is set long before, and the pulse's rising edge must bring Q to it. Low: CLK rises with D at the
     stored value, D changes while CLK is high, and the master must take it during the low phase and pass it at
     the next rising edge. A phase shorter than the clock's ramp never reaches the rails and fails.
     """
     job, vdd = session.job, session.vdd
-    ramp = plan.ramp(PULSE_SLEW * 1e-9)
+    ramp = plan.ramp(slew * 1e-9)
     load = PULSE_LOAD * 1e-12
     session.store(1 - level)
     first = plan.EDGE_START + ramp / 2
@@ -449,12 +449,14 @@ def pulse_width(session, high, level):
         if high:
             clock = Source(0, [(first, ramp)] + ([(first + width, ramp)] if width else []))
             return clock, Source(level), 0, first + width
-        falls = first + PULSE_GAP
+        # D moves halfway through a high phase long enough for both clock edges and its own
+        gap = PULSE_GAP + 2 * ramp
+        falls = first + gap
         edges = [(first, ramp), (falls, ramp), (falls + width, ramp)]
-        return Source(0, edges), Source(1 - level, [(first + PULSE_GAP / 2, ramp)]), 2, falls + width
+        return Source(0, edges), Source(1 - level, [(first + gap / 2, ramp)]), 2, falls + width
 
     clock, data, number, edge = stimulus(0 if high else LONG_PULSE)
-    stop = edge + plan.point("reference", PULSE_SLEW * 1e-9, load).window
+    stop = edge + plan.point("reference", slew * 1e-9, load).window
     waves = session.transient("pulse_reference", clock, data, load, stop, SEARCH_STEP)
     delay_far = reference(waves, job, vdd, clock.window(number), level, stop)
 
@@ -558,10 +560,11 @@ def run(job):
     with Session(job) as session:
         if job.kind == "clock_to_q":
             found = {"edges": clock_to_q(session)}
-        elif job.kind == "pulse_pin_leakage":
-            found = {"pulse": {(high, level): pulse_width(session, high, level)
-                               for high, level in itertools.product((True, False), (1, 0))},
-                     "pins": pin_edges(session)}
+        elif job.kind == "pulse":
+            found = {"pulse": {(high, level, slew): pulse_width(session, high, level, slew)
+                               for high, level, slew in itertools.product((True, False), (1, 0), CONSTRAINT_SLEWS)}}
+        elif job.kind == "pin_leakage":
+            found = {"pins": pin_edges(session)}
             states = leakage_states(job)
             found["leakage"] = [{"when": state["when"], "power": watts}
                                 for state, watts in zip(states, leakage(session, states))]
@@ -600,7 +603,8 @@ def assemble(info, corner, parts):
 
     A rising Q's energy loses the load's C V2. Pin capacitance is the charge the input's source delivers over
     the swing, the largest over the states; pin power is the largest energy of an edge of the pin that moves
-    no output. Each pulse width is the worse of Q rising and Q falling.
+    no output. Each pulse width, at each clock slew of the constraint grid, is the worse of Q rising and Q
+    falling.
     """
     name, vdd = info["cell"], corner.vdd
     clock, data, output = check_info(info)
@@ -639,12 +643,13 @@ def assemble(info, corner, parts):
                 raise measure.MeasureError(f"{title}: setup {setup * 1e12:.4g} ps and hold {hold * 1e12:.4g} ps of D's "
                                            f"{edge} at point {row},{column} leave no window in which D must be stable")
 
-    others = parts["pulse_pin_leakage"]
-    widths = {"high": worst(others["pulse"][True, level] for level in (0, 1)),
-              "low": worst(others["pulse"][False, level] for level in (0, 1))}
-    for phase, width in widths.items():
-        if width <= 0:
-            raise measure.MeasureError(f"{title}: minimum pulse width {phase} is {width:.4g} s")
+    pulses = parts["pulse"]["pulse"]
+    widths = {phase: [worst(pulses[high, level, slew] for level in (0, 1)) for slew in CONSTRAINT_SLEWS]
+              for phase, high in (("high", True), ("low", False))}
+    for phase, values in widths.items():
+        if min(values) <= 0:
+            raise measure.MeasureError(f"{title}: minimum pulse width {phase} is {min(values):.4g} s")
+    others = parts["pin_leakage"]
 
     # capacitance, largest over states, with the table's rising clock edges at its first point
     pins, pin_power = {}, {}

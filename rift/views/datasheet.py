@@ -179,8 +179,9 @@ def flop_page(cell, schematic, results, points, verilog_point):
                          *[figure(_constraint(results[name], kind)[f"{edge}_constraint"][row][column] * 1e12)
                            for name in corners]])
     for level in ("high", "low"):
-        rows.append([f"least pulse width of {clock}", f"{clock} {level}", "ps",
-                     *[figure(results[name]["min_pulse_width"][level] * 1e12) for name in corners]])
+        for column, slew in enumerate(first["constraint_slews"]["clock"]):
+            rows.append([f"least pulse width of {clock}", f"{clock} {level}, slew {figure(slew * 1e12)} ps", "ps",
+                         *[figure(results[name]["min_pulse_width"][level][column] * 1e12) for name in corners]])
     for pin in first["inputs"]:
         rows.append([f"{pin} internal energy, rise plus fall", "no output moves", "fJ",
                      *[figure((results[name]["pin_power"][pin]["rise"] + results[name]["pin_power"][pin]["fall"]) * 1e15)

@@ -86,6 +86,10 @@ def _header(name, corner, thresholds, slews, loads, constraint_slews=None):
             f'    index_1 ("{row(constraint_slews["data"])}");',
             f'    index_2 ("{row(constraint_slews["clock"])}");',
             "  }",
+            "  lu_table_template (pulse_template) {",
+            "    variable_1 : related_pin_transition;",
+            f'    index_1 ("{row(constraint_slews["clock"])}");',
+            "  }",
         ]
     lines += [
         "  lu_table_template (driver_waveform_template) {",
@@ -128,6 +132,11 @@ def _scalar(kind, value, scale):
     return [f"        {kind} (scalar) {{", f'          values ("{number(value / scale)}");', "        }"]
 
 
+def _row(kind, values, scale):
+    return [f"        {kind} (pulse_template) {{", f'          values ("{row(value / scale for value in values)}");',
+            "        }"]
+
+
 def _flop_input(result, pin):
     """Internal energy, and the pulse widths of the clock or the setup and hold of the data."""
     energy = result["pin_power"][pin]
@@ -137,7 +146,7 @@ def _flop_input(result, pin):
         # Liberty states a high pulse as a rise constraint and a low one as a fall constraint
         widths = result["min_pulse_width"]
         lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;",
-                  *_scalar("rise_constraint", widths["high"], NANO), *_scalar("fall_constraint", widths["low"], NANO),
+                  *_row("rise_constraint", widths["high"], NANO), *_row("fall_constraint", widths["low"], NANO),
                   "      }"]
     for constraint in (found for found in result["constraints"] if found["pin"] == pin):
         lines += ["      timing () {", f'        related_pin : "{constraint["related"]}";',

@@ -150,12 +150,18 @@ def flop_module(name, ports, result, specify_point):
         lines.append(f"        (posedge {arc['related']} => ({arc['output']} {polarity[arc['output']]}: {data})) = "
                      f"({rise:.3f}, {fall:.3f});")
     setup, hold = setup_hold(result)
-    widths = result["min_pulse_width"]
+    high, low = pulse_widths(result)
     lines += [f"        $setuphold(posedge {clock}, {data}, {setup * 1e9:.3f}, {hold * 1e9:.3f});",
-              f"        $width(posedge {clock}, {widths['high'] * 1e9:.3f});",
-              f"        $width(negedge {clock}, {widths['low'] * 1e9:.3f});",
+              f"        $width(posedge {clock}, {high * 1e9:.3f});",
+              f"        $width(negedge {clock}, {low * 1e9:.3f});",
               "    endspecify", "endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
+
+
+def pulse_widths(result):
+    """The least high and low widths of the clock at the middle clock slew of the pulse width tables."""
+    widths = result["min_pulse_width"]
+    return tuple(widths[level][len(widths[level]) // 2] for level in ("high", "low"))
 
 
 def supplies_only(name, ports):

@@ -34,11 +34,12 @@ The Python packages are installed from PyPI into .venv: gdstk (layout database a
 
 | Cell | Function | Ports | Area |
 |---|---|---|---|
+| rs_dff_1 | Q takes D at the rising edge of CLK | CLK, D, Q | 8.16 x 3.33 um (27.17 um2) |
 | rs_inv_1 | Y = !A | A, Y | 0.96 x 3.33 um (3.20 um2) |
 | rs_tap_1 | well and substrate tap, no logic | VGND, VPWR | 0.48 x 3.33 um (1.60 um2) |
 | rs_xor2_1 | X = A ^ B | A, B, X | 3.84 x 3.33 um (12.79 um2) |
 
-The areas are those of each cell's boundary, as signoff's lvs check reported them (rs_inv_1.area_um2 = 3.1968, rs_tap_1.area_um2 = 1.5984, rs_xor2_1.area_um2 = 12.787) in the run of the Run times section. rs_xor2_1 is dpl10, the winner of the XOR study below at the library sizing. Each row cell has the supply ports VGND, VNB, VPB and VPWR in the kit's order (inputs, VGND, VNB, VPB, VPWR, outputs). Wells and substrate are not tied inside a logic cell. rs_tap_1 ties the nwell to VPWR and the substrate to VGND, so the library is tapless like the kit's. Like the kit's tapvpwrvgnd_1 it has only the ports VGND and VPWR, because its wells are tied inside, and its Verilog model holds those supplies alone. Unlike the kit, the Liberty files hold it too, with its area and supplies and marked dont_use and dont_touch, so that OpenSTA links a netlist written after tapcell with no black box. The cells still to come are listed in signoff/pending.
+The areas are those of each cell's boundary, as signoff's lvs check reported them (rs_dff_1.area_um2 = 27.173, rs_inv_1.area_um2 = 3.1968, rs_tap_1.area_um2 = 1.5984, rs_xor2_1.area_um2 = 12.787) in the run of the Run times section. rs_xor2_1 is dpl10, the winner of the XOR study below at the library sizing. rs_dff_1 is a static master-slave flip-flop with transmission-gate latches. CLK is inverted twice inside to CLKN and CLKP, the master (M) is transparent while CLK is low and the slave (S) while CLK is high, each latch has a clocked feedback inverter, and Q is driven by an inverter from S. It takes the 17 sites of sky130_fd_sc_hs__dfxtp_1 (8.16 x 3.33 um), in the recipe with which the router suite's rt_dff, the same netlist, routes clean. In rs_edff_1 the comparator will take the slave's inner node SB, which the slave's forward inverter drives, so that S and the output inverter see no extra load. Each row cell has the supply ports VGND, VNB, VPB and VPWR in the kit's order (inputs, VGND, VNB, VPB, VPWR, outputs). Wells and substrate are not tied inside a logic cell. rs_tap_1 ties the nwell to VPWR and the substrate to VGND, so the library is tapless like the kit's. Like the kit's tapvpwrvgnd_1 it has only the ports VGND and VPWR, because its wells are tied inside, and its Verilog model holds those supplies alone. Unlike the kit, the Liberty files hold it too, with its area and supplies and marked dont_use and dont_touch, so that OpenSTA links a netlist written after tapcell with no black box. The cells still to come are listed in signoff/pending.
 
 ## Template
 
@@ -179,6 +180,19 @@ rs_xor2_1 is dpl10 at the library sizing, the winner there, in 8 sites (3.84 x 3
 
 An input whose effect on an output depends on the other inputs gets one timing group for each state of those inputs, measured in that state alone. For rs_xor2_1 the A arc is a positive_unate group with `when : "!B"` and a negative_unate group with `when : "B"`, each with its own delay, transition and power tables, and the same holds for B. The Verilog model gives each group a state-dependent path (`if (!B) (A +=> X)` and `if (B) (A -=> X)`) with that group's delays, and the datasheet lists each group with its condition. A unate arc, such as that of rs_inv_1, keeps one group that takes the slower side state at each point. Pin capacitance is the largest over all states. Leakage is the power of every source that holds the cell in its state, the supplies and the inputs held high, because an input that reaches a pass device's diffusion feeds the cell from its driver.
 
+A flip-flop is characterised in ngspice sessions driven from Python (`ngspice -p`), so that each session loads the models once and runs its transients one after another. rs_dff_1 takes seven sessions a corner, each on one thread, with these figures.
+
+| Figure | Definition |
+|---|---|
+| CLK to Q | 5 x 5 table of CLK slew and Q load, D settled long before the edge, Q rising and falling, with the energy of each edge less the load's C V2 |
+| setup and hold of D | 3 x 3 table of D slew and CLK slew (10, 120 and 430 ps each) at a Q load of 1.7 fF, for each D edge; the separation at which CLK to Q is pushed out by 10 % of its delay with D far from the edge, with Q still taking the value |
+| least pulse width of CLK | high and low, at each of the three CLK slews; the shortest phase after which Q still takes its value within the same 10 % push-out |
+| pin capacitance | of CLK and D, charge over swing, the largest over the states of one 14-edge sequence |
+| input energy | of an edge of CLK or D that moves no output, the largest over the same sequence |
+| leakage | each of the eight states of CLK, D and the stored Q, the state clocked in and held for 1 ms |
+
+Each constraint is found by a secant search on the push-out, started from the answer at the neighbouring grid point and kept inside a bracket, so that it falls back to bisection. It stops when the bracket is 1 ps wide and fails after 40 simulations. A simulation in which Q does not take the value counts as an endless push-out, never as a number. The Liberty file states the pulse widths as min_pulse_width groups indexed by the CLK slew, as the kit does. The Verilog model carries CLK to Q at the SPECIFY point, `$setuphold` at the middle point of the constraint tables (the worse of the two D edges) and `$width` at the middle CLK slew.
+
 ## Tests
 
 The unit tests compare figures through `close()` in tests/figures.py, which needs a stated `rel=` or `abs=`. Note that `pytest.approx` given only `rel=` still passes anything within 1e-12, which covers every capacitance and energy of a cell. `close()` therefore takes an unstated tolerance as zero, and it refuses a tolerance wide enough to pass half, double or the negative of the figure. A unit test fails on any other comparison by tolerance under tests/. Each test of a measured figure also holds a case moved just past its tolerance.
@@ -188,6 +202,8 @@ The study's measurements are compared twice. tests/test_study.py feeds them wave
 The contact rule is tested on drawn cells in tests/test_contacts.py. Full fingers take y = 1.225 and 1.71 um. A 0.595 um finger beside a 0.65 um one takes 1.215 um with the wide finger on either side, where the wide diffusion 0.07 um aside holds the licon up by sqrt(0.19^2 - 0.07^2) um. Two split columns side by side at 0.625 and 0.965 um take all four contacts, and the same pair with either finger 5 nm wider is refused. The npc pieces are held to npc.4 with two gates given in both orders, and a licon 5 nm past the enclosure is found. The router's search by entry is tested on gen_step, whose n and p gates of one net stand alone on neighbouring columns: the search that settles each node once finds no way between them, and the search by entry finds one that keeps the net's own spacings.
 
 tests/test_flow.py runs `rift build` on rs_inv_1 at tt in a copy of the project. One run uses a build folder elsewhere, with a stale file in place of the layout under ./build, and must leave ./build as it was. Two more send SIGINT and SIGTERM once the first ngspice job has started, and check that every child has ended and none started within a bounded number of polls, and that the files finished before the signal are unchanged. The same file reads every import under rift/ with `ast` and fails on a circle or on an import of rift.cli outside it. tests/test_tap_model.py simulates a netlist with rs_tap_1 instances in iverilog with verilog/*.v and links it in OpenSTA against both Liberty files.
+
+tests/test_char_flop.py tests the constraint search on stand-in delay functions: a push-out of 10.1 % fails and one of 9.9 % passes, the search ends within 1 ps of a known answer and starts at the neighbour's, the worse of two unequal constraints, pulse widths, capacitances and energies is taken in either order, and a missing crossing, a garbled or missing waveform, an ngspice error or an ngspice that quits makes it fail. tests/test_char_flop_ngspice.py characterises rs_dff_1 at tt again and compares the result with the committed one, and checks the setup of D at one grid point against a plain sweep of the D edge in 1 ps steps in a separate ngspice run, measured with ngspice's own `meas`. tests/test_views_flop.py reads the flip-flop's Liberty file in OpenSTA and Yosys and simulates its Verilog model in iverilog.
 
 Each `[[fault]]` of signoff/rift.toml is a patch in tests/cases/faults/ that `signoff run` applies to a copy of the project, where the named unit tests must fail.
 
