@@ -111,19 +111,19 @@ The router suite is a set of test cells, not library cells, in tests/cases/route
 
 | Cell | Nets | Nets routed | Miss list | Sites | Empty sites | hs sites | DRC | LVS | Router CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| rt_nand3 | 6 | 6 | none | 4 | 0 | 5 (nand3_1) | pass | pass | 1.5 |
-| rt_nor3 | 6 | 6 | none | 4 | 0 | 4 (nor3_1) | pass | pass | 1.6 |
-| rt_aoi21 | 7 | 7 | none | 4 | 0 | 4 (a21oi_1) | pass | pass | 1.5 |
-| rt_oai21 | 7 | 7 | none | 4 | 0 | 5 (o21ai_1) | pass | pass | 1.5 |
-| rt_mux2 | 7 | 7 | none | 5 | 0 | 9 (mux2_1) | pass | pass | 5.2 |
-| rt_latch | 8 | 8 | none | 9 | 0 | 16 (dlxtp_1) | pass | pass | 9.0 |
-| rt_maj3 | 9 | 9 | none | 7 | 0 | 8 (maj3_1) | pass | pass | 6.2 |
-| rt_xor_cmos12 | 7 | 5 | B, A (conflict after negotiation) | 7 | 0 | 8 (xor2_1) | not run | not run | 12.5 |
-| rt_xor_tg8 | 7 | 7 | none | 6 | 0 | 8 (xor2_1) | pass | pass | 2.9 |
-| rt_xor_dpl10 | 8 | 6 | B, A (conflict after negotiation) | 7 | 0 | 8 (xor2_1) | not run | not run | 13.1 |
-| rt_dff | 13 | 13 | none | 17 | 0 | 17 (dfxtp_1) | pass | pass | 51.1 |
+| rt_nand3 | 6 | 6 | none | 4 | 0 | 5 (nand3_1) | pass | pass | 1.2 |
+| rt_nor3 | 6 | 6 | none | 4 | 0 | 4 (nor3_1) | pass | pass | 1.3 |
+| rt_aoi21 | 7 | 7 | none | 4 | 0 | 4 (a21oi_1) | pass | pass | 1.0 |
+| rt_oai21 | 7 | 7 | none | 4 | 0 | 5 (o21ai_1) | pass | pass | 1.4 |
+| rt_mux2 | 7 | 7 | none | 5 | 0 | 9 (mux2_1) | pass | pass | 3.4 |
+| rt_latch | 8 | 8 | none | 9 | 0 | 16 (dlxtp_1) | pass | pass | 8.3 |
+| rt_maj3 | 9 | 9 | none | 7 | 0 | 8 (maj3_1) | pass | pass | 5.2 |
+| rt_xor_cmos12 | 7 | 5 | B, A (conflict after negotiation) | 7 | 0 | 8 (xor2_1) | not run | not run | 9.1 |
+| rt_xor_tg8 | 7 | 7 | none | 6 | 0 | 8 (xor2_1) | pass | pass | 3.3 |
+| rt_xor_dpl10 | 8 | 6 | B, A (conflict after negotiation) | 7 | 0 | 8 (xor2_1) | not run | not run | 8.4 |
+| rt_dff | 13 | 13 | none | 17 | 0 | 17 (dfxtp_1) | pass | pass | 36.0 |
 
-Nine of the eleven cells route clean, in 60 sites against 76 for the same hs cells, and no recipe has an empty site. The table comes from the `.ci/run` of commit b93bf9d in the Run times section, and the miss lists are those of the attempt that missed least. The recipes were found by a search over the diffusion orders of both rows, each order aligned with the other row's so that few columns are split, and each candidate was routed. rt_dff routes in the 17 sites of sky130_fd_sc_hs__dfxtp_1. In the recipe search made with this router (local runs, not CI) it routed in no recipe of 16 sites tried, where CLKN, whose six gates span both latches, finds no track left. rt_xor_cmos12 and rt_xor_dpl10 are kept at 7 sites. That search routed every recipe of 7 sites with no empty site for both (8 for cmos12, 96 for dpl10), and each misses two nets or more, so both stand in signoff/pending. At the 8 sites of the hs cell both route clean in a local run with recipes that split no column; the rows in signoff/pending give them.
+Nine of the eleven cells route clean, in 60 sites against 76 for the same hs cells, and no recipe has an empty site. The table comes from the `.ci/run` of commit 50e5fb3 in the Run times section, and the miss lists are those of the attempt that missed least. The recipes were found by a search over the diffusion orders of both rows, each order aligned with the other row's so that few columns are split, and each candidate was routed. rt_dff routes in the 17 sites of sky130_fd_sc_hs__dfxtp_1. In the recipe search made with this router (local runs, not CI) it routed in no recipe of 16 sites tried, where CLKN, whose six gates span both latches, finds no track left. rt_xor_cmos12 and rt_xor_dpl10 are kept at 7 sites. That search routed every recipe of 7 sites with no empty site for both (8 for cmos12, 96 for dpl10), and each misses two nets or more, so both stand in signoff/pending. At the 8 sites of the hs cell both route clean in a local run with recipes that split no column; the rows in signoff/pending give them.
 
 ## XOR study
 
@@ -241,20 +241,28 @@ Ctrl-C or SIGTERM stops a run. The jobs not yet started are cancelled and every 
 
 ## Run times
 
-CI prints the wall and CPU time of each step. The figures below come from one `.ci/run` on a clean clone of commit b93bf9d, held to two cores with `taskset -c 0,1` on an 8-core machine, with an empty HOME. CPU time counts the step's child processes.
+CI prints the wall and CPU time of each step. The figures below come from one `.ci/run` on a clean clone of commit 50e5fb3, held to two cores with `taskset -c 0,1` on an 8-core machine, with an empty HOME. CPU time counts the step's child processes.
 
 | Step | Wall (s) | CPU (s) |
 |---|---|---|
-| apt (make, python3-venv) | 5.9 | 5.7 |
-| setup (venv and PyPI packages) | 28.0 | 26.7 |
-| unit tests (675) | 162.2 | 177.6 |
-| build (3 cells, views, extraction, tap bench, characterisation at tt and ss) | 116.7 | 206.1 |
-| XOR study (ratio, 6 cells drawn, extraction, drc, 14 bench runs, report) | 192.4 | 326.0 |
-| signoff run (with its 8 faults) | 72.2 | 102.0 |
-| router suite (11 cells on 2 workers, then signoff's drc, lvs, abutment and lef) | 115.4 | 164.5 |
-| whole .ci/run, from `time` (user CPU only) | 695.0 | 968.8 |
+| apt (make, python3-venv) | 6.1 | 6.0 |
+| setup (venv and PyPI packages) | 26.7 | 26.2 |
+| unit tests (816, one of them a characterisation of rs_dff_1 at tt) | 294.4 | 393.7 |
+| build (4 cells, views, extraction, tap bench, characterisation at tt and ss) | 366.4 | 651.3 |
+| XOR study (ratio, 6 cells drawn, extraction, drc, 14 bench runs, report) | 190.8 | 323.7 |
+| signoff run (with its 8 faults) | 72.6 | 118.7 |
+| router suite (11 cells on 2 workers, then signoff's drc, lvs, abutment and lef) | 85.6 | 131.4 |
+| whole .ci/run, from `time` (user CPU only) | 1044.6 | 1593.4 |
 
-In that run rs_inv_1 took 21.6 CPU s to characterise at tt and 22.0 CPU s at ss, and rs_xor2_1 67.2 and 77.6 CPU s in five jobs a corner. In the study the router took 17.0, 9.1 and 10.8 CPU s on xs_cmos12, xs_tg8 and xs_dpl10 and 4.0, 2.5 and 5.5 CPU s on xl_cmos12, xl_tg8 and xl_dpl10, and the fourteen bench runs took 213.5 CPU s. The study's whole 326 CPU s is over the plan's estimate of 120 CPU s, and so are the router times of rt_latch, rt_maj3, the two XOR cells of 7 sites and rt_dff against the aims of 5 CPU s for a cell of 14 transistors or fewer and 20 CPU s for rt_dff. Both stand in signoff/pending.
+In that run the characterisation took these CPU seconds, as the build printed them.
+
+| Cell | tt | ss |
+|---|---|---|
+| rs_inv_1 (2 ngspice jobs a corner) | 21.9 | 21.8 |
+| rs_xor2_1 (5 jobs) | 67.7 | 60.9 |
+| rs_dff_1 (7 sessions, 418 and 470 transients) | 191.2 | 215.5 |
+
+rs_dff_1 stays under the aim of 300 CPU s a corner. Of its sessions at ss, the pulse widths took 43.6 CPU s and each of the other six 17.7 to 36.1 CPU s, about 11 s of which is the loading of the models. The router took 50 s of the build's wall time on rs_dff_1. In the study the router took 17.3, 9.1 and 10.4 CPU s on xs_cmos12, xs_tg8 and xs_dpl10 and 3.5, 2.4 and 4.7 CPU s on xl_cmos12, xl_tg8 and xl_dpl10, and the fourteen bench runs took 213.6 CPU s. The study's whole 324 CPU s is over the plan's estimate of 120 CPU s, and so are the router times of rt_latch, rt_maj3, the two XOR cells of 7 sites and rt_dff against the aims of 5 CPU s for a cell of 14 transistors or fewer and 20 CPU s for rt_dff. Both stand in signoff/pending.
 
 ## Repository
 
