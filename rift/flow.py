@@ -40,10 +40,10 @@ def corner_data(name):
     return deck.Corner(name, values["process"], float(values["vdd"]), float(values["temp"]))
 
 
-def project_path(path):
+def project_path(path, root=None):
     """A path as signoff takes it: relative to the project where it lies inside, absolute elsewhere."""
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+    path, root = Path(path).resolve(), Path(root or ROOT)
+    return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
 
 
 # drawing

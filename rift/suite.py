@@ -272,8 +272,7 @@ def route_all(entries, cells_dir, build, rules_path=None, jobs=None):
 
 def config_text(cells, build, cells_dir, root=ROOT, name=NAME):
     def rel(path):
-        path = Path(path).resolve()
-        return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
+        return flow.project_path(path, root)
 
     names = ", ".join(f'"{name}"' for name in list(cells) + [TAP])
     return "\n".join([

@@ -89,13 +89,7 @@ def page(cell, schematic, results, points, verilog_point):
         rows.append([f"{arc['output']} internal energy, rise plus fall, from {arc['related']}", condition, "fJ",
                      *[figure((_arc(results[name], arc)["rise_power"][row][column]
                                + _arc(results[name], arc)["fall_power"][row][column]) * 1e15) for name in corners]])
-    for pin in first["inputs"]:
-        for kind, words in (("rise_capacitance", "rising"), ("fall_capacitance", "falling")):
-            rows.append([f"{pin} capacitance, {words}", "charge over swing", "fF",
-                         *[figure(results[name]["pins"][pin][kind] * 1e15) for name in corners]])
-    for state in first["leakage"]:
-        rows.append(["leakage", f"when {state['when']}", "pW",
-                     *[figure(_state(results[name], state["when"]) * 1e12) for name in corners]])
+    rows += _pin_rows(first, results, corners)
     lines += _table(["Figure", "Condition", "Unit", *corners], rows)
 
     if "tt" in results:
@@ -186,13 +180,7 @@ def flop_page(cell, schematic, results, points, verilog_point):
         rows.append([f"{pin} internal energy, rise plus fall", "no output moves", "fJ",
                      *[figure((results[name]["pin_power"][pin]["rise"] + results[name]["pin_power"][pin]["fall"]) * 1e15)
                        for name in corners]])
-    for pin in first["inputs"]:
-        for kind, words in (("rise_capacitance", "rising"), ("fall_capacitance", "falling")):
-            rows.append([f"{pin} capacitance, {words}", "charge over swing", "fF",
-                         *[figure(results[name]["pins"][pin][kind] * 1e15) for name in corners]])
-    for state in first["leakage"]:
-        rows.append(["leakage", f"when {state['when']}", "pW",
-                     *[figure(_state(results[name], state["when"]) * 1e12) for name in corners]])
+    rows += _pin_rows(first, results, corners)
     lines += _table(["Figure", "Condition", "Unit", *corners], rows)
 
     if "tt" in results:
@@ -236,6 +224,19 @@ def tap_page(cell, schematic, width, height, figures, conditions, distance):
         rows.append([words, unit, *[figure(figures[name][key]) for name in corners]])
     lines += _table(["Figure", "Unit", *corners], rows)
     return "\n".join(lines) + "\n"
+
+
+def _pin_rows(first, results, corners):
+    """Capacitance of each input and leakage of each state, one column a corner."""
+    rows = []
+    for pin in first["inputs"]:
+        for kind, words in (("rise_capacitance", "rising"), ("fall_capacitance", "falling")):
+            rows.append([f"{pin} capacitance, {words}", "charge over swing", "fF",
+                         *[figure(results[name]["pins"][pin][kind] * 1e15) for name in corners]])
+    for state in first["leakage"]:
+        rows.append(["leakage", f"when {state['when']}", "pW",
+                     *[figure(_state(results[name], state["when"]) * 1e12) for name in corners]])
+    return rows
 
 
 def _arc(result, arc):
