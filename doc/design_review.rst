@@ -388,7 +388,7 @@ its time-out), and each fails the unit tests named below after it.
        diffusion of pass devices, so an input held high feeds the cell from its
        driver, and signoff's arcs check, which counts every source, gave 679.1 pW
        where the Liberty file said 344.1 pW (dpl10 at the dissertation's sizes,
-       state !A&B at tt). The check passed it.
+       state !A&B at tt, in the .ci/run of 2d08019). The check passed it.
      - The leakage deck adds the power of every input held high to that of the
        supplies.
      - tests/test_char_deck.py, on the leakage deck of a two-input cell; the arcs
@@ -454,8 +454,8 @@ size.
        shrinks cmos12's pull-up stacks most, so the cell that ships might not be the
        winner at its own size.
      - Both sizings are ranked by the same rule, and rs_xor2_1 takes the winner at
-       the library sizing, whichever it is. In the study run of this change dpl10
-       won both (55,770 against 67,166 ps*fJ for cmos12 at the library sizing).
+       the library sizing, whichever it is. In the .ci/run of 50e5fb3 dpl10 won
+       both (55,770 against 67,166 ps*fJ for cmos12 at the library sizing).
      - Both rankings in doc/xor_study.md, recomputed from the CSV. tests/test_study_report.py
        ranks unequal products at each sizing with the rows in both orders.
    * - U4

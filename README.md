@@ -262,7 +262,7 @@ In that run the characterisation took these CPU seconds, as the build printed th
 | rs_xor2_1 (5 jobs) | 67.7 | 60.9 |
 | rs_dff_1 (7 sessions, 418 and 470 transients) | 191.2 | 215.5 |
 
-rs_dff_1 stays under the aim of 300 CPU s a corner. Of its sessions at ss, the pulse widths took 43.6 CPU s and each of the other six 17.7 to 36.1 CPU s, about 11 s of which is the loading of the models. The router took 50 s of the build's wall time on rs_dff_1. In the study the router took 17.3, 9.1 and 10.4 CPU s on xs_cmos12, xs_tg8 and xs_dpl10 and 3.5, 2.4 and 4.7 CPU s on xl_cmos12, xl_tg8 and xl_dpl10, and the fourteen bench runs took 213.6 CPU s. The study's whole 324 CPU s is over the plan's estimate of 120 CPU s, and so are the router times of rt_latch, rt_maj3, the two XOR cells of 7 sites and rt_dff against the aims of 5 CPU s for a cell of 14 transistors or fewer and 20 CPU s for rt_dff. Both stand in signoff/pending.
+rs_dff_1 stays under the aim of 300 CPU s a corner. Of its sessions at ss, the pulse widths took 43.6 CPU s and each of the other six 17.7 to 36.1 CPU s. In a local run while rs_dff_1's characterisation was written, loading the models took about 11 s of each session. The router took 50 s of the build's wall time on rs_dff_1. In the study the router took 17.3, 9.1 and 10.4 CPU s on xs_cmos12, xs_tg8 and xs_dpl10 and 3.5, 2.4 and 4.7 CPU s on xl_cmos12, xl_tg8 and xl_dpl10, and the fourteen bench runs took 213.6 CPU s. The study's whole 324 CPU s is over the plan's estimate of 120 CPU s, and so are the router times of rt_latch, rt_maj3, the two XOR cells of 7 sites and rt_dff against the aims of 5 CPU s for a cell of 14 transistors or fewer and 20 CPU s for rt_dff. Both stand in signoff/pending.
 
 ## Repository
 
