@@ -22,7 +22,7 @@ def read_recipe(path):
     except Exception as error:
         raise CellError(f"recipe {path} failed: {error}") from None
     recipe = {k: v for k, v in values.items() if not k.startswith("__")}
-    known = {"rows", "sites", "kind", "function", "clock"}
+    known = {"rows", "sites", "kind", "function", "clock", "error", "trunks"}
     unknown = set(recipe) - known
     if unknown:
         raise CellError(f"recipe {path}: unknown setting {', '.join(sorted(unknown))}")
@@ -40,14 +40,27 @@ def generate(name, rules, cells_dir=CELLS):
         layout = devices.template(rules, name, int(recipe.get("sites", 1)))
         devices.tap(layout, rules)
         result = None
-    elif kind in ("logic", "flop"):
-        placement = place.place(schematic, recipe, rules)
+    elif kind in ("logic", "flop", "edff"):
+        rows, bounds = segment_bounds(schematic, recipe, rules)
+        placement = place.place(schematic, dict(recipe, rows=rows), rules)
         layout = devices.template(rules, name, placement.sites)
         devices.implants(layout, rules)
         terminals = devices.transistors(layout, placement, rules)
-        result = router.route_cell(layout, terminals, rules, schematic.signal_ports())
-        if any(k[0] in router.CONTACTS for r in result.routes.values() for k in r.resources):
-            npc(layout, rules, result.grid.npc)
+        if bounds:
+            edges = [0] + bounds + [placement.sites]
+            windows = [(2 * low + 1, 2 * high + 1) for low, high in zip(edges, edges[1:])]
+            try:
+                result = router.route_segments(layout, terminals, rules, schematic.signal_ports(), windows,
+                                               recipe.get("trunks", {}))
+            except ValueError as error:
+                raise CellError(str(error)) from None
+        else:
+            if recipe.get("trunks"):
+                raise CellError(f"{name}: the recipe gives trunks but has no segments")
+            result = router.route_cell(layout, terminals, rules, schematic.signal_ports())
+        routers = result.routers if isinstance(result, router.Segments) else [result]
+        if any(k[0] in router.CONTACTS for each in routers for r in each.routes.values() for k in r.resources):
+            npc(layout, rules, routers[0].grid.npc)
         layout.info["placement"] = placement
     else:
         raise CellError(f"{name}: unknown cell kind {kind!r}")
@@ -56,6 +69,29 @@ def generate(name, rules, cells_dir=CELLS):
     layout.info["router"] = result
     pins_and_labels(layout, rules, schematic)
     return layout
+
+
+def segment_bounds(schematic, recipe, rules):
+    """The recipe's rows without the segment marks, and the gate column after which each mark stands."""
+    rows = dict(recipe.get("rows", {}))
+    devices_by_name = {device.name: device for device in schematic.devices}
+    found = {}
+    for kind, text in rows.items():
+        gate, marks, tokens = 0, [], []
+        for token in text.split():
+            if token == "|":
+                marks.append(gate)
+                continue
+            tokens.append(token)
+            device = devices_by_name.get(token)
+            gate += len(place.fold(device, rules)) if device else 1
+        rows[kind] = " ".join(tokens)
+        found[kind] = marks
+    marks = list(found.values())
+    if any(m != marks[0] for m in marks):
+        raise CellError(f"{schematic.name}: the segment marks stand after gate columns "
+                        + " and ".join(f"{found[k]} in the {k} row" for k in sorted(found)))
+    return rows, marks[0] if marks else []
 
 
 def npc(layout, rules, pieces):
@@ -97,6 +133,8 @@ def pins_and_labels(layout, rules, schematic):
             for rect in shapes:
                 layout.add("li1_pin", rect, net)
             route = layout.info["router"]
+            if isinstance(route, router.Segments):
+                route = route.pin_router(net)
             points = router.access_points(route.grid, route.routes, net) if route else []
             if points:
                 _, column, row = points[0]

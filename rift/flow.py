@@ -50,7 +50,7 @@ def project_path(path, root=None):
 
 def directions(layout, cells_dir=None):
     recipe = cells.read_recipe(Path(cells_dir or CELLS) / f"{layout.name}.py")
-    outputs = set(recipe.get("function", {}))
+    outputs = set(recipe.get("function", {})) | ({recipe["error"]} if "error" in recipe else set())
     result = {}
     for port in layout.ports:
         if port in ("VGND", "VNB", "VPB", "VPWR"):

@@ -1097,3 +1097,131 @@ def report(router):
     else:
         lines.append("  miss list: none")
     return "\n".join(lines)
+
+
+# segments
+
+def _key_columns(key):
+    kind = key[0]
+    if kind in ("li1s", "met1h"):
+        return key[1], key[1] + 1
+    if kind == "head":
+        return key[1], key[1] + key[2]
+    if kind in ("hpad", "hcon"):
+        return key[1], key[3]
+    if kind == "polyh":
+        return key[1], key[1] + 2
+    if len(key) > 1 and isinstance(key[1], int) and kind not in ("fixed", "strip", "link"):
+        return key[1], key[1]
+    return None
+
+
+@dataclass
+class Trunk:
+    net: str
+    row: int
+    first: int
+    last: int
+
+
+@dataclass
+class Segments:
+    """The routers of a cell routed one segment at a time, with the met1 trunks that join them."""
+    routers: list
+    trunks: list
+    pins: dict
+
+    @property
+    def misses(self):
+        return [miss for router in self.routers for miss in router.misses]
+
+    @property
+    def attempts(self):
+        return max(router.attempts for router in self.routers)
+
+    def pin_router(self, net):
+        return self.routers[self.pins[net]] if net in self.pins else None
+
+
+def segment_of(column, windows, name):
+    # a column on the edge of two windows goes with the left one
+    for index, (low, high) in enumerate(windows):
+        if low <= column <= high:
+            return index
+    raise ValueError(f"{name}: column {column} lies in no segment")
+
+
+def trunk_plan(terminals, windows, rows, rules, name):
+    """One trunk for each net whose terminals lie in more than one segment, on the met1 row the recipe gives
+    it: from the net's nearest terminal in each end segment, whole over the segments between."""
+    places = defaultdict(lambda: defaultdict(list))
+    for terminal in terminals:
+        places[terminal.net][segment_of(terminal.column, windows, name)].append(terminal.column)
+    trunks = []
+    for net, found in sorted(places.items()):
+        if net in RAILS or len(found) < 2:
+            continue
+        if net not in rows:
+            raise ValueError(f"{name}: net {net} joins segments {sorted(found)} but the recipe gives it no trunk row")
+        first, last = min(found), max(found)
+        start = max(found[first])
+        end = min(found[last])
+        trunks.append(Trunk(net, rows[net], start, end))
+    for net in rows:
+        if net not in {trunk.net for trunk in trunks}:
+            raise ValueError(f"{name}: the recipe gives {net} a trunk row, but it joins no two segments")
+    top = rules.tracks.met1_count - 1
+    for trunk in trunks:
+        if not 0 < trunk.row < top:
+            raise ValueError(f"{name}: trunk row {trunk.row} of {trunk.net} is no inner met1 track")
+    for one, other in itertools.combinations(trunks, 2):
+        if one.row == other.row and one.first <= other.last + 2 and other.first <= one.last + 2:
+            raise ValueError(f"{name}: trunks of {one.net} and {other.net} share met1 row {one.row}")
+    return trunks
+
+
+def route_segments(layout, terminals, rules, signal_ports, windows, rows, iterations=40):
+    """Routes each segment of the columns in windows on its own, left to right, with the shapes of those
+    before it drawn; nets that join segments run on met1 trunks drawn first."""
+    trunks = trunk_plan(terminals, windows, rows, rules, layout.name)
+    width = rules.drc.met1_width
+    for trunk in trunks:
+        y = track_y(rules, trunk.row)
+        layout.add("met1", Rect(half_x(rules, trunk.first) - width / 2, y - width / 2,
+                                half_x(rules, trunk.last) + width / 2, y + width / 2), trunk.net)
+    routers, pins = [], {}
+    for index, (low, high) in enumerate(windows):
+        inside = [t for t in terminals if segment_of(t.column, windows, layout.name) == index]
+        grid = RoutingGrid(rules, layout, inside)
+        for key, resource in grid.resources.items():
+            columns = _key_columns(key)
+            if columns is not None and not (low <= min(columns) and max(columns) <= high):
+                resource.blocked = True
+        for trunk in trunks:
+            # the trunk is drawn across the shared edge columns already, and a node there would sit beside
+            # the neighbour's drawn metal with no bridge it could take
+            start = low + 1 if trunk.first <= low else trunk.first
+            end = high - 1 if trunk.last >= high else trunk.last
+            if start > end or trunk.net not in {t.net for t in inside}:
+                continue
+            # the edges go with the nodes, so the trunk joins a route as one piece of metal
+            nodes = tuple(("met1", column, trunk.row) for column in range(start, end + 1))
+            edges = tuple(("met1h", column, trunk.row) for column in range(start, end))
+            grid.terminals[trunk.net].append(("trunk", "", start, nodes + edges))
+        own = [net for net in signal_ports if net not in pins and any(t.net == net for t in inside)]
+        for net in own:
+            pins[net] = index
+        add_pins(grid, own)
+        nets = sorted({t.net for t in inside} | {"VGND", "VPWR"})
+        nets = [n for n in nets if any(t[0] != "pin" for t in grid.terminals.get(n, [])) or n in own]
+        router = Router(grid, nets, iterations, rules.pin_grid.min_points)
+        router.run()
+        for net in sorted(router.routes):
+            for key in order(router.routes[net].resources):
+                resource = grid.resources[key]
+                if resource.virtual:
+                    continue
+                for layer, rect in resource.shapes:
+                    layout.add("licon" if layer == "pcon" else layer, rect, net)
+        routers.append(router)
+    return Segments(routers, trunks, pins)
