@@ -154,18 +154,33 @@ def search(delay, reference, seed, step, resolution=RESOLUTION, limit=SEARCH_LIM
 @dataclass
 class Source:
     """A piecewise linear input: its level (0 or 1) at the start, then edges that each toggle it, as the
-    time of the edge's 50 % point and its ramp, in s."""
+    time of the edge's 50 % point and its ramp, in s. With runts, an edge that starts before the one before it
+    ends makes a runt pulse: the earlier edge turns back short of the rail, at the peak that keeps the 50 %
+    points of the two where they are."""
     initial: int
     edges: list = field(default_factory=list)
+    runts: bool = False
 
     def points(self, vdd):
-        level, found = self.initial, [(0.0, self.initial * vdd)]
+        level, found, previous = self.initial, [(0.0, self.initial * vdd)], None
         for middle, ramp in self.edges:
             start = middle - ramp / 2
-            if start <= found[-1][0]:
+            if start > found[-1][0]:
+                found += [(start, level * vdd), (start + ramp, (1 - level) * vdd)]
+                level, previous = 1 - level, (middle, ramp)
+                continue
+            if not self.runts or previous is None:
                 raise deck.PlanError(f"an edge at {middle * 1e9:.4g} ns starts before the one before it ends")
-            found += [(start, level * vdd), (start + ramp, (1 - level) * vdd)]
-            level = 1 - level
+            width = middle - previous[0]
+            if width <= 0:
+                raise deck.PlanError(f"a pulse of {width * 1e12:.4g} ps at {middle * 1e9:.4g} ns never reaches half "
+                                     f"the supply")
+            # the share of the swing that the runt reaches, and when
+            share = 0.5 + width / (previous[1] + ramp)
+            peak = previous[0] + width * previous[1] / (previous[1] + ramp)
+            found[-1] = (peak, abs(1 - level - share) * vdd)
+            found.append((peak + share * ramp, (1 - level) * vdd))
+            level, previous = 1 - level, None
         return found
 
     def window(self, number):
@@ -185,6 +200,9 @@ class FlopJob:
     clock: str
     data: str
     output: str
+    # an error output, and nodes inside the cell that each waveform also holds
+    error: str = ""
+    inner: tuple = ()
 
     @property
     def deck(self):
@@ -197,21 +215,24 @@ class FlopJob:
     def columns(self):
         names = [f"v({deck.node(pin)})" for pin in (self.clock, self.data, self.output)]
         names += [f"i(v{deck.node(port)})" for port in SUPPLIES]
-        return names + [f"i(v{deck.node(pin)})" for pin in (self.clock, self.data)]
+        names += [f"i(v{deck.node(pin)})" for pin in (self.clock, self.data)]
+        if self.error:
+            names.append(f"v({deck.node(self.error)})")
+        return names + [f"v(xdut.{node})" for node in self.inner]
 
 
-def flop_deck(job):
+def flop_deck(job, extra=()):
     """The cell with its supplies, CLK and D from sources that each transient alters, a load on Q and the
-    stored value set on the slave node while the transient finds its starting point."""
+    stored value set on the slave node while the transient finds its starting point, then the lines extra."""
     vdd = job.corner.vdd
     inputs = [f"v{deck.node(pin)} {deck.node(pin)} 0 pwl(0 0 1 0)" for pin in (job.clock, job.data)]
     inputs += [f"cload {deck.node(job.output)} 0 {CONSTRAINT_LOAD * 1e-12:.12g}",
                f".param slave={vdd:g}",
-               f".ic v(xdut.{SLAVE})={{slave}}"]
+               f".ic v(xdut.{SLAVE})={{slave}}", *extra]
     return "\n".join(deck.circuit(job, inputs) + [".end", ""])
 
 
-def prepare(job, netlist):
+def prepare(job, netlist, extra=()):
     try:
         text = Path(netlist).read_text()
     except OSError as error:
@@ -223,7 +244,7 @@ def prepare(job, netlist):
     for old in (job.folder / deck.WAVES).glob("*.txt"):
         old.unlink()
     job.log.unlink(missing_ok=True)
-    job.deck.write_text(flop_deck(job))
+    job.deck.write_text(flop_deck(job, extra))
     return job.deck
 
 
@@ -231,10 +252,13 @@ def prepare(job, netlist):
 
 class Session:
     """One ngspice in pipe mode on a job's deck. The models load once; each transient then alters the
-    sources and the load, and a change of stored value resets the circuit with a new initial condition."""
+    sources and the load, and a change of stored value resets the circuit with a new initial condition.
+    options are ngspice commands sent at the start and again after each reset, which restores the deck's own
+    options."""
 
-    def __init__(self, job, timeout=TIMEOUT):
+    def __init__(self, job, timeout=TIMEOUT, options=()):
         self.job = job
+        self.options = list(options)
         self.vdd = job.corner.vdd
         self.sent = 0
         self.simulations = 0
@@ -249,7 +273,7 @@ class Session:
             raise
         try:
             self.send([])
-            self.send(["set wr_singlescale", "set wr_vecnames"])
+            self.send(["set wr_singlescale", "set wr_vecnames", *self.options])
         except BaseException:
             self.close()
             raise
@@ -296,12 +320,19 @@ class Session:
     def store(self, level):
         """Starts each later transient with Q at level."""
         if level != self.stored:
-            self.send([f"alterparam slave={self.vdd * (1 - level):g}", "reset"])
+            self.send([f"alterparam slave={self.vdd * (1 - level):g}", "reset", *self.options])
             self.stored = level
 
-    def transient(self, name, clock, data, load, stop, step):
+    def transient(self, name, clock, data, load, stop, step, error_load=None):
+        """The waveforms of one transient. error_load is the load on the error output of a flop that has one,
+        CONSTRAINT_LOAD where it is not given."""
         vdd, job = self.vdd, self.job
-        for limit, value, (low, high), unit in (("load", load, deck.LIMITS["load"], "F"), ("stop", stop, STOPS, "s")):
+        if error_load is None:
+            error_load = CONSTRAINT_LOAD * 1e-12
+        checked = [("load", load, deck.LIMITS["load"], "F"), ("stop", stop, STOPS, "s")]
+        if job.error:
+            checked.append(("error load", error_load, deck.LIMITS["load"], "F"))
+        for limit, value, (low, high), unit in checked:
             if not low <= value <= high:
                 raise deck.PlanError(f"{job.cell}, job {job.name}, {name}: {limit} {value:.4g} {unit} lies outside "
                                      f"{low:g} {unit} to {high:g} {unit}")
@@ -311,8 +342,11 @@ class Session:
         for pin, source in ((job.clock, clock), (job.data, data)):
             points = " ".join(f"{at:.15g} {volts:.6g}" for at, volts in source.points(vdd))
             commands.append(f"alter @v{deck.node(pin)}[pwl] = [ {points} ]")
-        commands += [f"alter cload {load:.12g}",
-                     f"tran {step / 10:.4g} {stop:.15g} 0 {step:.4g}",
+        commands.append(f"alter cload {load:.12g}")
+        if job.error:
+            # every transient sets the error load, since an alter holds for the rest of the session
+            commands.append(f"alter cerr {error_load:.12g}")
+        commands += [f"tran {step / 10:.4g} {stop:.15g} 0 {step:.4g}",
                      f"wrdata {deck.WAVES}/{name}.txt {' '.join(job.columns())}",
                      "destroy all"]
         self.send(commands)
@@ -350,6 +384,18 @@ def reference(waves, job, vdd, edge, level, stop):
     return found
 
 
+def quiet(waves, job, vdd, at):
+    """Fails where the error output of a flop that has one is above CAPTURED at a time when every input came on
+    time."""
+    if not job.error:
+        return
+    column = f"v({deck.node(job.error)})"
+    value = float(np.interp(at, waves.time, waves[column]))
+    if value > CAPTURED * vdd:
+        raise measure.MeasureError(f"{waves.source}: {column} is {value:.4g} V at {at * 1e9:.4g} ns, an error with "
+                                   f"every input on time")
+
+
 def probes(job, vdd):
     supplies = {f"i(v{deck.node(port)})": volts for port, volts in deck.supplies(vdd).items() if volts}
     return measure.Probes(f"v({deck.node(job.clock)})", f"v({deck.node(job.output)})",
@@ -364,39 +410,45 @@ def energy(waves, job, vdd, start, stop):
 
 # jobs
 
-def clock_to_q(session):
+def clock_to_q(session, least=0.0):
     """CLK to Q at each table point, D set before the first edge; returns {point: (edge where Q rises, edge
     where it falls)}.
 
     One transient for each point: CLK rises and Q rises, CLK falls and then D falls, CLK rises and Q falls,
-    each clock edge a window of plan.point apart, so D has settled long before each rising edge. Delays run
-    from CLK 50 % to Q 50 %, transitions over 20 to 80 %, and each edge's energy is that drawn from the
-    supplies over its window less their leakage.
+    each clock edge a window of plan.point, and at least least (s), apart, so D has settled long before each
+    rising edge. Delays run from CLK 50 % to Q 50 %, transitions over 20 to 80 %, and each edge's energy is that
+    drawn from the supplies over its window less their leakage, which is read at the window's end, so every node
+    must have settled by then. An error output must be low at the end of the first window and of the transient.
     """
     job, vdd = session.job, session.vdd
     found = {}
     session.store(0)
     fast = plan.ramp(plan.SLEWS[0] * 1e-9)
     for point in plan.grid():
-        start, ramp, window = point.start, point.ramp, point.window
+        start, ramp, window = point.start, point.ramp, max(point.window, least)
         clock = Source(0, [(start + ramp / 2 + number * window, ramp) for number in range(3)])
         data = Source(1, [(start + window + ramp + fast / 2, fast)])
-        waves = session.transient(point.name, clock, data, point.load, point.stop + window, point.step)
+        stop = start + 2 * window + window
+        waves = session.transient(point.name, clock, data, point.load, stop, point.step)
         columns = probes(job, vdd)
         rise = measure.output_edge(waves, columns, True, True, vdd, plan.THRESHOLDS, (start, start + window))
         fall = measure.output_edge(waves, columns, True, False, vdd, plan.THRESHOLDS,
                                    (start + 2 * window, start + 3 * window))
+        quiet(waves, job, vdd, start + window)
+        quiet(waves, job, vdd, stop)
         found[point.name] = (rise, fall)
     return found
 
 
-def constraint(session, kind, rising):
+def constraint(session, kind, rising, guess=None):
     """Setup or hold times of one D edge at each point of the constraint grid, {(D row, CLK column): s}.
 
     Setup is CLK 50 % less D 50 % with D changing before the edge and Q taking it; hold is D 50 % less CLK 50 %
     with D changing after the edge and Q keeping the value captured before it. Both are where CLK to Q reaches
     1 + PUSH_OUT of its delay with D far from the edge. The grid is walked row by row, each row the other way
-    round, so every point's search starts from its neighbour's answer.
+    round, so every point's search starts from its neighbour's answer, or where guess is given from
+    guess(found, row, column, references), a (seed, step), with the reference delay of each clock column found
+    so far.
     """
     job, vdd = session.job, session.vdd
     before = 0 if rising else 1
@@ -425,19 +477,22 @@ def constraint(session, kind, rising):
                 waves = session.transient("search", clock, data, load, middle + settle, SEARCH_STEP)
                 return capture(waves, job, vdd, clock.window(0), captured, middle + settle)
 
+            if guess and found:
+                seed, step = guess(found, row, column, references)
             seed = search(delay, references[column], seed, step)
             found[row, column] = seed
             step = NEIGHBOUR_STEP
     return found
 
 
-def pulse_width(session, high, level, slew):
-    """The shortest CLK high (or low) phase, 50 % to 50 %, with CLK edges of slew (ns), after which Q takes
-    level within PUSH_OUT.
+def pulse_delay(session, high, level, slew, runts=False):
+    """(delay(width), reference): CLK to Q after a CLK high (or low) phase of width (s), 50 % to 50 %, with CLK
+    edges of slew (ns), or inf where Q does not take level, and CLK to Q with the phase long.
 
     High: D is set long before, and the pulse's rising edge must bring Q to it. Low: CLK rises with D at the
     stored value, D changes while CLK is high, and the master must take it during the low phase and pass it at
-    the next rising edge. A phase shorter than the clock's ramp never reaches the rails and fails.
+    the next rising edge. A phase shorter than the clock's ramp never reaches the rails and fails, unless runts
+    are allowed, when it is drawn as a runt pulse.
     """
     job, vdd = session.job, session.vdd
     ramp = plan.ramp(slew * 1e-9)
@@ -447,13 +502,13 @@ def pulse_width(session, high, level, slew):
 
     def stimulus(width):
         if high:
-            clock = Source(0, [(first, ramp)] + ([(first + width, ramp)] if width else []))
+            clock = Source(0, [(first, ramp)] + ([(first + width, ramp)] if width else []), runts)
             return clock, Source(level), 0, first + width
         # D moves halfway through a high phase long enough for both clock edges and its own
         gap = PULSE_GAP + 2 * ramp
         falls = first + gap
         edges = [(first, ramp), (falls, ramp), (falls + width, ramp)]
-        return Source(0, edges), Source(1 - level, [(first + gap / 2, ramp)]), 2, falls + width
+        return Source(0, edges, runts), Source(1 - level, [(first + gap / 2, ramp)]), 2, falls + width
 
     clock, data, number, edge = stimulus(0 if high else LONG_PULSE)
     stop = edge + plan.point("reference", slew * 1e-9, load).window
@@ -461,14 +516,25 @@ def pulse_width(session, high, level, slew):
     delay_far = reference(waves, job, vdd, clock.window(number), level, stop)
 
     def delay(width):
-        if width < ramp:
+        if width <= 0 or (width < ramp and not runts):
             return math.inf
+        session.store(1 - level)
         clock, data, number, edge = stimulus(width)
         stop = max(edge, clock.window(number)[1]) + SETTLE * delay_far
         waves = session.transient("pulse", clock, data, load, stop, SEARCH_STEP)
         return capture(waves, job, vdd, clock.window(number), level, stop)
 
-    return search(delay, delay_far, delay_far / 2, FIRST_STEP)
+    return delay, delay_far
+
+
+def pulse_width(session, high, level, slew, runts=False, seed=None):
+    """The shortest CLK high (or low) phase, 50 % to 50 %, with CLK edges of slew (ns), after which Q takes
+    level within PUSH_OUT, with the stimulus of pulse_delay(). The search starts at seed, a neighbouring
+    answer, and else at half the delay with the phase long."""
+    delay, delay_far = pulse_delay(session, high, level, slew, runts)
+    if seed is None:
+        return search(delay, delay_far, delay_far / 2, FIRST_STEP)
+    return search(delay, delay_far, seed, NEIGHBOUR_STEP)
 
 
 # each step's pin and direction; the CLK rise that clocks D in moves Q, every other step moves no output
@@ -476,24 +542,24 @@ PIN_STEPS = (("data", 1), ("data", 0), ("clock", 1), ("data", 1), ("data", 0), (
              ("clock", 1), ("data", 0), ("data", 1), ("clock", 0), ("data", 0), ("data", 1), ("clock", 1))
 
 
-def pin_edges(session):
+def pin_edges(session, slot=PIN_SLOT):
     """Input charge and internal energy of each edge of PIN_STEPS, as {pin: {"rise"|"fall": [(charge, energy,
-    moves Q)]}}, from one transient that starts with CLK, D and Q low."""
+    moves Q)]}}, from one transient that starts with CLK, D and Q low and takes slot (s) for each step."""
     job, vdd = session.job, session.vdd
     ramp = plan.ramp(PIN_SLEW * 1e-9)
     session.store(0)
     sources = {"clock": Source(0), "data": Source(0)}
     for number, (role, _) in enumerate(PIN_STEPS):
-        sources[role].edges.append((plan.EDGE_START + number * PIN_SLOT + ramp / 2, ramp))
-    stop = plan.EDGE_START + len(PIN_STEPS) * PIN_SLOT
+        sources[role].edges.append((plan.EDGE_START + number * slot + ramp / 2, ramp))
+    stop = plan.EDGE_START + len(PIN_STEPS) * slot
     waves = session.transient("pins", sources["clock"], sources["data"], PIN_LOAD * 1e-12, stop, PIN_STEP)
 
     pins = {"clock": job.clock, "data": job.data}
     levels = {"clock": 0, "data": 0}
     stored, found = 0, {pin: {"rise": [], "fall": []} for pin in pins.values()}
     for number, (role, level) in enumerate(PIN_STEPS):
-        start = plan.EDGE_START + number * PIN_SLOT
-        end = start + PIN_SLOT
+        start = plan.EDGE_START + number * slot
+        end = start + slot
         if levels[role] == level:
             raise deck.PlanError(f"step {number} of the pin sequence leaves {pins[role]} where it was")
         levels[role] = level
@@ -502,17 +568,19 @@ def pin_edges(session):
             stored = levels["data"]
         measure.settled(waves, f"v({deck.node(job.output)})", stored * vdd, vdd, end)
         measure.settled(waves, f"v({deck.node(pins[role])})", level * vdd, vdd, end)
+        quiet(waves, job, vdd, end)
         charge = measure.charge(waves, f"i(v{deck.node(pins[role])})", start, end)
         joules = energy(waves, job, vdd, start, end)
         found[pins[role]]["rise" if level else "fall"].append((charge, joules, stored != before))
     return found
 
 
-def leakage(session, states):
+def leakage(session, states, slot=LEAKAGE_SLOT):
     """Power (W) from every source in each state {"clock", "data", "stored"}, read at the end of a hold after a
     clock edge has taken the stored value in.
 
-    The slave starts at the other value, so that the stored value is reached by clocking it in.
+    The slave starts at the other value, so that the stored value is reached by clocking it in. CLK falls one
+    slot (s) after it rises, and D moves two slots after.
     """
     job, vdd = session.job, session.vdd
     ramp = plan.ramp(plan.SLEWS[0] * 1e-9)
@@ -521,11 +589,12 @@ def leakage(session, states):
         session.store(1 - state["stored"])
         session.send([f"option gmin={LEAKAGE_GMIN:g}"])
         rises = plan.EDGE_START + ramp / 2
-        clock = Source(0, [(rises, ramp)] + ([] if state["clock"] else [(rises + LEAKAGE_SLOT, ramp)]))
-        data_edges = [(rises + 2 * LEAKAGE_SLOT, ramp)] if state["data"] != state["stored"] else []
+        clock = Source(0, [(rises, ramp)] + ([] if state["clock"] else [(rises + slot, ramp)]))
+        data_edges = [(rises + 2 * slot, ramp)] if state["data"] != state["stored"] else []
         data = Source(state["stored"], data_edges)
         waves = session.transient(f"leakage_{number}", clock, data, PIN_LOAD * 1e-12, LEAKAGE_HOLD, LEAKAGE_HOLD / 20)
         measure.settled(waves, f"v({deck.node(job.output)})", state["stored"] * vdd, vdd, LEAKAGE_HOLD)
+        quiet(waves, job, vdd, LEAKAGE_HOLD)
 
         def power(at):
             total = sum(volts * -float(np.interp(at, waves.time, waves[f"i(v{deck.node(port)})"]))
@@ -598,19 +667,9 @@ def plan_jobs(info, corner, folder):
             for kind in KINDS]
 
 
-def assemble(info, corner, parts):
-    """The result of one cell at one corner from its jobs' measurements, {kind: found}.
-
-    A rising Q's energy loses the load's C V2. Pin capacitance is the charge the input's source delivers over
-    the swing, the largest over the states; pin power is the largest energy of an edge of the pin that moves
-    no output. Each pulse width, at each clock slew of the constraint grid, is the worse of Q rising and Q
-    falling.
-    """
-    name, vdd = info["cell"], corner.vdd
-    clock, data, output = check_info(info)
-    title = f"{name} at {corner.name}"
-
-    edges = parts["clock_to_q"]["edges"]
+def clock_arc(edges, clock, output, vdd, title):
+    """The rising_edge arc from the clock to an output, from the edges {point: (output rises, output falls)} of
+    its table. A rising output's energy loses the load's C V2."""
     arc = {"related": clock, "output": output, "sense": "non_unate", "type": "rising_edge"}
     shape = (len(plan.SLEWS), len(plan.LOADS))
     figures = {key: np.zeros(shape) for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
@@ -625,9 +684,13 @@ def assemble(info, corner, parts):
         figures["fall_power"][row, column] = fall.energy
     for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         if (figures[key] <= 0).any():
-            raise measure.MeasureError(f"{title}: {key} holds a value of zero or less")
-    arc |= {key: values.tolist() for key, values in figures.items()}
+            raise measure.MeasureError(f"{title}: {key} of {output} holds a value of zero or less")
+    return arc | {key: values.tolist() for key, values in figures.items()}
 
+
+def constraint_tables(parts, clock, data, title):
+    """The setup_rising and hold_rising groups of the data pin from the jobs setup_rise to hold_fall, each table
+    by data row and clock column. Setup and hold that leave no window between them fail."""
     size = len(CONSTRAINT_SLEWS)
     constraints = []
     for kind in ("setup", "hold"):
@@ -642,18 +705,18 @@ def assemble(info, corner, parts):
             if setup + hold <= 0:
                 raise measure.MeasureError(f"{title}: setup {setup * 1e12:.4g} ps and hold {hold * 1e12:.4g} ps of D's "
                                            f"{edge} at point {row},{column} leave no window in which D must be stable")
+    return constraints
 
-    pulses = parts["pulse"]["pulse"]
-    widths = {phase: [worst(pulses[high, level, slew] for level in (0, 1)) for slew in CONSTRAINT_SLEWS]
-              for phase, high in (("high", True), ("low", False))}
-    for phase, values in widths.items():
-        if min(values) <= 0:
-            raise measure.MeasureError(f"{title}: minimum pulse width {phase} is {min(values):.4g} s")
-    others = parts["pin_leakage"]
 
-    # capacitance, largest over states, with the table's rising clock edges at its first point
+def pin_figures(found, edges, clock, data, vdd, title):
+    """Capacitance and internal energy of the clock and data pins from pin_edges() and the CLK to Q edges.
+
+    Capacitance is the charge the input's source delivers over the swing, the largest over the states and the
+    table's rising clock edges at its first point. Pin power is the largest energy of an edge of the pin that
+    moves no output.
+    """
     pins, pin_power = {}, {}
-    charges = {pin: {way: [charge for charge, _, _ in others["pins"][pin][way]] for way in ("rise", "fall")}
+    charges = {pin: {way: [charge for charge, _, _ in found[pin][way]] for way in ("rise", "fall")}
                for pin in (clock, data)}
     charges[clock]["rise"] += [edge.input_charge for edge in edges["s0l0"]]
     for pin in (clock, data):
@@ -662,17 +725,46 @@ def assemble(info, corner, parts):
         if min(rise, fall) <= 0:
             raise measure.MeasureError(f"{title}: input charge of {pin} gives a capacitance of {min(rise, fall):.4g} F")
         pins[pin] = {"rise_capacitance": rise, "fall_capacitance": fall}
-        pin_power[pin] = {way: max(joules for _, joules, moves in others["pins"][pin][way] if not moves)
+        pin_power[pin] = {way: max(joules for _, joules, moves in found[pin][way] if not moves)
                           for way in ("rise", "fall")}
+    return pins, pin_power
 
+
+def frame(info, corner, kind, clock, data):
+    """The keys that every result of a clocked cell opens with."""
     return {
-        "cell": name, "corner": corner.name, "kind": "flop",
+        "cell": info["cell"], "corner": corner.name, "kind": kind,
         "conditions": {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
         "ports": info["ports"], "inputs": info["inputs"], "outputs": info["outputs"],
         "clock": clock, "data": data, "function": info["function"],
         "width": info["width"], "height": info["height"], "area": info["area"],
         "slews": [value * 1e-9 for value in plan.SLEWS], "loads": [value * 1e-12 for value in plan.LOADS],
         "thresholds": dict(plan.THRESHOLDS), "max_transition": plan.MAX_TRANSITION * 1e-9,
+    }
+
+
+def assemble(info, corner, parts):
+    """The result of one cell at one corner from its jobs' measurements, {kind: found}.
+
+    Each pulse width, at each clock slew of the constraint grid, is the worse of Q rising and Q falling.
+    """
+    name, vdd = info["cell"], corner.vdd
+    clock, data, output = check_info(info)
+    title = f"{name} at {corner.name}"
+    edges = parts["clock_to_q"]["edges"]
+    arc = clock_arc(edges, clock, output, vdd, title)
+    constraints = constraint_tables(parts, clock, data, title)
+
+    pulses = parts["pulse"]["pulse"]
+    widths = {phase: [worst(pulses[high, level, slew] for level in (0, 1)) for slew in CONSTRAINT_SLEWS]
+              for phase, high in (("high", True), ("low", False))}
+    for phase, values in widths.items():
+        if min(values) <= 0:
+            raise measure.MeasureError(f"{title}: minimum pulse width {phase} is {min(values):.4g} s")
+    others = parts["pin_leakage"]
+    pins, pin_power = pin_figures(others["pins"], edges, clock, data, vdd, title)
+
+    return frame(info, corner, "flop", clock, data) | {
         "arcs": [arc],
         "constraint_slews": {"data": [value * 1e-9 for value in CONSTRAINT_SLEWS],
                              "clock": [value * 1e-9 for value in CONSTRAINT_SLEWS]},
