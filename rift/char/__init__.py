@@ -42,17 +42,25 @@ def describe(name, build_dir):
     recipe = cells.read_recipe(ROOT / "cells" / f"{name}.py")
     kind = recipe.get("kind", "logic")
     function = dict(recipe.get("function", {}))
-    if kind in ("logic", "flop") and not function:
+    if kind in ("logic", "flop", "edff") and not function:
         raise CharError(f"cells/{name}.py states no function, so {name} cannot be characterised")
     for output in function:
         if output not in schematic.signal_ports():
             raise CharError(f"cells/{name}.py gives a function for {output}, which is no signal port of {name}")
+
+    # an error output has no function, yet it is an output
+    error = recipe.get("error") if kind == "edff" else None
+    if kind == "edff" and (error not in schematic.signal_ports() or error in function):
+        raise CharError(f"cells/{name}.py names error output {error!r}, which is no signal port of {name} outside "
+                        f"its function")
+    outputs = [port for port in schematic.signal_ports() if port in function or port == error]
     width, height = lef_size(Path(build_dir) / "lef" / f"{name}.lef")
     info = {"cell": name, "kind": kind, "schematic": schematic, "function": function, "ports": list(schematic.ports),
-            "inputs": [port for port in schematic.signal_ports() if port not in function],
-            "outputs": [port for port in schematic.signal_ports() if port in function],
+            "inputs": [port for port in schematic.signal_ports() if port not in outputs], "outputs": outputs,
             "width": width, "height": height, "area": round(width * height, 6)}
-    if kind == "flop":
+    if kind == "edff":
+        info["error"] = error
+    if kind in ("flop", "edff"):
         info["clock"] = recipe.get("clock")
         if info["clock"] not in info["inputs"]:
             raise CharError(f"cells/{name}.py names clock {info['clock']!r}, which is no input of {name}")
