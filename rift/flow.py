@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import cell as cells
 from . import char, rules as rule_table
-from .char import deck, flop, tables
+from .char import deck, edff, flop, tables
 from .tools import ToolError, run as run_tool
 from .views import cdl, datasheet, gds, lef, liberty, mag, verilog
 
@@ -15,7 +15,7 @@ CELLS = ROOT / "cells"
 BUILD = ROOT / "build"
 CONFIG = "signoff/rift.toml"
 LIBRARY = ["rs_dff_1", "rs_inv_1", "rs_tap_1", "rs_xor2_1"]
-TIMED = ("logic", "flop")
+TIMED = ("logic", "flop", "edff")
 CORNERS = {"tt": {"process": "tt", "vdd": 1.8, "temp": 25.0},
            "ss": {"process": "ss", "vdd": 1.6, "temp": 100.0}}
 TYPICAL = "tt"
@@ -223,10 +223,11 @@ def write_models(infos, results, build, log):
             failures.append(f"{name}: no {TYPICAL} characterisation, so no Verilog model or datasheet")
             continue
 
-        if info["kind"] == "flop":
+        if info["kind"] in ("flop", "edff"):
             text = verilog.flop_module(name, info["ports"], measured[TYPICAL], SPECIFY)
             log(f"wrote {verilog.write(text, Path(build) / 'verilog' / f'{name}.v')}")
-            text = datasheet.flop_page(name, info["schematic"], measured, QUOTED, SPECIFY)
+            page = datasheet.edff_page if info["kind"] == "edff" else datasheet.flop_page
+            text = page(name, info["schematic"], measured, QUOTED, SPECIFY)
             log(f"wrote {datasheet.write(text, Path(build) / 'doc' / 'datasheets' / f'{name}.md')}")
             continue
 
@@ -286,7 +287,7 @@ def characterise(names, corners, build, jobs, log):
 
     results = {corner.name: {} for corner in corners}
     failures = []
-    for kind, engine in (("logic", char.characterise), ("flop", flop.characterise)):
+    for kind, engine in (("logic", char.characterise), ("flop", flop.characterise), ("edff", edff.characterise)):
         if timed[kind]:
             found, failed = engine(timed[kind], corners, netlists, build, max(1, jobs), log)
             failures += failed
@@ -297,7 +298,8 @@ def characterise(names, corners, build, jobs, log):
             write_liberty(corner, results[corner.name], build, log)
         else:
             log(f"[{corner.name}] Liberty file not written, since a cell failed")
-    failures += write_models(timed["logic"] | timed["flop"], results, build, log)
+    failures += write_models({name: info for kinds in timed.values() for name, info in kinds.items()}, results, build,
+                             log)
     if failures:
         raise char.CharError("characterisation failed:\n  " + "\n  ".join(failures))
 

@@ -106,6 +106,77 @@ def page(cell, schematic, results, points, verilog_point):
     return "\n".join(lines) + "\n"
 
 
+def _clocked_ports(schematic, first, uses):
+    lines = ["", "## Ports", ""]
+    rows = []
+    for port in schematic.ports:
+        if port in SUPPLY_USE:
+            rows.append([port, "inout", SUPPLY_USE[port]])
+        else:
+            rows.append([port, "output" if port in first["outputs"] else "input", uses.get(port, "signal")])
+    return lines + _table(["Port", "Direction", "Use"], rows)
+
+
+def _clocked_arc_rows(first, results, corners, points):
+    """Delay, slew and energy of each arc from the rising clock edge."""
+    rows = []
+    for arc in first["arcs"]:
+        for row, column in points:
+            condition = f"{arc['related']} slew {figure(first['slews'][row] * 1e12)} ps, load {figure(first['loads'][column] * 1e15)} fF"
+            for kind, words in (("cell_rise", f"{arc['output']} rise delay"), ("cell_fall", f"{arc['output']} fall delay"),
+                                ("rise_transition", f"{arc['output']} rise slew"), ("fall_transition", f"{arc['output']} fall slew")):
+                rows.append([f"{words} from {arc['related']} rising", condition, "ps",
+                             *[figure(_arc(results[name], arc)[kind][row][column] * 1e12) for name in corners]])
+        row, column = points[0]
+        condition = f"{arc['related']} slew {figure(first['slews'][row] * 1e12)} ps, load {figure(first['loads'][column] * 1e15)} fF"
+        rows.append([f"{arc['output']} internal energy, rise plus fall, from {arc['related']} rising", condition, "fJ",
+                     *[figure((_arc(results[name], arc)["rise_power"][row][column]
+                               + _arc(results[name], arc)["fall_power"][row][column]) * 1e15) for name in corners]])
+    return rows
+
+
+def _constraint_rows(first, results, corners):
+    """Setup and hold of each data edge at the middle point of their tables, and the least pulse widths."""
+    clock, data = first["clock"], first["data"]
+    rows = []
+    for kind in ("setup", "hold"):
+        for edge, words in (("rise", "rising"), ("fall", "falling")):
+            table = _constraint(first, kind)[f"{edge}_constraint"]
+            row, column = verilog.constraint_point(table)
+            condition = (f"{data} slew {figure(first['constraint_slews']['data'][row] * 1e12)} ps, "
+                         f"{clock} slew {figure(first['constraint_slews']['clock'][column] * 1e12)} ps")
+            rows.append([f"{kind} of {data} {words}", condition, "ps",
+                         *[figure(_constraint(results[name], kind)[f"{edge}_constraint"][row][column] * 1e12)
+                           for name in corners]])
+    for level in ("high", "low"):
+        for column, slew in enumerate(first["constraint_slews"]["clock"]):
+            rows.append([f"least pulse width of {clock}", f"{clock} {level}, slew {figure(slew * 1e12)} ps", "ps",
+                         *[figure(results[name]["min_pulse_width"][level][column] * 1e12) for name in corners]])
+    return rows
+
+
+def _input_energy_rows(first, results, corners):
+    return [[f"{pin} internal energy, rise plus fall", "no output moves", "fJ",
+             *[figure((results[name]["pin_power"][pin]["rise"] + results[name]["pin_power"][pin]["fall"]) * 1e15)
+               for name in corners]] for pin in first["inputs"]]
+
+
+def _specified(tt, verilog_point):
+    """What the specify block of the Verilog model carries at tt."""
+    row, column = verilog_point
+    lines = [""]
+    for arc in tt["arcs"]:
+        rise, fall = arc["cell_rise"][row][column], arc["cell_fall"][row][column]
+        lines.append(f"At tt, with a {arc['related']} slew of {figure(tt['slews'][row] * 1e12)} ps and a load of "
+                     f"{figure(tt['loads'][column] * 1e15)} fF, the rise delay of {arc['output']} from the rising "
+                     f"edge of {arc['related']} is {figure(rise / fall)} times its fall delay. The specify block of "
+                     f"the Verilog model carries these two delays.")
+    setup, hold = verilog.setup_hold(tt)
+    lines.append(f"It also carries the tt setup of {figure(setup * 1e12)} ps and hold of {figure(hold * 1e12)} ps, "
+                 f"each the worse of the two {tt['data']} edges, and both least pulse widths.")
+    return lines
+
+
 def flop_page(cell, schematic, results, points, verilog_point):
     """The reference page of a characterised rising-edge flop (results of kind flop), with the arguments of page().
 
@@ -121,15 +192,7 @@ def flop_page(cell, schematic, results, points, verilog_point):
                  f"after the edge, {' and '.join(shown)}. It is {width:.2f} um wide and {height:.2f} um high, an area of "
                  f"{figure(width * height)} um2. It has no well tap of its own.")
 
-    lines += ["", "## Ports", ""]
-    rows = []
-    for port in schematic.ports:
-        if port in SUPPLY_USE:
-            rows.append([port, "inout", SUPPLY_USE[port]])
-        else:
-            use = {clock: "clock", data: "data"}.get(port, "signal")
-            rows.append([port, "output" if port in first["outputs"] else "input", use])
-    lines += _table(["Port", "Direction", "Use"], rows)
+    lines += _clocked_ports(schematic, first, {clock: "clock", data: "data"})
 
     lines += ["", "## Function", ""]
     lines.append(f"The state powers up unknown and is set by the first rising edge of {clock}.")
@@ -150,52 +213,86 @@ def flop_page(cell, schematic, results, points, verilog_point):
                  f"edge. Both are quoted for each edge of {data} at the middle point of their tables. The least pulse "
                  f"widths of {clock} run between its {share} % points.")
     lines += [""] + [f"- {_corner_text(name, results[name]['conditions'])}" for name in corners] + [""]
-    rows = []
-    for arc in first["arcs"]:
-        for row, column in points:
-            condition = f"{arc['related']} slew {figure(first['slews'][row] * 1e12)} ps, load {figure(first['loads'][column] * 1e15)} fF"
-            for kind, words in (("cell_rise", f"{arc['output']} rise delay"), ("cell_fall", f"{arc['output']} fall delay"),
-                                ("rise_transition", f"{arc['output']} rise slew"), ("fall_transition", f"{arc['output']} fall slew")):
-                rows.append([f"{words} from {arc['related']} rising", condition, "ps",
-                             *[figure(_arc(results[name], arc)[kind][row][column] * 1e12) for name in corners]])
-        row, column = points[0]
-        condition = f"{arc['related']} slew {figure(first['slews'][row] * 1e12)} ps, load {figure(first['loads'][column] * 1e15)} fF"
-        rows.append([f"{arc['output']} internal energy, rise plus fall, from {arc['related']} rising", condition, "fJ",
-                     *[figure((_arc(results[name], arc)["rise_power"][row][column]
-                               + _arc(results[name], arc)["fall_power"][row][column]) * 1e15) for name in corners]])
-    for kind in ("setup", "hold"):
-        for edge, words in (("rise", "rising"), ("fall", "falling")):
-            table = _constraint(first, kind)[f"{edge}_constraint"]
-            row, column = verilog.constraint_point(table)
-            condition = (f"{data} slew {figure(first['constraint_slews']['data'][row] * 1e12)} ps, "
-                         f"{clock} slew {figure(first['constraint_slews']['clock'][column] * 1e12)} ps")
-            rows.append([f"{kind} of {data} {words}", condition, "ps",
-                         *[figure(_constraint(results[name], kind)[f"{edge}_constraint"][row][column] * 1e12)
-                           for name in corners]])
-    for level in ("high", "low"):
-        for column, slew in enumerate(first["constraint_slews"]["clock"]):
-            rows.append([f"least pulse width of {clock}", f"{clock} {level}, slew {figure(slew * 1e12)} ps", "ps",
-                         *[figure(results[name]["min_pulse_width"][level][column] * 1e12) for name in corners]])
-    for pin in first["inputs"]:
-        rows.append([f"{pin} internal energy, rise plus fall", "no output moves", "fJ",
-                     *[figure((results[name]["pin_power"][pin]["rise"] + results[name]["pin_power"][pin]["fall"]) * 1e15)
-                       for name in corners]])
-    rows += _pin_rows(first, results, corners)
+    rows = _clocked_arc_rows(first, results, corners, points) + _constraint_rows(first, results, corners)
+    rows += _input_energy_rows(first, results, corners) + _pin_rows(first, results, corners)
     lines += _table(["Figure", "Condition", "Unit", *corners], rows)
 
     if "tt" in results:
-        tt = results["tt"]
-        row, column = verilog_point
-        setup, hold = verilog.setup_hold(tt)
-        lines.append("")
-        for arc in tt["arcs"]:
-            rise, fall = arc["cell_rise"][row][column], arc["cell_fall"][row][column]
-            lines.append(f"At tt, with a {arc['related']} slew of {figure(tt['slews'][row] * 1e12)} ps and a load of "
-                         f"{figure(tt['loads'][column] * 1e15)} fF, the rise delay of {arc['output']} from the rising "
-                         f"edge of {arc['related']} is {figure(rise / fall)} times its fall delay. The specify block of "
-                         f"the Verilog model carries these two delays.")
-        lines.append(f"It also carries the tt setup of {figure(setup * 1e12)} ps and hold of {figure(hold * 1e12)} ps, "
-                     f"each the worse of the two {data} edges, and both least pulse widths.")
+        lines += _specified(results["tt"], verilog_point)
+    return "\n".join(lines) + "\n"
+
+
+def edff_page(cell, schematic, results, points, verilog_point):
+    """The reference page of a characterised error-detecting flip-flop (results of kind edff), with the arguments
+    of page()."""
+    for name, found in results.items():
+        missing = [key for key in ("error", "delay_line", "pulse_width_by_output") if key not in found]
+        if missing:
+            raise ValueError(f"{cell} at {name} has no {', '.join(missing)}, so it is no error-detecting flop")
+    first = next(iter(results.values()))
+    corners = list(results)
+    clock, data, error = first["clock"], first["data"], first["error"]
+    [(output, _)] = first["function"].items()
+    width, height = first["width"], first["height"]
+    margin = first["pulse_width_by_output"]["margin"]
+    lines = [HEADER.format(cell=cell), f"# {cell}", ""]
+    lines.append(f"{cell} is a flip-flop that stores {data} at each rising edge of {clock}, as rs_dff_1 does, and "
+                 f"raises {error} when {data} changes too late for that edge. A shadow latch, clocked by a copy of "
+                 f"{clock} delayed by Td, takes {data} for a while after the edge, and a latch holds whether the "
+                 f"main flip-flop and the shadow latch disagree. It is {width:.2f} um wide and {height:.2f} um high, "
+                 f"an area of {figure(width * height)} um2. It has no well tap of its own.")
+
+    lines += _clocked_ports(schematic, first, {clock: "clock", data: "data", error: "error"})
+
+    lines += ["", "## Function", ""]
+    lines.append(f"The state and {error} power up unknown, and the first rising edge of {clock} with {data} on time "
+                 f"sets the state and clears {error}. The Verilog model starts {error} at 0 and clears it at every "
+                 f"rising edge, since it sees no late data. After each rising edge of {clock}, {output} and {error} "
+                 f"depend on when {data} last changed, counted from the edge. {error} is valid from the {clock} to "
+                 f"{error} delay after the edge until the same delay after the next one, so a flip-flop on the same "
+                 f"{clock} captures it at the next rising edge.")
+    lines.append("")
+    rows = [["before the setup time", f"takes {data}", "0"],
+            ["after the setup time, before the window opens", f"takes {data} late", "0 or 1"],
+            ["inside the window, up to the hold", "keeps the old value", "1"],
+            ["after the hold", "keeps the old value", "0"]]
+    lines += _table([f"{data} changes", f"{output} after the edge", f"{error} after the edge"], rows)
+    lines.append("")
+    lines.append(f"The cell has no restore input. After an error, {output} keeps the old value for one cycle, and the "
+                 f"main flip-flop samples {data} again at the next rising edge. The late value reaches {output} only "
+                 f"if the system holds {data} for one more cycle or replays it. A pipeline that moves on loses it, "
+                 f"and {error} tells the system so.")
+
+    lines += _transistors(cell, schematic)
+
+    lines += ["", "## Characteristics", ""]
+    lines.append(MEASURED)
+    lines.append("")
+    share = f"{100 * first['thresholds']['input']:g}"
+    lines.append(f"Times run between the {share} % points of the signals. Setup runs from the {data} edge to the "
+                 f"rising edge of {clock} and is where the {clock} to {output} delay grows by 10 %. Hold runs from "
+                 f"that edge to the {data} edge and is the last arrival of {data} that can still raise {error}, since "
+                 f"data for the next cycle must not arrive earlier. The {clock} to {error} rise delay is that of an "
+                 f"error well inside the window, and the fall delay that of the next rising edge with {data} on "
+                 f"time. Setup and hold are quoted for each edge of {data} at the middle point of their tables.")
+    lines.append("")
+    lines.append(f"{clock} must stay high long enough for an error that arrives just before the hold to reach the "
+                 f"{error} latch, and low long enough for the delayed clock to fall before the next rising edge, or "
+                 f"data on time would raise {error}. Each least pulse width is {margin:g} times the shortest phase "
+                 f"that keeps {error} right, and never less than the phase that {output} needs. A phase narrower "
+                 f"than the ramp of {clock} is a runt pulse that turns back before the rail. Td runs from each edge "
+                 f"of {clock} to the same edge of the delayed clock.")
+    lines += [""] + [f"- {_corner_text(name, results[name]['conditions'])}" for name in corners] + [""]
+    rows = _clocked_arc_rows(first, results, corners, points) + _constraint_rows(first, results, corners)
+    for way, words in (("rise", "rising"), ("fall", "falling")):
+        for column, slew in enumerate(first["constraint_slews"]["clock"]):
+            rows.append([f"Td, {clock} {words}", f"{clock} slew {figure(slew * 1e12)} ps", "ps",
+                         *[figure(results[name]["delay_line"][way][column] * 1e12) for name in corners]])
+    rows += _input_energy_rows(first, results, corners) + _pin_rows(first, results, corners)
+    lines += _table(["Figure", "Condition", "Unit", *corners], rows)
+
+    if "tt" in results:
+        lines += _specified(results["tt"], verilog_point)
     return "\n".join(lines) + "\n"
 
 

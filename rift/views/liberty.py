@@ -8,6 +8,8 @@ PG_PINS = {
     "VPWR": ("primary_power", "related_bias_pin : VPB;"),
 }
 NANO, PICO = 1e-9, 1e-12
+# kinds of result that hold a state, a clock pin and constraints
+SEQUENTIAL = ("flop", "edff")
 
 
 def number(value):
@@ -158,9 +160,11 @@ def _flop_input(result, pin):
 
 
 def cell(result):
-    """The cell group of one characterised cell; a flop (kind flop) adds its state, clock pin and constraints."""
+    """The cell group of one characterised cell; a flop (kind flop or edff) adds its state, clock pin and
+    constraints. The error output of an edff has timing and power but no function, since no state of the ff
+    group gives it."""
     name = result["cell"]
-    flop = result.get("kind") == "flop"
+    flop = result.get("kind") in SEQUENTIAL
     lines = [f"  cell ({name}) {{", f"    area : {number(result['area'])};"]
     lines += _pg_pins(result["ports"])
     leakage = result["leakage"]
@@ -186,10 +190,11 @@ def cell(result):
             lines += _flop_input(result, pin)
         lines.append("    }")
     for pin in result["outputs"]:
-        function = verilog.stored(result, pin) if flop else result["function"][pin]
-        lines += [f"    pin ({pin}) {{", "      direction : output;",
-                  f'      function : "{function}";',
-                  f"      max_capacitance : {number(result['loads'][-1] / PICO)};",
+        lines += [f"    pin ({pin}) {{", "      direction : output;"]
+        if pin != result.get("error"):
+            function = verilog.stored(result, pin) if flop else result["function"][pin]
+            lines.append(f'      function : "{function}";')
+        lines += [f"      max_capacitance : {number(result['loads'][-1] / PICO)};",
                   f"      max_transition : {number(result['max_transition'] / NANO)};",
                   '      power_down_function : "!VPWR + VGND";',
                   "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
@@ -223,7 +228,7 @@ def physical_cell(name, area, ports):
 
 def library(name, corner, results, physical=()):
     """The Liberty text of one corner, from characterisation results in SI units, and the cells with no
-    logic as (name, area, ports). Results of kind flop bring the constraint template into the header."""
+    logic as (name, area, ports). Results of kind flop or edff bring the constraint template into the header."""
     timed = list(results)
     if not timed:
         raise ValueError(f"library {name} has no characterised cell")
@@ -233,7 +238,7 @@ def library(name, corner, results, physical=()):
         for key in ("slews", "loads", "thresholds"):
             if result[key] != timed[0][key]:
                 raise ValueError(f"library {name}: {result['cell']} has other {key} than {timed[0]['cell']}")
-    flops = [result for result in timed if result.get("kind") == "flop"]
+    flops = [result for result in timed if result.get("kind") in SEQUENTIAL]
     constraint_slews = None
     if flops:
         for result in flops[1:]:

@@ -127,28 +127,37 @@ def setup_hold(result):
 
 
 def flop_module(name, ports, result, specify_point):
-    """The model of a rising-edge flop (a result of kind flop), with supply ports as module() has them.
+    """The model of a rising-edge flop (a result of kind flop or edff), with supply ports as module() has them.
 
     The state takes the data at each rising clock edge while the cell is powered, and is lost with the supply;
-    each output shows the state, or its inverse, only while powered. The specify block carries, in ns, the
-    clock-to-output delays at specify_point (slew row, load column) of the result's tables, the setup and hold
-    that setup_hold() gives, and the least high and low clock pulses.
+    each output shows the state, or its inverse, only while powered. The error output of an edff starts at 0 and
+    is cleared by every rising clock edge, since a model with data on time never sees an error. The specify
+    block carries, in ns, the clock-to-output delays at specify_point (slew row, load column) of the result's
+    tables, the setup and hold that setup_hold() gives, and the least high and low clock pulses.
     """
-    clock, data = result["clock"], result["data"]
+    clock, data, error = result["clock"], result["data"], result.get("error")
     inputs, outputs = result["inputs"], result["outputs"]
     lines = _declarations(name, ports, inputs, outputs, HEADER)
-    lines += ["", f"    wire powered = {_powered(ports)};", "    reg IQ;", "",
-              f"    always @(posedge {clock} or negedge powered)", f"        IQ <= powered ? {data} : 1'bx;", ""]
-    polarity = {pin: "+" if stored(result, pin) == "IQ" else "-" for pin in outputs}
+    lines += ["", f"    wire powered = {_powered(ports)};", "    reg IQ;"]
+    if error:
+        lines.append("    reg IERR = 1'b0;")
+    lines += ["", f"    always @(posedge {clock} or negedge powered)", f"        IQ <= powered ? {data} : 1'bx;"]
+    if error:
+        lines += [f"    always @(posedge {clock} or negedge powered)", "        IERR <= powered ? 1'b0 : 1'bx;"]
+    lines.append("")
+    polarity = {pin: "+" if stored(result, pin) == "IQ" else "-" for pin in outputs if pin != error}
     for pin in outputs:
-        lines.append(f"    assign {pin} = powered ? {'IQ' if polarity[pin] == '+' else '~IQ'} : 1'bx;")
+        shown = "IERR" if pin == error else "IQ" if polarity[pin] == "+" else "~IQ"
+        lines.append(f"    assign {pin} = powered ? {shown} : 1'bx;")
 
     row, column = specify_point
     lines += ["", "    specify"]
     for arc in result["arcs"]:
         rise, fall = arc["cell_rise"][row][column] * 1e9, arc["cell_fall"][row][column] * 1e9
-        lines.append(f"        (posedge {arc['related']} => ({arc['output']} {polarity[arc['output']]}: {data})) = "
-                     f"({rise:.3f}, {fall:.3f});")
+        # the error output follows no data, so its path has no polarity
+        pin = arc["output"]
+        source = f"{pin} : 1'b0" if pin == error else f"{pin} {polarity[pin]}: {data}"
+        lines.append(f"        (posedge {arc['related']} => ({source})) = ({rise:.3f}, {fall:.3f});")
     setup, hold = setup_hold(result)
     high, low = pulse_widths(result)
     lines += [f"        $setuphold(posedge {clock}, {data}, {setup * 1e9:.3f}, {hold * 1e9:.3f});",
