@@ -584,3 +584,36 @@ def test_delay_line_that_is_no_delay_fails():
     found["tables"]["lines"][0.12] = (-1e-12, 250 * PS)
     with pytest.raises(measure.MeasureError, match="Td of CLK's rise"):
         edff.assemble(INFO, TT, found)
+
+
+def test_characterise_waits_for_the_holds_and_logs_td(monkeypatch, tmp_path):
+    found, waited = parts(), []
+
+    def run(job, wait):
+        for need in edff.NEEDS.get(job.kind, ()):
+            waited.append((job.kind, need, wait(need)["simulations"]))
+        return found[job.kind]
+
+    monkeypatch.setattr(edff, "run", run)
+    lines = []
+    results, failures = edff.characterise({"rs_edff_1": INFO}, [TT], {"rs_edff_1": DRAFT}, tmp_path, 2, lines.append)
+    assert failures == []
+    assert waited == [("pulse_pins", "hold_rise", 50), ("pulse_pins", "hold_fall", 50)]
+    assert results["tt"]["rs_edff_1"]["kind"] == "edff"
+    assert (tmp_path / "char" / "tt" / "rs_edff_1" / "result.json").is_file()
+    assert lines[-1].startswith("[tt] rs_edff_1: 4 jobs, 280 transients, 180.0 CPU s (hold_rise 25.0, ")
+    assert lines[-1].endswith("; Td 540/560/570 ps rising and 250/252/253 ps falling at CLK slews 10/120/430 ps")
+
+
+def test_characterise_reports_a_failed_job(monkeypatch, tmp_path):
+    def run(job, wait):
+        if job.kind == "hold_fall":
+            raise flop.SearchError("no boundary found to 1 ps within 40 simulations")
+        return wait("hold_fall") if job.kind == "pulse_pins" else parts()[job.kind]
+
+    monkeypatch.setattr(edff, "run", run)
+    lines = []
+    results, failures = edff.characterise({"rs_edff_1": INFO}, [TT], {"rs_edff_1": DRAFT}, tmp_path, 2, lines.append)
+    assert results == {"tt": {}}
+    assert failures == ["rs_edff_1 at tt: no boundary found to 1 ps within 40 simulations"]
+    assert lines[-1] == "[tt] rs_edff_1: failed"

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from rift import netlist, rules
+from rift import flow, netlist, rules
 from rift.char import tables
 from rift.views import datasheet, liberty, verilog
 
@@ -346,3 +346,22 @@ def test_page_of_a_plain_flop_fails(tmp_path):
     with pytest.raises(ValueError, match="no error, delay_line, pulse_width_by_output"):
         datasheet.edff_page("rs_edff_1", schematic(tmp_path), {"tt": tables.load(CASES / "char_dff_result_tt.json")},
                             QUOTED, SPECIFY)
+
+
+# the flow
+
+def test_flow_characterises_kind_edff_but_leaves_it_out_of_the_library():
+    assert "edff" in flow.TIMED
+    assert "rs_edff_1" not in flow.LIBRARY
+
+
+def test_flow_writes_the_model_and_page_of_an_edff(tmp_path):
+    results = {corner: {"rs_edff_1": result(corner)} for corner in ("tt", "ss")}
+    info = {"kind": "edff", "ports": results["tt"]["rs_edff_1"]["ports"], "schematic": schematic(tmp_path)}
+    lines = []
+    assert flow.write_models({"rs_edff_1": info}, results, tmp_path / "build", lines.append) == []
+    model = (tmp_path / "build" / "verilog" / "rs_edff_1.v").read_text()
+    assert "(posedge CLK => (ERR : 1'b0))" in model
+    text = (tmp_path / "build" / "doc" / "datasheets" / "rs_edff_1.md").read_text()
+    assert "| ERR | output | error |" in text and "| Td, CLK rising |" in text
+    assert len(lines) == 2
