@@ -1,0 +1,227 @@
+import importlib.util
+import json
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+_spec = importlib.util.spec_from_file_location("edff_runs", ROOT / "benches" / "edff_runs.py")
+runs = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(runs)
+
+NETLIST = CASES / "char_edff_draft.spice"
+RESULT = CASES / "char_edff_result_tt.json"
+TT = runs.CORNERS["tt"]
+PS = 1e-12
+FS = 1e-15
+
+# what ngspice -b prints for three measures, and for one that found no crossing
+PRINTED = """
+  Measurements for Transient Analysis
+
+en_rise             =   1.75647e-09
+err_rise            =  1.806180e+00 at=  3.343522e-09
+delay               =  7.196466e-10 targ=  1.819647e-09 trig=  1.100000e-09
+"""
+FAILED = """
+Error: measure  eq_rise  when(WHEN) : out of interval
+ .meas tran eq_rise when v(xrise.eq)=0.9 rise=  last                        from=1n to=3n failed!
+"""
+
+
+@pytest.fixture(scope="module")
+def result():
+    return runs.load_result(RESULT, TT)
+
+
+# measures
+
+def test_measures_are_read_past_what_follows_them():
+    found = runs.read_measures(PRINTED, ["en_rise", "err_rise", "delay"])
+    assert found == {"en_rise": 1.75647e-09, "err_rise": 1.80618, "delay": 7.196466e-10}
+
+
+def test_a_failed_measure_fails_even_when_not_asked_for():
+    for names in (["en_rise", "eq_rise"], ["en_rise"]):
+        with pytest.raises(runs.RunError, match="measure eq_rise failed"):
+            runs.read_measures(PRINTED + FAILED, names)
+
+
+def test_an_optional_measure_that_failed_is_none():
+    found = runs.read_measures(PRINTED + FAILED, ["en_rise", "eq_rise"], optional=["eq_rise"])
+    assert found == {"en_rise": 1.75647e-09, "eq_rise": None}
+    with pytest.raises(runs.RunError, match="measure eq_rise failed"):
+        runs.required(found, "eq_rise")
+
+
+def test_a_missing_measure_fails():
+    with pytest.raises(runs.RunError, match="no value for sb_rise"):
+        runs.read_measures(PRINTED, ["en_rise", "sb_rise"])
+    with pytest.raises(runs.RunError, match="no value for en_rise"):
+        runs.read_measures("", ["en_rise"])
+
+
+@pytest.mark.parametrize("value", ["1.2.3e-9", "nan", "inf", "failed", "", "1e-9V"])
+def test_a_garbled_value_fails(value):
+    with pytest.raises(runs.RunError, match="en_rise"):
+        runs.read_measures(f"en_rise = {value}\n", ["en_rise"])
+
+
+def test_a_measure_printed_twice_fails():
+    with pytest.raises(runs.RunError, match="printed 2 times"):
+        runs.read_measures(PRINTED + "en_rise = 1e-9\n", ["en_rise"])
+
+
+def test_an_ngspice_error_fails():
+    text = PRINTED + "Error: could not find a valid modelname\n"
+    with pytest.raises(runs.RunError, match="valid modelname"):
+        runs.read_measures(text, ["en_rise"])
+
+
+# judgement
+
+def test_the_later_settle_is_taken_in_either_order():
+    assert runs.later(300 * PS, 400 * PS) == 400 * PS
+    assert runs.later(400 * PS, 300 * PS) == 400 * PS
+    assert runs.margin(800 * PS, 350 * PS, 420 * PS) == pytest.approx(380 * PS)
+    assert runs.margin(800 * PS, 420 * PS, 350 * PS) == pytest.approx(380 * PS)
+
+
+def test_a_margin_just_past_zero_fails():
+    assert runs.positive(runs.margin(500 * PS, 300 * PS, 500 * PS - FS))
+    assert not runs.positive(runs.margin(500 * PS, 300 * PS, 500 * PS))
+    assert not runs.positive(runs.margin(500 * PS, 500 * PS + FS, 300 * PS))
+
+
+def test_the_least_margin_is_taken_in_either_order():
+    assert runs.least({"rise": 391 * PS, "fall": 12 * PS}) == ("fall", 12 * PS)
+    assert runs.least({"rise": 12 * PS, "fall": 391 * PS}) == ("rise", 12 * PS)
+    with pytest.raises(runs.RunError):
+        runs.least({})
+
+
+def test_levels_just_past_each_limit():
+    vdd = TT.vdd
+    assert runs.high(0.9 * vdd, vdd) and not runs.high(0.9 * vdd - 1e-6, vdd)
+    assert runs.low(0.1 * vdd, vdd) and not runs.low(0.1 * vdd + 1e-6, vdd)
+
+
+@pytest.mark.parametrize("table, inside, outside", [(100 * PS, 5 * PS, 5.1 * PS), (20 * PS, 2 * PS, 2.1 * PS)])
+def test_agreement_within_five_percent_or_two_ps(table, inside, outside):
+    for sign in (1, -1):
+        assert runs.agrees(table + sign * inside, table)
+        assert not runs.agrees(table + sign * outside, table)
+
+
+def test_d_ahead_of_or_after_the_edge_reads_plainly():
+    assert runs.placed(89 * PS) == "89 ps before the edge"
+    assert runs.placed(-19 * PS) == "19 ps after the edge"
+
+
+# result
+
+def holds(values):
+    table = [[value, 0.0, 0.0] for value in values]
+    return {"constraints": [{"type": "hold_rising", "rise_constraint": table, "fall_constraint": table}]}
+
+
+def test_the_latest_hold_is_taken_in_either_order():
+    assert runs.latest_hold(holds([400 * PS, 500 * PS, 450 * PS]), "rise", 0) == (1, 500 * PS)
+    assert runs.latest_hold(holds([500 * PS, 400 * PS, 450 * PS]), "rise", 0) == (0, 500 * PS)
+
+
+def test_the_draft_result_reads(result):
+    assert runs.column(result, 0.43) == 2
+    assert runs.constraint(result, "setup", "fall", 2, 2) == pytest.approx(84.07 * PS, abs=0.01 * PS)
+    with pytest.raises(runs.RunError, match="no clock constraint slew of 1.5 ns"):
+        runs.column(result, 1.5)
+
+
+def test_a_result_of_another_corner_fails(tmp_path):
+    with pytest.raises(runs.RunError, match="corner 'tt', not ss"):
+        runs.load_result(RESULT, runs.CORNERS["ss"])
+    other = json.loads(RESULT.read_text())
+    other["conditions"]["vdd"] = 1.6
+    path = tmp_path / "result.json"
+    path.write_text(json.dumps(other))
+    with pytest.raises(runs.RunError, match="1.6 V"):
+        runs.load_result(path, TT)
+
+
+def test_a_missing_or_garbled_result_fails(tmp_path):
+    with pytest.raises(runs.RunError, match="cannot read"):
+        runs.load_result(tmp_path / "none.json", TT)
+    (tmp_path / "garbled.json").write_text('{"cell": "rs_edff_1", ')
+    with pytest.raises(runs.RunError, match="not a characterisation result"):
+        runs.load_result(tmp_path / "garbled.json", TT)
+    with pytest.raises(runs.RunError, match="1 hold_rising groups|no hold"):
+        runs.latest_hold({"constraints": [{"type": "hold_rising", "rise_constraint": [[1e-10]]}]}, "rise", 0)
+
+
+@pytest.mark.parametrize("value", [None, "5e-10", True, float("nan")])
+def test_an_entry_that_is_no_number_fails(value):
+    with pytest.raises(runs.RunError, match="not a number"):
+        runs.entry({"delay_line": {"rise": [value]}}, ("delay_line", "rise", 0), "Td")
+
+
+def test_a_netlist_without_err_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(NETLIST.read_text().replace(" Q ERR\n", " Q\n", 1))
+    with pytest.raises(runs.RunError, match="no port ERR"):
+        runs.ports(path, runs.CELL)
+    with pytest.raises(runs.RunError, match="not found"):
+        runs.ports(tmp_path / "none.spice", runs.CELL)
+
+
+# decks
+
+def test_a_part_on_a_shared_clock_adds_no_source():
+    order = runs.ports(CASES / "char_dff_extracted.spice", runs.FLOP)
+    part = runs.Part("flop", runs.FLOP, loads={"Q": 1e-15}, nets={"CLK": "clk_cell", "D": "err_cell"})
+    lines, conditions = runs.part_lines(part, order, TT.vdd)
+    assert lines[0] == "xflop clk_cell err_cell vgnd vnb vpb vpwr q_flop rs_dff_1"
+    assert not any(line.startswith("v") for line in lines)
+    assert conditions == ["v(xflop.s)=1.8"]
+
+
+def test_the_error_latch_starts_low():
+    source = runs.flop.Source(0, [(1e-9, 1e-10)])
+    _, conditions = runs.part_lines(runs.Part("rise", runs.CELL, source, source), runs.ports(NETLIST, runs.CELL), 1.8)
+    assert conditions == ["v(xrise.s)=1.8", "v(xrise.l)=1.8"]
+
+
+# command line
+
+def test_a_missing_netlist_fails_the_run(capsys, tmp_path):
+    status = runs.main([str(tmp_path / "none.spice"), str(RESULT), "--corner", "tt", "--run", "setup_margin",
+                        "--folder", str(tmp_path)])
+    assert status == 1
+    assert capsys.readouterr().out.startswith("R4 tt: netlist ")
+
+
+def test_a_garbled_result_exits_non_zero(tmp_path):
+    (tmp_path / "result.json").write_text("[]")
+    assert runs.main([str(NETLIST), str(tmp_path / "result.json"), "--corner", "tt"]) == 1
+
+
+# ngspice
+
+def test_setup_margin_and_high_pulse_on_the_draft_at_tt(result, tmp_path):
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        margin = pool.submit(runs.setup_margin, NETLIST, result, TT, tmp_path / "margin")
+        pulse = pool.submit(runs.high_pulse, NETLIST, result, TT, tmp_path / "pulse")
+        margin, pulse = margin.result(), pulse.result()
+
+    # With a 1.5 ns clock edge the draft's master misses D falling 89 ps ahead, the setup of the 0.43 ns clock
+    # column, and the shadow latch raises ERR. D rising is taken, with EN opening long after the comparator.
+    assert margin.values["missed"] == ["fall"]
+    assert margin.values["margin"]["rise"] > 300 * PS
+    assert not margin.passed
+
+    assert pulse.passed
+    for way in runs.WAYS:
+        assert runs.high(pulse.values[f"after_{way}"], TT.vdd) and runs.high(pulse.values[f"next_{way}"], TT.vdd)
+        assert runs.low(pulse.values[f"lost_{way}"], TT.vdd)
