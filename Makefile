@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup build study views unit signoff suite test clean
+.PHONY: all setup build study views unit signoff suite edff test clean
 
 all: build study views
 
@@ -35,7 +35,12 @@ signoff:
 suite: setup
 	$(TIMED) suite -- $(RIFT) suite
 
-test: unit build study signoff suite
+# the runs of rs_edff_1 that signoff does not make, on the cell just extracted and characterised
+edff: setup
+	$(TIMED) edff-tt -- $(VENV)/bin/python benches/edff_runs.py build/extracted/rs_edff_1.spice build/char/tt/rs_edff_1/result.json --corner tt
+	$(TIMED) edff-ss -- $(VENV)/bin/python benches/edff_runs.py build/extracted/rs_edff_1.spice build/char/ss/rs_edff_1/result.json --corner ss
+
+test: unit build edff study signoff suite
 
 clean:
 	rm -rf build

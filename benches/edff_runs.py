@@ -32,9 +32,9 @@ START = plan.EDGE_START
 STEP = 5e-12
 TAIL = 4 * STEP
 
-# the slowest clock of the Liberty grid and the largest load, the middle and slowest constraint slews, and the
-# table point whose CLK to ERR is simulated again
-SLOWEST = plan.SLEWS[-1]
+# the largest load, the middle and slowest constraint slews, and the table point whose CLK to ERR is simulated
+# again. R4 takes the slowest clock slew at which the Liberty gives a setup, because its constraint tables end
+# there and a clock slower still would be judged against an extrapolated setup.
 LARGEST = plan.LOADS[-1]
 MIDDLE = 1
 LAST = len(flop.CONSTRAINT_SLEWS) - 1
@@ -326,11 +326,11 @@ def share(value, vdd):
 
 def setup_margin(netlist, result, corner, folder):
     """D changes EARLY before the Liberty setup of the slowest constraint slews, to the value that Q does not
-    hold, with CLK at the slowest slew of the grid and the largest load on Q. EN must open after the slave's
+    hold, with CLK at that slowest constraint slew and the largest load on Q. EN must open after the slave's
     inner node and the comparator have settled, for D rising and falling."""
     vdd, half = corner.vdd, corner.vdd / 2
     order = ports(netlist, CELL)
-    clock_ramp = plan.ramp(SLOWEST * 1e-9)
+    clock_ramp = plan.ramp(flop.CONSTRAINT_SLEWS[LAST] * 1e-9)
     data_ramp = plan.ramp(flop.CONSTRAINT_SLEWS[LAST] * 1e-9)
     index = column(result, flop.CONSTRAINT_SLEWS[LAST])
     row = column(result, flop.CONSTRAINT_SLEWS[LAST], "data")
@@ -411,8 +411,9 @@ def capture(netlist, flop_netlist, result, corner, folder):
 
 def high_pulse(netlist, result, corner, folder):
     """An error arrives at the closing edge, edff.offset() before the latest hold of each D edge, with CLK high
-    for the Liberty minimum high width at the middle constraint slew. ERR must be latched after CLK falls and
-    still at the next edge. With CLK high edff.SHORT of that width ERR must stay low."""
+    for the Liberty minimum high width at the middle constraint slew. ERR must be high at the next edge, where a
+    flip-flop takes it; its level just after CLK falls is printed too. With CLK high edff.SHORT of that width ERR
+    must stay low."""
     vdd = corner.vdd
     order = ports(netlist, CELL)
     clock_ramp = plan.ramp(flop.CONSTRAINT_SLEWS[MIDDLE] * 1e-9)
@@ -447,7 +448,9 @@ def high_pulse(netlist, result, corner, folder):
     figures, passed = [f"width {ps(width)}"], True
     for way in WAYS:
         after, following, lost = found[f"after_{way}"], found[f"next_{way}"], found[f"lost_{way}"]
-        passed = passed and high(after, vdd) and high(following, vdd) and low(lost, vdd)
+        # ERR rises CLK to ERR after the edge, which can be after CLK has fallen, so the error counts as
+        # latched where the next edge finds it high
+        passed = passed and high(following, vdd) and low(lost, vdd)
         figures.append(f"D {way} {ps(arrivals[way])} after the edge, ERR {share(after, vdd)} after CLK falls and "
                        f"{share(following, vdd)} at the next edge, ERR peak {share(lost, vdd)} with CLK high "
                        f"{ps(edff.SHORT * width)}")

@@ -8,10 +8,12 @@ is not built yet, the row names the later work that covers it, and the case stan
 signoff/pending until then.
 
 The library currently holds the template, the generator (netlist, placement with
-folding, device primitives, channel and maze router, views), rs_dff_1, rs_inv_1,
-rs_tap_1 and rs_xor2_1 (dpl10, the study's winner at the library sizing) through
-signoff, rs_dff_1, rs_inv_1 and rs_xor2_1 characterised at tt and ss, the XOR study,
-and a router suite of eleven test cells.
+folding, device primitives, channel and maze router, routing by segments joined by
+met1 trunks, views), rs_dff_1, rs_edff_1, rs_inv_1, rs_tap_1 and rs_xor2_1 (dpl10, the
+study's winner at the library sizing) through signoff, rs_dff_1, rs_edff_1, rs_inv_1
+and rs_xor2_1 characterised at tt and ss, the XOR study, and a router suite of eleven
+test cells. rs_edff_1 fails the latch-up tap distance of signoff's drc, because it is
+wider than twice the tap distance, and the edff_window bench is not written yet.
 
 First review
 ------------
@@ -70,9 +72,11 @@ First review
      - The comparator reads the slave's inner node M. Td must exceed clock-to-M at
        the setup edge (with its push-out, at the slowest clock slew) plus the
        comparator delay and a margin, at every corner.
-     - Not built yet. The edff_window cases with D different from the stored value,
-       at both clock slews and the largest Q load, at tt and ss, come with
-       rs_edff_1.
+     - The R4 run of benches/edff_runs.py (``make edff``) at tt and ss: D changes
+       5 ps before the Liberty setup, to the value Q does not hold, with CLK at the
+       slowest constraint slew (0.43 ns) and 60 fF on Q. EN opened 346 ps (tt) and
+       578 ps (ss) after SB and the comparator had settled, in the runs of
+       the local build and ``make edff`` that the README's Run times section names. The edff_window cases at both clock slews come with the next issue.
    * - R5
      - high
      - The planted fault that moves the shadow latch onto the main clock phase, with
@@ -82,8 +86,10 @@ First review
      - ERR is enabled by CLK and CLKD together. Each fault has a build that
        regenerates rs_edff_1. The high phase of CLK must exceed Td plus the ERR
        delay, which Liberty states as the minimum pulse width.
-     - Not built yet. The [[fault]] shadow_on_main_clock, which must fail the window
-       width row, comes with rs_edff_1.
+     - ERR is enabled by D1 and CLKD in rs_edff_1, where D1 follows CLK two gate
+       delays later. The [[fault]] shadow_on_main_clock, which must fail the window
+       width row, comes with the edff_window bench. The fault err_contact_cut has a
+       build that regenerates and extracts rs_edff_1 alone.
    * - R6
      - high
      - An nfet_01v8 of 0.36 um. ngspice stops with "could not find a valid
@@ -132,16 +138,19 @@ First review
      - A long-channel inverter for the delay line. With L above 0.21 um a gate no
        longer fits one 0.48 um site.
      - The delay line has a recipe that spans several sites.
-     - Not built yet. DRC of rs_edff_1 comes with the cell.
+     - The delay line of rs_edff_1 is five stages over ten sites, two of them with
+       two devices in series, all at L = 0.15 um. Its DRC is clean but for the
+       latch-up tap distance, which fails on the cell's width (signoff/pending).
 
 Second review
 -------------
 
 The second review worked from the plan and the specification alone and simulated
-nothing. Every case concerns rs_edff_1, which is not built yet, so none has been
-simulated here either. Each holds for the plan as written. The rule that answers it
-goes into the description of rs_edff_1, and the case is carried on the pending list
-until rs_edff_1 and the edff_window bench exist.
+nothing. Every case concerns rs_edff_1. Cases S1 to S4 came from a second reading of
+the plan, and T1 to T3 from one reviewer's reading of the revised cell; the T numbers
+of this table are the review's own, apart from those of the mutation table below.
+The runs named here are those of rs_edff_1 as drawn, and the bench cases stay on the
+pending list until edff_window exists.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +172,10 @@ until rs_edff_1 and the edff_window bench exist.
        in a latch that is open only while CLK and CLKD are both high, and ERR is
        driven from it. edff_window gains a case that captures ERR in rs_dff_1 at the
        next rising edge and expects 1.
-     - Pending row ``plan:edff:err_capture`` until rs_edff_1 and edff_window exist.
+     - rs_edff_1 has the ERR latch, enabled by D1 and CLKD. The capture run of
+       benches/edff_runs.py at tt and ss raised ERR with D inside the window, and an
+       rs_dff_1 on the same CLK took it as 1 at the next edge (the local build and ``make edff`` that the README's Run times section names). The
+       edff_window case stays on the pending row ``plan:edff:err_capture``.
    * - S2
      - high
      - A CLK low phase shorter than Td. CLKD is then still high from the previous
@@ -174,8 +186,10 @@ until rs_edff_1 and the edff_window bench exist.
      - The low phase of CLK must exceed the falling delay of CLKD plus the turn-off
        of the ERR enable and a margin. Liberty states it as the minimum low pulse
        width of CLK, and edff_window runs changing data on time at that width.
-     - Pending row ``plan:edff:clk_low_pulse`` until rs_edff_1 and edff_window
-       exist.
+     - The characteriser states the low width as the longer of 1.1 times the
+       shortest low phase that keeps ERR low with data on time and 1.1 times the
+       fall of CLKD. The low pulse run keeps ERR low at that width at tt and ss
+       (the local build and ``make edff`` that the README's Run times section names). The edff_window case stays on ``plan:edff:clk_low_pulse``.
    * - S3
      - medium
      - The 10 % push-out points are not where ERR starts and stops. Data a little
@@ -187,8 +201,10 @@ until rs_edff_1 and the edff_window bench exist.
        itself at each edge. The hold of D is the last arrival that can disturb ERR.
        The edge cases of edff_window are placed from these points, and Td is sized
        for clock-to-M at the opening edge so defined.
-     - Pending row ``plan:edff:window_edges`` until rs_edff_1 and edff_window
-       exist.
+     - The hold of D in Liberty is the last arrival after the edge that can still
+       raise ERR, found by bisection to 1 ps on the 3 by 3 grid (unit tests of the
+       search in tests/test_char_edff.py). t_open, t_close and the edge cases come
+       with edff_window, on ``plan:edff:window_edges``.
    * - S4
      - medium
      - A late value is lost in a pipeline. The plan says that the next rising edge
@@ -198,7 +214,41 @@ until rs_edff_1 and the edff_window bench exist.
      - The plan and the datasheet state that a late value is lost unless the system
        holds or replays D, and that ERR marks the cycle to replay. edff_window gains
        a next-cycle case in which D differs from the late value.
-     - Pending row ``plan:edff:late_value`` until rs_edff_1 and edff_window exist.
+     - The datasheet of rs_edff_1 states that the late value is lost unless D is
+       held for one more cycle or replayed. The next-cycle cases come with
+       edff_window, on ``plan:edff:late_value``.
+   * - T1
+     - high
+     - At ss with Td 650 ps and a minimum high width of Td plus the latch setup
+       (720 ps), an error at 570 ps reaches the ERR latch about 130 ps after EN
+       closes, so ERR stays 0 with Q wrong. signoff's arcs check then finds Q
+       undisturbed 30 % short of the width and calls the limit too generous.
+     - The high width covers the closing edge plus the shadow's D to S delay, the
+       comparator and the ERR latch's setup: it is 1.1 times the shortest high
+       phase after which an error arriving just inside the hold is latched whole
+       (ERR within 10 % of VDD), and the characteriser fails where 70 % of it still
+       disturbs ERR.
+     - The high pulse run of benches/edff_runs.py at ss latched the error at the
+       Liberty width and lost it 30 % shorter (the local build and ``make edff`` that the README's Run times section names). signoff does not simulate
+       the constraints of rs_edff_1, because it reads no Liberty function for a
+       cell with an output that has none.
+   * - T2
+     - high
+     - No function sequence raises ERR, so signoff leaves the CLK to ERR arc
+       unreached. An arc measured from CLKD (120 ps instead of 570 ps) would pass.
+     - The characteriser measures CLK to ERR from the 50 % point of CLK, on an
+       in-window error and its clearing in the next cycle.
+     - The CLK to ERR run of benches/edff_runs.py compares the table at one point
+       with a plain transient read by .meas, within 5 % or 2 ps, at tt and ss
+       (the local build and ``make edff`` that the README's Run times section names), and tests/test_char_edff_ngspice.py does so on the draft netlist.
+   * - T3
+     - medium
+     - Under shadow_on_main_clock there is no ERR = 1 point, so bisection has no
+       bracket. A bench that exits non-zero is a crash, and a crash is no catch.
+     - A scan in 5 ps steps before the bisection, and a window width of 0 with exit
+       0 where no ERR is captured.
+     - Not built. The search and its unit tests come with edff_window (next issue),
+       on ``plan:bench:edff_window``.
 
 Router capacity
 ---------------

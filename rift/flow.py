@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 BUILD = ROOT / "build"
 CONFIG = "signoff/rift.toml"
-LIBRARY = ["rs_dff_1", "rs_inv_1", "rs_tap_1", "rs_xor2_1"]
+LIBRARY = ["rs_dff_1", "rs_edff_1", "rs_inv_1", "rs_tap_1", "rs_xor2_1"]
 TIMED = ("logic", "flop", "edff")
 CORNERS = {"tt": {"process": "tt", "vdd": 1.8, "temp": 25.0},
            "ss": {"process": "ss", "vdd": 1.6, "temp": 100.0}}

@@ -1046,6 +1046,11 @@ def _heights(grid, side):
 
 
 def report(router):
+    if isinstance(router, Segments):
+        lines = [f"  trunk {trunk.net} on track {trunk.row}, x = {half_x(router.routers[0].grid.rules, trunk.first):.2f}"
+                 f"-{half_x(router.routers[0].grid.rules, trunk.last):.2f}" for trunk in router.trunks]
+        parts = [f"segment {index}\n{report(each)}" for index, each in enumerate(router.routers)]
+        return "\n".join(lines + parts)
     grid = router.grid
     routed = sum(1 for net in router.nets if net in router.routes and not router.missed(net))
     lines = [f"cell {grid.layout.name}: {grid.columns // 2} sites, channel rows {list(grid.channel_rows)}, "
@@ -1198,15 +1203,17 @@ def route_segments(layout, terminals, rules, signal_ports, windows, rows, iterat
             if columns is not None and not (low <= min(columns) and max(columns) <= high):
                 resource.blocked = True
         for trunk in trunks:
-            # the trunk is drawn across the shared edge columns already, and a node there would sit beside
-            # the neighbour's drawn metal with no bridge it could take
-            start = low + 1 if trunk.first <= low else trunk.first
-            end = high - 1 if trunk.last >= high else trunk.last
+            # the segment to the left has drawn the trunk's node on the shared edge column; a node of this
+            # segment's own there would sit beside that metal with no bridge it could take, so the trunk starts
+            # one column in and the edge between joins the two
+            start = low + 1 if index and trunk.first <= low else trunk.first
+            end = min(trunk.last, high)
             if start > end or trunk.net not in {t.net for t in inside}:
                 continue
             # the edges go with the nodes, so the trunk joins a route as one piece of metal
             nodes = tuple(("met1", column, trunk.row) for column in range(start, end + 1))
-            edges = tuple(("met1h", column, trunk.row) for column in range(start, end))
+            joined = start - 1 if start == low + 1 and index else start
+            edges = tuple(("met1h", column, trunk.row) for column in range(joined, end))
             grid.terminals[trunk.net].append(("trunk", "", start, nodes + edges))
         own = [net for net in signal_ports if net not in pins and any(t.net == net for t in inside)]
         for net in own:

@@ -18,7 +18,7 @@ TT = deck.Corner("tt", "tt", 1.8, 25.0)
 INFO = {"cell": "rs_edff_1", "kind": "edff", "inputs": ["CLK", "D"], "outputs": ["Q", "ERR"], "function": {"Q": "D"},
         "clock": "CLK", "error": "ERR", "ports": ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "ERR"],
         "width": 14.72, "height": 3.33, "area": 49.0176}
-DRAFT = Path(__file__).parent / "cases" / "edff_schematic_draft.spice"
+DRAFT = Path(__file__).parent / "cases" / "char_edff_draft.spice"
 
 
 def recorded(fails):
@@ -220,10 +220,13 @@ class Cell:
         column = edff.CONSTRAINT_SLEWS.index(slew)
         return self.closing[column] * PS + 40 * PS, 250 * PS
 
-    def error_pulse(self, session, before, clock_ramp, data_ramp, arrival, high):
+    def error_pulse(self, session, before, clock_ramp, data_ramp, arrival, high, after=0.0):
         self.calls += 1
         error = arrival < self.hold(before, clock_ramp, data_ramp) and high > arrival - self.path * PS
         return error, True
+
+    def error_latched(self, session, before, clock_ramp, data_ramp, arrival, high, after=0.0):
+        return self.error_pulse(session, before, clock_ramp, data_ramp, arrival, high)[0]
 
     def on_time(self, session, before, clock_ramp, data_ramp, arrival, high, width, settle):
         self.calls += 1
@@ -240,7 +243,7 @@ class Cell:
 
 def stand_in_cell(monkeypatch, **options):
     found = Cell(**options)
-    for name in ("delay_line", "error_pulse", "on_time"):
+    for name in ("delay_line", "error_pulse", "error_latched", "on_time"):
         monkeypatch.setattr(edff, name, getattr(found, name))
     for name in ("pulse_delay", "pulse_width"):
         monkeypatch.setattr(flop, name, getattr(found, name))
@@ -295,7 +298,9 @@ def test_error_widths_from_the_latest_hold_with_the_margin(cell):
     # Q needs more than the margin over ERR's only at the low phase of the fastest clock, where Q rising is searched
     assert found["output"] == {"high": [None] * 3, "low": [close(180 * PS, rel=1e-12), None, None]}
     assert cell.searched == [(False, 1, edff.CONSTRAINT_SLEWS[0])]
-    assert found["widths"]["low"][0] == close(180 * PS, rel=1e-12)
+    # the fall of CLKD (250 ps) with the margin outlasts Q's low phase at the fastest clock
+    assert found["widths"]["low"][0] == close(edff.MARGIN * 250 * PS, rel=1e-12)
+    assert found["widths"]["low"][1] == close(edff.MARGIN * 250 * PS, rel=1e-12)
     assert found["widths"]["low"][2] == close(edff.MARGIN * found["error"]["low"][2], rel=1e-12)
 
 

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from figures import close
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -86,8 +88,8 @@ def test_an_ngspice_error_fails():
 def test_the_later_settle_is_taken_in_either_order():
     assert runs.later(300 * PS, 400 * PS) == 400 * PS
     assert runs.later(400 * PS, 300 * PS) == 400 * PS
-    assert runs.margin(800 * PS, 350 * PS, 420 * PS) == pytest.approx(380 * PS)
-    assert runs.margin(800 * PS, 420 * PS, 350 * PS) == pytest.approx(380 * PS)
+    assert runs.margin(800 * PS, 350 * PS, 420 * PS) == close(380 * PS, rel=1e-9)
+    assert runs.margin(800 * PS, 420 * PS, 350 * PS) == close(380 * PS, rel=1e-9)
 
 
 def test_a_margin_just_past_zero_fails():
@@ -135,7 +137,7 @@ def test_the_latest_hold_is_taken_in_either_order():
 
 def test_the_draft_result_reads(result):
     assert runs.column(result, 0.43) == 2
-    assert runs.constraint(result, "setup", "fall", 2, 2) == pytest.approx(84.07 * PS, abs=0.01 * PS)
+    assert runs.constraint(result, "setup", "fall", 2, 2) == close(84.07 * PS, abs=0.01 * PS)
     with pytest.raises(runs.RunError, match="no clock constraint slew of 1.5 ns"):
         runs.column(result, 1.5)
 
@@ -215,11 +217,11 @@ def test_setup_margin_and_high_pulse_on_the_draft_at_tt(result, tmp_path):
         pulse = pool.submit(runs.high_pulse, NETLIST, result, TT, tmp_path / "pulse")
         margin, pulse = margin.result(), pulse.result()
 
-    # With a 1.5 ns clock edge the draft's master misses D falling 89 ps ahead, the setup of the 0.43 ns clock
-    # column, and the shadow latch raises ERR. D rising is taken, with EN opening long after the comparator.
-    assert margin.values["missed"] == ["fall"]
-    assert margin.values["margin"]["rise"] > 300 * PS
-    assert not margin.passed
+    # at the 0.43 ns clock of the setup's column the draft takes both D edges, and EN opens long after the
+    # comparator has settled
+    assert margin.values["missed"] == []
+    assert min(margin.values["margin"].values()) > 100 * PS
+    assert margin.passed
 
     assert pulse.passed
     for way in runs.WAYS:

@@ -1,3 +1,4 @@
+import itertools
 import shutil
 
 import pytest
@@ -84,3 +85,47 @@ def test_edge_column_goes_with_the_left_window():
     with pytest.raises(ValueError, match="column 18 lies in no segment"):
         router.segment_of(18, windows, "x")
 
+
+
+def test_report_lists_trunks_and_each_segment(buffer):
+    text = router.report(buffer.info["router"])
+    assert "trunk MID on track 2" in text
+    assert text.count("miss list: none") == 2
+
+
+def pieces(layout, net):
+    """Groups of the net's drawn shapes that touch, mcon joining li1 to met1 and licon joining li1 to poly."""
+    joins = {("li1", "li1"), ("met1", "met1"), ("poly", "poly"), ("mcon", "li1"), ("mcon", "met1"),
+             ("licon", "li1"), ("licon", "poly")}
+    shapes = [(layer, rect) for layer in ("li1", "met1", "poly", "mcon", "licon")
+              for rect, owner in layout.shapes.get(layer, []) if owner == net]
+    group = list(range(len(shapes)))
+
+    def find(index):
+        while group[index] != index:
+            group[index] = group[group[index]]
+            index = group[index]
+        return index
+
+    for (i, (la, a)), (j, (lb, b)) in itertools.combinations(enumerate(shapes), 2):
+        if ((la, lb) in joins or (lb, la) in joins) and a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1:
+            group[find(i)] = find(j)
+    return len({find(index) for index in range(len(shapes))})
+
+
+def test_trunk_joins_both_segments_into_one_piece(buffer):
+    assert pieces(buffer, "MID") == 1
+
+
+def test_trunk_from_a_terminal_on_the_segment_edge_joins(rules, cases, tmp_path):
+    # the drain of XN1 lies on the contact column that the two segments share
+    folder = copy_cell(cases, tmp_path, 'rows = {"n": "XN1 | . . XN2", "p": "XP1 | . . XP2"}\n'
+                                        'trunks = {"MID": 2}\nfunction = {"X": "A"}\n')
+    schematic = (folder / "gen_buf2.spice").read_text()
+    schematic = schematic.replace("XN1 MID A VGND", "XN1 VGND A MID").replace("XP1 MID A VPWR", "XP1 VPWR A MID")
+    (folder / "gen_buf2.spice").write_text(schematic)
+    layout = cell.generate("gen_buf2", rules, folder)
+    trunk, = layout.info["router"].trunks
+    assert trunk.first == 3
+    assert layout.info["router"].misses == []
+    assert pieces(layout, "MID") == 1

@@ -350,9 +350,9 @@ def test_page_of_a_plain_flop_fails(tmp_path):
 
 # the flow
 
-def test_flow_characterises_kind_edff_but_leaves_it_out_of_the_library():
+def test_flow_characterises_kind_edff_in_the_library():
     assert "edff" in flow.TIMED
-    assert "rs_edff_1" not in flow.LIBRARY
+    assert "rs_edff_1" in flow.LIBRARY
 
 
 def test_flow_writes_the_model_and_page_of_an_edff(tmp_path):

@@ -50,6 +50,10 @@ SHORT = 0.7
 # error arrives. One of SHORTEST of the arrival ends with EN closed long before the error comes.
 SHORTEST = 0.5
 
+# ERR is read for the pulse widths no sooner than LATE times Td after CLK rises, when an error that EN took at
+# CLKD's rise has reached the ERR output
+LATE = 2
+
 # first step of a search seeded from a guess that adds the shifts of a row and a column
 GUESS_STEP = 2e-12
 
@@ -229,18 +233,31 @@ def delay_line(session, slew):
     return tuple(found)
 
 
-def error_pulse(session, before, clock_ramp, data_ramp, arrival, high):
-    """(ERR raised, Q kept) after one CLK pulse high for high (s), with D leaving before at arrival (s) after CLK
-    rises, both 50 % points. Q starts at the other value, so that the edge moves it. A pulse narrower than its
+def error_waves(session, before, clock_ramp, data_ramp, arrival, high, after=0.0):
+    """The transient of one CLK pulse high for high (s), with D leaving before at arrival (s) after CLK rises,
+    both 50 % points, and the time at which ERR is read: ERR_SETTLE after CLK has fallen, and no sooner than
+    after (s) from CLK's rise. Q starts at the other value, so that the edge moves it. A pulse narrower than its
     ramp is a runt."""
-    job, vdd = session.job, session.vdd
     session.store(1 - before)
     middle = plan.EDGE_START + max(clock_ramp / 2, data_ramp / 2 - arrival)
     clock = Source(0, [(middle, clock_ramp), (middle + high, clock_ramp)], runts=True)
     data = Source(before, [(middle + arrival, data_ramp)])
-    stop = max(middle + high + clock_ramp / 2 + ERR_SETTLE, flop.STOPS[0])
-    waves = session.transient("error", clock, data, flop.CONSTRAINT_LOAD * 1e-12, stop, flop.SEARCH_STEP)
-    return raised(waves, job, vdd, stop), holds(waves, job, vdd, before, stop)
+    stop = max(middle + high + clock_ramp / 2 + ERR_SETTLE, middle + after, flop.STOPS[0])
+    return session.transient("error", clock, data, flop.CONSTRAINT_LOAD * 1e-12, stop, flop.SEARCH_STEP), stop
+
+
+def error_pulse(session, before, clock_ramp, data_ramp, arrival, high, after=0.0):
+    """(ERR raised, Q kept) after the pulse of error_waves()."""
+    waves, stop = error_waves(session, before, clock_ramp, data_ramp, arrival, high, after)
+    return raised(waves, session.job, session.vdd, stop), holds(waves, session.job, session.vdd, before, stop)
+
+
+def error_latched(session, before, clock_ramp, data_ramp, arrival, high, after=0.0):
+    """Whether ERR is within flop.CAPTURED of VDD after the pulse of error_waves(), so that the ERR latch has
+    taken the error whole and not only been disturbed by it."""
+    waves, stop = error_waves(session, before, clock_ramp, data_ramp, arrival, high, after)
+    value = float(np.interp(stop, waves.time, waves[f"v({deck.node(session.job.error)})"]))
+    return value >= (1 - flop.CAPTURED) * session.vdd
 
 
 def on_time(session, before, clock_ramp, data_ramp, arrival, high, width, settle):
@@ -358,10 +375,11 @@ def error_widths(session, wait):
     that Liberty states, from them, from output_widths() and from the holds that wait(kind) gives.
 
     High: an error arrives offset() before the latest hold of a D edge at that clock slew, and CLK must stay
-    high long enough for ERR to latch it. Low: data on time arrives offset() after that hold, and after a low
+    high long enough for ERR to latch it whole. Low: data on time arrives offset() after that hold, and after a low
     phase and the next rising edge ERR must stay low with Q taking the data. Phases narrower than the clock's
-    ramp are runts. Each is the worse of the two D edges, and each search is seeded from the one before.
-    A high phase SHORT times the quoted one must lose the error of both D edges.
+    ramp are runts. Each is the worse of the two D edges, and each search is seeded from the one before. The
+    low width is never less than MARGIN times the fall of CLKD at that slew.
+    A high phase SHORT times the quoted one must lose the error of both D edges, leaving ERR undisturbed.
     """
     holds = {edge: wait(f"hold_{edge}")["constraint"] for edge in ("rise", "fall")}
     lines = {column: delay_line(session, slew) for column, slew in enumerate(CONSTRAINT_SLEWS)}
@@ -376,8 +394,13 @@ def error_widths(session, wait):
             data_ramp = plan.ramp(CONSTRAINT_SLEWS[row] * 1e-9)
             early, late = value - offset(value), value + offset(value)
 
-            def lost(width, before=before, clock_ramp=clock_ramp, data_ramp=data_ramp, early=early):
-                return not error_pulse(session, before, clock_ramp, data_ramp, early, width)[0]
+            # EN can open as late as CLKD's rise and still take the error after CLK has fallen, so ERR is read
+            # once the ERR latch and its output have had LATE times Td
+            def lost(width, before=before, clock_ramp=clock_ramp, data_ramp=data_ramp, early=early, late=LATE * rising):
+                return not error_latched(session, before, clock_ramp, data_ramp, early, width, late)
+
+            def kept(width, before=before, clock_ramp=clock_ramp, data_ramp=data_ramp, early=early, late=LATE * rising):
+                return error_pulse(session, before, clock_ramp, data_ramp, early, width, late)[0]
 
             passing = max(AFTER * rising + data_ramp + (data_ramp + clock_ramp) / 2 + flop.PULSE_GAP,
                           early + flop.PULSE_GAP)
@@ -386,7 +409,7 @@ def error_widths(session, wait):
             seed = None if excess is None else early + excess
             found["high"][edge, column] = boundary(lost, SHORTEST * early, passing, seed, 4 * GUESS_STEP)
             seeds["high"] = found["high"][edge, column] - early
-            stimuli[edge, column] = lost
+            stimuli[edge, column] = kept
 
             high = late + (data_ramp + clock_ramp) / 2 + flop.PULSE_GAP
             settle = rising + clock_ramp + flop.PULSE_GAP
@@ -404,9 +427,12 @@ def error_widths(session, wait):
                      for column in range(len(CONSTRAINT_SLEWS))] for phase in ("high", "low")}
     output = output_widths(session, {phase: [MARGIN * value for value in values] for phase, values in error.items()})
     widths = quoted(error, output)
-    for (edge, column), lost in stimuli.items():
+    # CLKD must have fallen, and the shadow latch opened, before CLK rises again
+    for column, (_, falling) in lines.items():
+        widths["low"][column] = max(widths["low"][column], MARGIN * falling)
+    for (edge, column), kept in stimuli.items():
         width = SHORT * widths["high"][column]
-        if not lost(width):
+        if kept(width):
             raise measure.MeasureError(f"{session.job.log}: a CLK high phase of {width * 1e12:.4g} ps, {SHORT:g} of "
                                        f"the minimum, still latches an error of D's {edge} at the closing edge")
     return {"error": error, "output": output, "widths": widths}

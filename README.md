@@ -35,11 +35,29 @@ The Python packages are installed from PyPI into .venv: gdstk (layout database a
 | Cell | Function | Ports | Area |
 |---|---|---|---|
 | rs_dff_1 | Q takes D at the rising edge of CLK | CLK, D, Q | 8.16 x 3.33 um (27.17 um2) |
+| rs_edff_1 | Q takes D at the rising edge of CLK; ERR marks D that changed after the edge | CLK, D, Q, ERR | 32.16 x 3.33 um (107.09 um2) |
 | rs_inv_1 | Y = !A | A, Y | 0.96 x 3.33 um (3.20 um2) |
 | rs_tap_1 | well and substrate tap, no logic | VGND, VPWR | 0.48 x 3.33 um (1.60 um2) |
 | rs_xor2_1 | X = A ^ B | A, B, X | 3.84 x 3.33 um (12.79 um2) |
 
-The areas are those of each cell's boundary, as signoff's lvs check reported them (rs_dff_1.area_um2 = 27.173, rs_inv_1.area_um2 = 3.1968, rs_tap_1.area_um2 = 1.5984, rs_xor2_1.area_um2 = 12.787) in the run of the Run times section. rs_xor2_1 is dpl10, the winner of the XOR study below at the library sizing. rs_dff_1 is a static master-slave flip-flop with transmission-gate latches. CLK is inverted twice inside to CLKN and CLKP, the master (M) is transparent while CLK is low and the slave (S) while CLK is high, each latch has a clocked feedback inverter, and Q is driven by an inverter from S. It takes the 17 sites of sky130_fd_sc_hs__dfxtp_1 (8.16 x 3.33 um), in the recipe with which the router suite's rt_dff, the same netlist, routes clean. In rs_edff_1 the comparator will take the slave's inner node SB, which the slave's forward inverter drives, so that S and the output inverter see no extra load. Each row cell has the supply ports VGND, VNB, VPB and VPWR in the kit's order (inputs, VGND, VNB, VPB, VPWR, outputs). Wells and substrate are not tied inside a logic cell. rs_tap_1 ties the nwell to VPWR and the substrate to VGND, so the library is tapless like the kit's. Like the kit's tapvpwrvgnd_1 it has only the ports VGND and VPWR, because its wells are tied inside, and its Verilog model holds those supplies alone. Unlike the kit, the Liberty files hold it too, with its area and supplies and marked dont_use and dont_touch, so that OpenSTA links a netlist written after tapcell with no black box. The cells still to come are listed in signoff/pending.
+The areas are those of each cell's boundary, as signoff's lvs check reported them (rs_dff_1.area_um2 = 27.173, rs_inv_1.area_um2 = 3.1968, rs_tap_1.area_um2 = 1.5984, rs_xor2_1.area_um2 = 12.787) in the run of the Run times section, and rs_edff_1.area_um2 = 107.09 in the local signoff run of the commit that added it. rs_xor2_1 is dpl10, the winner of the XOR study below at the library sizing. rs_dff_1 is a static master-slave flip-flop with transmission-gate latches. CLK is inverted twice inside to CLKN and CLKP, the master (M) is transparent while CLK is low and the slave (S) while CLK is high, each latch has a clocked feedback inverter, and Q is driven by an inverter from S. It takes the 17 sites of sky130_fd_sc_hs__dfxtp_1 (8.16 x 3.33 um), in the recipe with which the router suite's rt_dff, the same netlist, routes clean. Each row cell has the supply ports VGND, VNB, VPB and VPWR in the kit's order (inputs, VGND, VNB, VPB, VPWR, outputs). Wells and substrate are not tied inside a logic cell. rs_tap_1 ties the nwell to VPWR and the substrate to VGND, so the library is tapless like the kit's. Like the kit's tapvpwrvgnd_1 it has only the ports VGND and VPWR, because its wells are tied inside, and its Verilog model holds those supplies alone. Unlike the kit, the Liberty files hold it too, with its area and supplies and marked dont_use and dont_touch, so that OpenSTA links a netlist written after tapcell with no black box. The cells still to come are listed in signoff/pending.
+
+rs_edff_1 is the error-detecting flip-flop. It holds the netlist of rs_dff_1 as its main flip-flop, a delay line from CLKN to CLKD, a shadow latch on CLKD, the dpl10 comparator of rs_xor2_1 and an ERR latch, 69 transistors in all.
+
+| Part | Nodes | Behaviour |
+|---|---|---|
+| main flip-flop | CLKN, CLKP, M, MB, S, SB | Q takes D at the rising edge of CLK; SB = !S is the slave's inner node that the comparator reads |
+| delay line | D1, D2, D3, CLKDN, CLKD | five inverters, of which the first and third pull up through two pfets in series and the second pulls down through two nfets, so CLKD rises Td after CLK and falls about six gate delays after it |
+| shadow latch | H, HB | follows D while CLKD is low and holds from the rising edge of CLKD |
+| comparator | AN, BN, I, EQ | EQ = SB ^ HB, high while the main flip-flop and the shadow latch agree |
+| enable | ENB, EN | EN = D1 & CLKD, where D1 is CLK two gate delays later |
+| ERR latch | L, LB | transparent while EN is high, holds from its fall; ERR = !L |
+
+D that settles before the setup of the main flip-flop reaches both, so EQ stays high and ERR low. D that changes after the rising edge of CLK but before CLKD rises reaches the shadow latch only, so the ERR latch takes the disagreement when EN opens and holds it until EN opens again in the next cycle, and a flip-flop on the same CLK captures ERR at the next rising edge. Q keeps the old value for that cycle, and the late value is lost unless the system holds D for one more cycle or replays it.
+
+Td was sized so that EN opens only after SB and the comparator have settled for D that changes at the setup edge, with the slowest clock slew of the constraint tables (0.43 ns) and the largest Q load (60 fF). A first delay line with three devices in series in each slow stage left EN opening about 610 ps after the comparator had settled at ss, in a run of the R4 case on the schematic netlist with a 1.5 ns clock. The one drawn has two, which keeps the hold of D and the high pulse width shorter. In the `make edff` of the Run times section the margin between the settling of SB and EQ and the opening of EN was 346 ps at tt and 578 ps at ss, with Td 900 ps and 1,384 ps at that slew.
+
+rs_edff_1 is routed in six segments (ERR latch and enable, delay line, shadow latch, comparator, slave, master), each by the router on its own, and ten nets join segments on met1 trunks whose tracks the recipe gives. At 67 sites it is wider than twice the tap distance, so signoff's drc finds diffusion near its middle more than 15 um from a tap, and it stands in signoff/pending until a narrower recipe routes.
 
 ## Template
 
@@ -98,6 +116,8 @@ The router works on the cell's own grid of half-site columns (x = 0.24 k) and me
 Two shapes of different nets must keep the layer's spacing. Two shapes of one net either touch or keep the spacing as well, unless a third shape of the net fills the gap between them without a notch, so a contact pad close to the net's own gate poly needs the stub between them. Each finished net is checked once more on its merged shapes, edge against facing edge, and a net that still breaks a spacing of its own goes on the miss list rather than into the layout.
 
 Routing runs in a channel phase (left-edge order, with doglegs between two tracks) and then a maze phase with negotiated congestion. When nets are left over, the negotiation starts again up to three more times, each time with another fixed order of the nets (seeds 20261220 to 20261223), and 40 passes in each. Nothing depends on Python's hash seed, so the same netlist and recipe give the same GDS on every run. A missed net stops the cell before any view is written, and `rift cell CELL --show-router` prints the report with its miss list in that case too.
+
+A cell too large for one negotiation is routed in segments. The recipe marks the segments with `|` in both rows at the same gate column, and `trunks` gives each net that joins two segments a met1 track. A trunk runs from the net's nearest terminal in the first segment that holds the net to its nearest terminal in the last, and is drawn before any segment is routed. The segments are then routed from left to right, each by a router of its own whose resources stop at the segment's edges, with the trunk as one more terminal of its net and the shapes of the segments before it drawn. A trunk that arrives from a segment already routed starts one column in from the shared edge and joins the node drawn there by the edge between them. Pins are held in the first segment that holds their net.
 
 A gate column whose n and p gates belong to different nets (a split column) needs both contact heights. The heights are taken for each gate column from the diffusion drawn within reach of a contact on it, its own fingers' and its neighbours', so a narrower finger lets its contact move towards it. Beside full fingers they are 1.225 and 1.71 um, where a pad long across the column fits but reaches 0.165 um to each side, so two such columns next to each other cannot both take their contacts there. With the fingers of the template table's split column rule they are 1.2 and 1.745 um, where pads long along the column fit on both. Each search for a way first settles every node once, by its cheapest way; when it finds none it searches again with a node settled once for each edge it is entered by, because whether a step keeps the net's own spacings depends on the way behind it.
 
@@ -191,6 +211,8 @@ A flip-flop is characterised in ngspice sessions driven from Python (`ngspice -p
 | input energy | of an edge of CLK or D that moves no output, the largest over the same sequence |
 | leakage | each of the eight states of CLK, D and the stored Q, the state clocked in and held for 1 ms |
 
+rs_edff_1 takes four sessions a corner. CLK to Q and CLK to ERR share one session of tables; CLK to ERR rises on an error that D makes at half of Td after the edge and falls at the next edge with D on time. Setup of D is taken by the same push-out of CLK to Q as for rs_dff_1. The hold of D is the last arrival after the edge that still raises ERR above 10 % of VDD, found by bisection to 1 ps on the 3 x 3 grid, each point seeded from its neighbour, in one session for each D edge. The high pulse width is 1.1 times the shortest high phase after which an error arriving just inside the hold (max(5 ps, 2 %) before it) leaves ERR within 10 % of VDD, and the characteriser fails if 70 % of that width still raises ERR. The low pulse width is the longest of 1.1 times the shortest low phase after which data on time leaves ERR low and Q right, 1.1 times the fall of CLKD, and Q's own least width. These sessions run with ngspice's own charge tolerance and trtol = 1, which on the schematic netlist moved delays by at most 1 ps and took a third of the time. signoff reads no Liberty function for rs_edff_1, whose ERR has none, so it simulates neither its constraints nor ERR's arc. `make edff` runs benches/edff_runs.py at tt and ss on the extracted cell instead: the R4 margin, the capture of ERR by rs_dff_1, the high pulse at its Liberty width and 30 % shorter, the low pulse likewise, and CLK to ERR at one point against a plain transient.
+
 Each constraint is found by a secant search on the push-out, started from the answer at the neighbouring grid point and kept inside a bracket, so that it falls back to bisection. It stops when the bracket is 1 ps wide and fails after 40 simulations. A simulation in which Q does not take the value counts as an endless push-out, never as a number. The Liberty file states the pulse widths as min_pulse_width groups indexed by the CLK slew, as the kit does. The Verilog model carries CLK to Q at the SPECIFY point, `$setuphold` at the middle point of the constraint tables (the worse of the two D edges) and `$width` at the middle CLK slew.
 
 ## Tests
@@ -261,6 +283,8 @@ In that run the characterisation took these CPU seconds, as the build printed th
 | rs_inv_1 (2 ngspice jobs a corner) | 21.9 | 21.8 |
 | rs_xor2_1 (5 jobs) | 67.7 | 60.9 |
 | rs_dff_1 (7 sessions, 418 and 470 transients) | 191.2 | 215.5 |
+
+rs_edff_1 was added after that run. In the local `rift build --corner tt --corner ss --jobs 7` of the commit that added it ("rs_edff_1: the error-detecting flip-flop drawn in segments, characterised and run"), on an 8-core machine, its four sessions took 294.0 CPU s at tt and 331.6 CPU s at ss (435 and 443 transients), against the aim of 300 CPU s a corner, and its six segments took about 220 CPU s to route. `make edff` then ran benches/edff_runs.py in 104.9 s at tt and 143.7 s at ss. Every figure of rs_edff_1 in this README and in doc/design_review.rst comes from that build and that `make edff`; CI prints the same steps.
 
 rs_dff_1 stays under the aim of 300 CPU s a corner. Of its sessions at ss, the pulse widths took 43.6 CPU s and each of the other six 17.7 to 36.1 CPU s. In a local run while rs_dff_1's characterisation was written, loading the models took about 11 s of each session. The router took 50 s of the build's wall time on rs_dff_1. In the study the router took 17.3, 9.1 and 10.4 CPU s on xs_cmos12, xs_tg8 and xs_dpl10 and 3.5, 2.4 and 4.7 CPU s on xl_cmos12, xl_tg8 and xl_dpl10, and the fourteen bench runs took 213.6 CPU s. The study's whole 324 CPU s is over the plan's estimate of 120 CPU s, and so are the router times of rt_latch, rt_maj3, the two XOR cells of 7 sites and rt_dff against the aims of 5 CPU s for a cell of 14 transistors or fewer and 20 CPU s for rt_dff. Both stand in signoff/pending.
 
