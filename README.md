@@ -240,6 +240,10 @@ Each `[[fault]]` of signoff/rift.toml is a patch in tests/cases/faults/ that `si
 | leakage_circuit_in_control | the leakage deck opens .control above its circuit | tests/test_char_deck.py |
 | suite_summary_above_table | `rift suite` writes its summary above its table in build/suite/table.md | tests/test_suite.py |
 
+err_contact_cut is a fault of the layout. tests/faults/err_contact_cut.patch makes the placement stage leave out the contact of ERR on the n diffusion of its output inverter, the only contact on that side of the node, and its build draws rs_edff_1 again (`rift build --cells rs_edff_1 --no-char`). signoff's lvs of rs_edff_1 must then fail. The build does not extract the cell, because `signoff extract` refuses a layout that fails its own LVS, which would end the fault's build instead of its lvs.
+
+tests/test_segments.py routes a two-inverter cell in two segments joined by a trunk, and checks the trunk's row and span, the pins of each segment, the refusals of a recipe whose marks disagree between the rows or whose trunk rows are missing, unused, shared or outside the inner tracks, and that the trunk net's drawn shapes form one piece. One case puts the trunk's first terminal on the contact column that the two segments share, where the router once reported no miss while the layout left the net in two pieces. tests/test_char_edff.py tests the hold search and the pulse widths of rs_edff_1 on a stand-in cell, a case just past each edge and the later of two holds in either order included, and tests/test_edff_runs.py the reading and judging of benches/edff_runs.py, with its R4 and high pulse runs on the schematic netlist at tt.
+
 ## Commands
 
 | Command | Does |
@@ -253,7 +257,8 @@ Each `[[fault]]` of signoff/rift.toml is a patch in tests/cases/faults/ that `si
 | rift xor-study --topologies cmos12,tg8,dpl10 | the XOR study, build/study/xor_study.csv and xor_study.md |
 | rift views | copies the committed views from build/ and refreshes the template table |
 | make | set-up, `rift build`, `rift xor-study` and `make views` |
-| make test | set-up, unit tests, the build, the study, `signoff run` and `rift suite` |
+| make edff | benches/edff_runs.py on the extracted rs_edff_1 at tt and ss: R4, the capture of ERR, both pulse widths and CLK to ERR |
+| make test | set-up, unit tests, the build, `make edff`, the study, `signoff run` and `rift suite` |
 
 A missing tool, model file or input stops the run with a message that names it and leaves earlier results in place.
 
