@@ -55,7 +55,7 @@ rs_edff_1 is the error-detecting flip-flop. It holds the netlist of rs_dff_1 as 
 
 D that settles before the setup of the main flip-flop reaches both, so EQ stays high and ERR low. D that changes after the rising edge of CLK but before CLKD rises reaches the shadow latch only, so the ERR latch takes the disagreement when EN opens and holds it until EN opens again in the next cycle, and a flip-flop on the same CLK captures ERR at the next rising edge. Q keeps the old value for that cycle, and the late value is lost unless the system holds D for one more cycle or replays it.
 
-Td was sized so that EN opens only after SB and the comparator have settled for D that changes at the setup edge, with the slowest clock slew of the constraint tables (0.43 ns) and the largest Q load (60 fF). A first delay line with three devices in series in each slow stage left EN opening about 610 ps after the comparator had settled at ss, in a run of the R4 case on the schematic netlist with a 1.5 ns clock. The one drawn has two, which keeps the hold of D and the high pulse width shorter. In the `make edff` of the Run times section the margin between the settling of SB and EQ and the opening of EN was 346 ps at tt and 578 ps at ss, with Td 900 ps and 1,384 ps at that slew.
+Td was sized so that EN opens only after SB and the comparator have settled for D that changes at the setup edge, with the slowest clock slew of the constraint tables (0.43 ns) and the largest Q load (60 fF). A first delay line with three devices in series in each slow stage left EN opening about 610 ps after the comparator had settled at ss, in a run of the R4 case on the schematic netlist with a 1.5 ns clock. The one drawn has two, which keeps the hold of D and the high pulse width shorter. In the `make edff` named in the Run times section the margin between the settling of SB and EQ and the opening of EN was 346 ps at tt and 578 ps at ss, with Td 900 ps and 1,384 ps at that slew.
 
 rs_edff_1 is routed in six segments (ERR latch and enable, delay line, shadow latch, comparator, slave, master), each by the router on its own, and ten nets join segments on met1 trunks whose tracks the recipe gives. At 67 sites it is wider than twice the tap distance, so signoff's drc finds diffusion near its middle more than 15 um from a tap, and it stands in signoff/pending until a narrower recipe routes.
 
@@ -143,7 +143,7 @@ The router suite is a set of test cells, not library cells, in tests/cases/route
 | rt_xor_dpl10 | 8 | 6 | B, A (conflict after negotiation) | 7 | 0 | 8 (xor2_1) | not run | not run | 8.4 |
 | rt_dff | 13 | 13 | none | 17 | 0 | 17 (dfxtp_1) | pass | pass | 36.0 |
 
-Nine of the eleven cells route clean, in 60 sites against 76 for the same hs cells, and no recipe has an empty site. The table comes from the `.ci/run` of commit 50e5fb3 in the Run times section, and the miss lists are those of the attempt that missed least. The recipes were found by a search over the diffusion orders of both rows, each order aligned with the other row's so that few columns are split, and each candidate was routed. rt_dff routes in the 17 sites of sky130_fd_sc_hs__dfxtp_1. In the recipe search made with this router (local runs, not CI) it routed in no recipe of 16 sites tried, where CLKN, whose six gates span both latches, finds no track left. rt_xor_cmos12 and rt_xor_dpl10 are kept at 7 sites. That search routed every recipe of 7 sites with no empty site for both (8 for cmos12, 96 for dpl10), and each misses two nets or more, so both stand in signoff/pending. At the 8 sites of the hs cell both route clean in a local run with recipes that split no column; the rows in signoff/pending give them.
+Nine of the eleven cells route clean, in 60 sites against 76 for the same hs cells, and no recipe has an empty site. The table comes from the `.ci/run` of commit 50e5fb3, and the miss lists are those of the attempt that missed least. The recipes were found by a search over the diffusion orders of both rows, each order aligned with the other row's so that few columns are split, and each candidate was routed. rt_dff routes in the 17 sites of sky130_fd_sc_hs__dfxtp_1. In the recipe search made with this router (local runs, not CI) it routed in no recipe of 16 sites tried, where CLKN, whose six gates span both latches, finds no track left. rt_xor_cmos12 and rt_xor_dpl10 are kept at 7 sites. That search routed every recipe of 7 sites with no empty site for both (8 for cmos12, 96 for dpl10), and each misses two nets or more, so both stand in signoff/pending. At the 8 sites of the hs cell both route clean in a local run with recipes that split no column; the rows in signoff/pending give them.
 
 ## XOR study
 
@@ -268,30 +268,33 @@ Ctrl-C or SIGTERM stops a run. The jobs not yet started are cancelled and every 
 
 ## Run times
 
-CI prints the wall and CPU time of each step. The figures below come from one `.ci/run` on a clean clone of commit 50e5fb3, held to two cores with `taskset -c 0,1` on an 8-core machine, with an empty HOME. CPU time counts the step's child processes.
+CI prints the wall and CPU time of each step. The figures below come from one `.ci/run` on a clean clone of commit 82596e3, held to two cores with `taskset -c 0,1` on an 8-core machine, with an empty HOME. CPU time counts the step's child processes. It ended with exit 0 and SIGNOFF OPEN, with drc, logic and routed open on their rows of signoff/pending and the 9 faults caught.
 
 | Step | Wall (s) | CPU (s) |
 |---|---|---|
-| apt (make, python3-venv) | 6.1 | 6.0 |
-| setup (venv and PyPI packages) | 26.7 | 26.2 |
-| unit tests (816, one of them a characterisation of rs_dff_1 at tt) | 294.4 | 393.7 |
-| build (4 cells, views, extraction, tap bench, characterisation at tt and ss) | 366.4 | 651.3 |
-| XOR study (ratio, 6 cells drawn, extraction, drc, 14 bench runs, report) | 190.8 | 323.7 |
-| signoff run (with its 8 faults) | 72.6 | 118.7 |
-| router suite (11 cells on 2 workers, then signoff's drc, lvs, abutment and lef) | 85.6 | 131.4 |
-| whole .ci/run, from `time` (user CPU only) | 1044.6 | 1593.4 |
+| apt (make, python3-venv) | 5.4 | 5.3 |
+| setup (venv and PyPI packages) | 25.3 | 24.8 |
+| unit tests (1,000, among them a characterisation of rs_dff_1 at tt) | 316.3 | 426.9 |
+| build (5 cells, views, extraction, tap bench, characterisation at tt and ss) | 626.4 | 1048.6 |
+| make edff at tt (benches/edff_runs.py, 5 runs) | 73.2 | 73.2 |
+| make edff at ss | 82.7 | 82.7 |
+| XOR study (ratio, 6 cells drawn, extraction, drc, 14 bench runs, report) | 151.2 | 253.2 |
+| signoff run (with its 9 faults, one of which draws rs_edff_1 again) | 361.7 | 564.2 |
+| router suite (11 cells on 2 workers, then signoff's drc, lvs, abutment and lef) | 76.7 | 111.8 |
+| whole .ci/run, from `time` (user CPU only) | 1720.8 | 2517.7 |
 
 In that run the characterisation took these CPU seconds, as the build printed them.
 
 | Cell | tt | ss |
 |---|---|---|
-| rs_inv_1 (2 ngspice jobs a corner) | 21.9 | 21.8 |
-| rs_xor2_1 (5 jobs) | 67.7 | 60.9 |
-| rs_dff_1 (7 sessions, 418 and 470 transients) | 191.2 | 215.5 |
+| rs_inv_1 (2 ngspice jobs a corner) | 15.7 | 16.4 |
+| rs_xor2_1 (5 jobs) | 48.6 | 52.1 |
+| rs_dff_1 (7 sessions, 418 and 470 transients) | 170.0 | 160.8 |
+| rs_edff_1 (4 sessions, 435 and 443 transients) | 182.4 | 216.8 |
 
-rs_edff_1 was added after that run. In the local `rift build --corner tt --corner ss --jobs 7` of the commit that added it ("rs_edff_1: the error-detecting flip-flop drawn in segments, characterised and run"), on an 8-core machine, its four sessions took 294.0 CPU s at tt and 331.6 CPU s at ss (435 and 443 transients), against the aim of 300 CPU s a corner, and its six segments took about 220 CPU s to route. `make edff` then ran benches/edff_runs.py in 104.9 s at tt and 143.7 s at ss. Every figure of rs_edff_1 in this README and in doc/design_review.rst comes from that build and that `make edff`; CI prints the same steps.
+The router took 132 s of the build's wall time on rs_edff_1, in its six segments. In a local `rift build --corner tt --corner ss --jobs 7` of commit 61b5bf4 on the same machine, with other work running, rs_edff_1's characterisation took 294.0 and 331.6 CPU s, so the CPU count of a session grows with the load on the machine. Every figure of rs_edff_1 elsewhere in this README and in doc/design_review.rst comes from that local build and its `make edff`, whose printed runs the `.ci/run` above repeated to the picosecond.
 
-rs_dff_1 stays under the aim of 300 CPU s a corner. Of its sessions at ss, the pulse widths took 43.6 CPU s and each of the other six 17.7 to 36.1 CPU s. In a local run while rs_dff_1's characterisation was written, loading the models took about 11 s of each session. The router took 50 s of the build's wall time on rs_dff_1. In the study the router took 17.3, 9.1 and 10.4 CPU s on xs_cmos12, xs_tg8 and xs_dpl10 and 3.5, 2.4 and 4.7 CPU s on xl_cmos12, xl_tg8 and xl_dpl10, and the fourteen bench runs took 213.6 CPU s. The study's whole 324 CPU s is over the plan's estimate of 120 CPU s, and so are the router times of rt_latch, rt_maj3, the two XOR cells of 7 sites and rt_dff against the aims of 5 CPU s for a cell of 14 transistors or fewer and 20 CPU s for rt_dff. Both stand in signoff/pending.
+rs_dff_1 and rs_edff_1 stay under the aim of 300 CPU s a corner. In the `.ci/run` of 50e5fb3, of rs_dff_1's sessions at ss, the pulse widths took 43.6 CPU s and each of the other six 17.7 to 36.1 CPU s. In a local run while rs_dff_1's characterisation was written, loading the models took about 11 s of each session. The router took 50 s of the build's wall time on rs_dff_1. In the study the router took 17.3, 9.1 and 10.4 CPU s on xs_cmos12, xs_tg8 and xs_dpl10 and 3.5, 2.4 and 4.7 CPU s on xl_cmos12, xl_tg8 and xl_dpl10, and the fourteen bench runs took 213.6 CPU s. The study's whole 324 CPU s is over the plan's estimate of 120 CPU s, and so are the router times of rt_latch, rt_maj3, the two XOR cells of 7 sites and rt_dff against the aims of 5 CPU s for a cell of 14 transistors or fewer and 20 CPU s for rt_dff. Both stand in signoff/pending.
 
 ## Repository
 
