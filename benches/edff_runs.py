@@ -10,14 +10,15 @@ from pathlib import Path
 
 # import rift from this tree, as benches/tap.py does
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from rift import tools
-from rift.char import CharError, deck, edff, flop, measure, plan, subckt_ports
+from rift import cell as cells, netlist as spice, rules, tools
+from rift.char import CharError, deck, edff, flop, measure, plan, stored_node, subckt_ports
 
 CELL = "rs_edff_1"
 FLOP = "rs_dff_1"
 SIGNALS = {CELL: ("CLK", "D", "Q", "ERR"), FLOP: ("CLK", "D", "Q")}
 CORNERS = {"tt": deck.Corner("tt", "tt", 1.8, 25.0), "ss": deck.Corner("ss", "ss", 1.6, 100.0)}
-FLOP_NETLIST = Path(__file__).resolve().parent.parent / "build" / "extracted" / f"{FLOP}.spice"
+ROOT = Path(__file__).resolve().parent.parent
+FLOP_NETLIST = ROOT / "build" / "extracted" / f"{FLOP}.spice"
 
 # a node is high above HIGH of VDD and low below LOW of it
 HIGH = 1 - flop.CAPTURED
@@ -26,9 +27,11 @@ LOW = flop.CAPTURED
 # D reaches its 50 % point EARLY before the Liberty setup in the setup margin run
 EARLY = 5e-12
 
-# Every transient starts its first ramp after START and takes steps of at most STEP. It runs TAIL past the
-# last time that a measure reads, so that no measure lands on the transient's final point.
-START = plan.EDGE_START
+# Every transient opens with the characteriser's clock cycle, which stores each part's value, and starts its
+# first measured ramp after START. It takes steps of at most STEP and runs TAIL past the last time that a
+# measure reads, so that no measure lands on the transient's final point.
+OPENING = flop.opening(0, 0, edff.PRIME)[2]
+START = OPENING + plan.EDGE_START
 STEP = 5e-12
 TAIL = 4 * STEP
 
@@ -216,8 +219,8 @@ def simulate(text, folder, name, names, optional=()):
 
 @dataclass
 class Part:
-    """One instance with its own CLK and D, a load on each output, and the value stored at the start. A part
-    whose clock is None shares the CLK net that nets names."""
+    """One instance with its own CLK and D, a load on each output, and the value that the opening clock cycle
+    stores. A part whose clock is None shares the CLK net that nets names."""
     name: str
     cell: str
     clock: flop.Source = None
@@ -225,6 +228,27 @@ class Part:
     loads: dict = None
     stored: int = 0
     nets: dict = None
+
+
+def stored(cell):
+    """(node, whether it holds Q) that the cell's recipe names as its stored node."""
+    try:
+        schematic = spice.read(ROOT / "cells" / f"{cell}.spice", rules.load())
+        recipe = cells.read_recipe(ROOT / "cells" / f"{cell}.py")
+        return stored_node(cell, recipe, schematic, recipe.get("function", {}))
+    except (CharError, cells.CellError, spice.NetlistError, rules.RuleError) as error:
+        raise RunError(str(error)) from None
+
+
+def opened(part):
+    """The part's CLK and D with the opening clock cycle ahead of them."""
+    clocked, moved, length = flop.opening(part.stored, part.data.initial, edff.PRIME)
+    for pin, source in (("CLK", part.clock), ("D", part.data)):
+        if source.edges and source.window(0)[0] < length:
+            raise RunError(f"part {part.name}: {pin} moves at {source.window(0)[0] * 1e9:.4g} ns, inside the "
+                           f"opening clock cycle")
+    return (flop.Source(0, clocked + part.clock.edges, part.clock.runts),
+            flop.Source(part.stored, moved + part.data.edges, part.data.runts))
 
 
 def ports(netlist, cell):
@@ -250,13 +274,16 @@ def part_lines(part, order, vdd):
     nets |= {port: f"{deck.node(port)}_{part.name}" for port in SIGNALS[part.cell]}
     nets |= part.nets or {}
     lines = [f"x{part.name} {' '.join(nets[port] for port in order)} {part.cell}"]
+    if (part.clock is None) != (part.data is None):
+        raise RunError(f"part {part.name}: a CLK source without a D source or the other way round")
     if part.clock is not None:
-        lines.append(f"vclk_{part.name} {nets['CLK']} 0 {pwl(part.clock, vdd)}")
-    if part.data is not None:
-        lines.append(f"vd_{part.name} {nets['D']} 0 {pwl(part.data, vdd)}")
+        clock, data = opened(part)
+        lines.append(f"vclk_{part.name} {nets['CLK']} 0 {pwl(clock, vdd)}")
+        lines.append(f"vd_{part.name} {nets['D']} 0 {pwl(data, vdd)}")
     for port, load in (part.loads or {}).items():
         lines.append(f"c{deck.node(port)}_{part.name} {nets[port]} 0 {load:.12g}")
-    conditions = [f"v(x{part.name}.{flop.SLAVE})={vdd * (1 - part.stored):g}"]
+    node, holds_q = stored(part.cell)
+    conditions = [f"v(x{part.name}.{deck.node(node)})={vdd * (part.stored if holds_q else 1 - part.stored):g}"]
     if part.cell == CELL:
         conditions.append(f"v(x{part.name}.{edff.LATCH})={vdd:g}")
     return lines, conditions
@@ -413,7 +440,9 @@ def high_pulse(netlist, result, corner, folder):
     """An error arrives at the closing edge, edff.offset() before the latest hold of each D edge, with CLK high
     for the Liberty minimum high width at the middle constraint slew. ERR must be high at the next edge, where a
     flip-flop takes it; its level just after CLK falls is printed too. With CLK high edff.SHORT of that width ERR
-    must stay low."""
+    must stay low. Q holds the other value before the edge, as in the characteriser's search of the width. The
+    same error with Q already at the captured value is printed with no verdict, since the hold is that of the
+    first history and this one can close the window earlier."""
     vdd = corner.vdd
     order = ports(netlist, CELL)
     clock_ramp = plan.ramp(flop.CONSTRAINT_SLEWS[MIDDLE] * 1e-9)
@@ -428,17 +457,20 @@ def high_pulse(netlist, result, corner, folder):
         data_ramp = plan.ramp(flop.CONSTRAINT_SLEWS[row] * 1e-9)
         arrivals[way] = hold - edff.offset(hold)
         edge = START + max(clock_ramp / 2, data_ramp / 2 - arrivals[way])
-        for kind, length in (("full", width), ("short", edff.SHORT * width)):
+        for kind, length, stored in (("full", width, 1 - before), ("short", edff.SHORT * width, 1 - before),
+                                     ("held", width, before)):
             name = f"{kind}_{way}"
             falls = edge + length
             second = falls + gap
             clock = flop.Source(0, [(edge, clock_ramp), (falls, clock_ramp), (second, clock_ramp)])
             data = flop.Source(before, [(edge + arrivals[way], data_ramp)])
             loads = {"Q": flop.CONSTRAINT_LOAD * 1e-12, "ERR": flop.CONSTRAINT_LOAD * 1e-12}
-            parts.append((Part(name, CELL, clock, data, loads, before), order))
+            parts.append((Part(name, CELL, clock, data, loads, stored), order))
             if kind == "full":
                 measures += [find(f"after_{way}", pin(name, "ERR"), falls + clock_ramp / 2 + edff.ERR_SETTLE),
                              find(f"next_{way}", pin(name, "ERR"), second)]
+            if kind == "held":
+                measures.append(find(f"held_{way}", pin(name, "ERR"), second))
             seconds.append(second)
     stop = max(seconds) + clock_ramp
     measures += [peak(f"lost_{way}", pin(f"short_{way}", "ERR"), 0, stop) for way in WAYS]
@@ -453,7 +485,8 @@ def high_pulse(netlist, result, corner, folder):
         passed = passed and high(following, vdd) and low(lost, vdd)
         figures.append(f"D {way} {ps(arrivals[way])} after the edge, ERR {share(after, vdd)} after CLK falls and "
                        f"{share(following, vdd)} at the next edge, ERR peak {share(lost, vdd)} with CLK high "
-                       f"{ps(edff.SHORT * width)}")
+                       f"{ps(edff.SHORT * width)}, ERR {share(found[f'held_{way}'], vdd)} at the next edge with Q "
+                       f"already at the value (not judged)")
     return Outcome(TITLES["high_pulse"], figures, passed, found)
 
 

@@ -533,6 +533,40 @@ size.
        with no empty site.
 
 
+Review of the plan's changes after two trial blocks
+---------------------------------------------------
+
+A fourth review read the plan's changes after two trial blocks in OpenROAD and a
+side-by-side run of the flip-flops against the kit's dfxtp_1. Its V1, V3 and V4 are
+those of the tap placement and the block, and stand with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V2
+     - high
+     - With D through an input inverter, D to DN to M to MB to S to Q gives
+       Q = !D. The kit's fix, Q from SB so that S holds Q, broke the characteriser,
+       which fixed the node holding !Q as ``s`` and started each run with
+       ``.ic v(xdut.s)``: the reference run would never see Q rise.
+     - Q is driven by an inverter from SB in rs_dff_1 and rs_edff_1. Each flop's
+       recipe names its stored node and that node's sense (``stored = ("S", "Q")``),
+       and the characteriser and benches/edff_runs.py read them from there. Every
+       transient opens with a full clock cycle that clocks the stored value in.
+     - tests/test_char_stored_ngspice.py starts a run at each stored value on a
+       stand-in (the extraction of rs_dff_1 before the change, where S holds !Q)
+       and on rs_dff_1's extracted netlist and checks Q before the first edge; a
+       sense given the wrong way round starts Q at the other value.
+       tests/test_char_stored.py fails a recipe whose node is no net of the
+       schematic and a netlist that lacks it, naming the node. The R4 run of
+       ``make edff`` at tt and ss.
+
 A new user's run
 ----------------
 

@@ -22,7 +22,7 @@ def read_recipe(path):
     except Exception as error:
         raise CellError(f"recipe {path} failed: {error}") from None
     recipe = {k: v for k, v in values.items() if not k.startswith("__")}
-    known = {"rows", "sites", "kind", "function", "clock", "error", "trunks"}
+    known = {"rows", "sites", "kind", "function", "clock", "error", "trunks", "stored"}
     unknown = set(recipe) - known
     if unknown:
         raise CellError(f"recipe {path}: unknown setting {', '.join(sorted(unknown))}")

@@ -16,7 +16,7 @@ from rift.char.measure import Edge
 PS = 1e-12
 TT = deck.Corner("tt", "tt", 1.8, 25.0)
 INFO = {"cell": "rs_edff_1", "kind": "edff", "inputs": ["CLK", "D"], "outputs": ["Q", "ERR"], "function": {"Q": "D"},
-        "clock": "CLK", "error": "ERR", "ports": ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "ERR"],
+        "clock": "CLK", "error": "ERR", "stored": ("S", "Q"), "ports": ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "ERR"],
         "width": 14.72, "height": 3.33, "area": 49.0176}
 DRAFT = Path(__file__).parent / "cases" / "char_edff_draft.spice"
 
@@ -113,6 +113,23 @@ def test_failed_measure_reaches_the_caller():
 
 
 # the latest hold, the closing edge and the quoted pulse widths
+
+
+@pytest.mark.parametrize("hold, expected", [(600 * PS, 0.5), (400 * PS, 0.25), (200 * PS, 0.1)])
+def test_search_starts_from_the_first_arrival_that_raises_err(hold, expected):
+    tried = []
+
+    def disturbed(arrival):
+        tried.append(arrival)
+        return arrival < hold
+
+    assert edff.inside(disturbed, 1000 * PS) == expected
+    assert tried == [close(share * 1000 * PS, abs=1e-18) for share in edff.INSIDE[:len(tried)]]
+
+
+def test_no_arrival_that_raises_err_fails():
+    with pytest.raises(edff.SearchError, match="no arrival of D at 0.5, 0.25, 0.1 of Td"):
+        edff.inside(lambda arrival: arrival < 99 * PS, 1000 * PS)
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_latest_hold_of_a_column_in_either_order(order):
@@ -436,7 +453,7 @@ def test_deck_starts_err_low_with_a_load(tmp_path):
     text = flop.flop_deck(job, edff.deck_lines(job))
     lines = text.splitlines()
     assert "xdut clk d vgnd vnb vpb vpwr q err rs_edff_1" in lines
-    assert ".ic v(xdut.s)={slave}" in lines
+    assert ".ic v(xdut.s)={stored}" in lines
     assert ".ic v(xdut.l)=1.8" in lines
     assert f"cerr err 0 {flop.CONSTRAINT_LOAD * 1e-12:.12g}" in lines
     assert lines[-1] == ".end"
@@ -462,8 +479,9 @@ def test_cell_that_is_no_edff_fails(tmp_path, change, message):
 
 @pytest.fixture
 def described(monkeypatch, tmp_path):
-    schematic = SimpleNamespace(ports=INFO["ports"], signal_ports=lambda: ["CLK", "D", "Q", "ERR"])
-    recipe = {"kind": "edff", "clock": "CLK", "function": {"Q": "D"}, "error": "ERR"}
+    schematic = SimpleNamespace(ports=INFO["ports"], signal_ports=lambda: ["CLK", "D", "Q", "ERR"],
+                                devices=[SimpleNamespace(drain="S", gate="CLKP", source="MB")])
+    recipe = {"kind": "edff", "clock": "CLK", "function": {"Q": "D"}, "error": "ERR", "stored": ("S", "Q")}
     monkeypatch.setattr(char.netlist, "read", lambda path, rules: schematic)
     monkeypatch.setattr(char.cells, "read_recipe", lambda path: dict(recipe))
     monkeypatch.setattr(char, "lef_size", lambda path: (22.08, 3.33))

@@ -11,7 +11,7 @@ NETLIST = CASES / "char_edff_draft.spice"
 PS = 1e-12
 TT = deck.Corner("tt", "tt", 1.8, 25.0)
 INFO = {"cell": "rs_edff_1", "kind": "edff", "inputs": ["CLK", "D"], "outputs": ["Q", "ERR"], "function": {"Q": "D"},
-        "clock": "CLK", "error": "ERR", "ports": subckt_ports(NETLIST, "rs_edff_1"),
+        "clock": "CLK", "error": "ERR", "stored": ("S", "Q"), "ports": subckt_ports(NETLIST, "rs_edff_1"),
         "width": 22.08, "height": 3.33, "area": 73.5264}
 # the middle of the constraint grid, and the table point that the Verilog model carries
 MIDDLE = 1

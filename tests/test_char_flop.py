@@ -16,8 +16,8 @@ PS = 1e-12
 REFERENCE = 300 * PS
 TT = deck.Corner("tt", "tt", 1.8, 25.0)
 INFO = {"cell": "rs_dff_1", "kind": "flop", "inputs": ["CLK", "D"], "outputs": ["Q"], "function": {"Q": "D"},
-        "clock": "CLK", "ports": ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"],
-        "width": 8.16, "height": 3.33, "area": 27.1728}
+        "clock": "CLK", "stored": ("S", "Q"), "ports": ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"],
+        "width": 8.64, "height": 3.33, "area": 28.7712}
 
 
 def hyperbola(failing_at, scale):
@@ -241,12 +241,12 @@ def test_source_with_overlapping_edges_fails():
         flop.Source(1, [(100 * PS, 20 * PS), (105 * PS, 20 * PS)]).points(1.8)
 
 
-def test_deck_sets_the_stored_value_on_the_slave(tmp_path):
+def test_deck_sets_the_stored_value_on_the_stored_node(tmp_path):
     job = job_at(tmp_path)
     text = flop.flop_deck(job)
     lines = text.splitlines()
     assert lines[0].startswith("* rift characterisation: rs_dff_1 at tt")
-    assert ".ic v(xdut.s)={slave}" in lines
+    assert ".param stored=0" in lines and ".ic v(xdut.s)={stored}" in lines
     assert "xdut clk d vgnd vnb vpb vpwr q rs_dff_1" in lines
     assert lines[-1] == ".end"
     assert ".control" not in text
@@ -399,12 +399,13 @@ def stand_in(tmp_path, monkeypatch):
     def session(mode):
         monkeypatch.setenv("MODE", mode)
         job = job_at(tmp_path / "job")
-        flop.prepare(job, Path(__file__).parent / "cases" / "char_dff_extracted.spice")
+        flop.prepare(job, Path(__file__).parent / "cases" / "char_dff_q_from_s.spice")
         return flop.Session(job)
     return session
 
 
 def transient(session):
+    session.store(0)
     return session.transient("search", flop.Source(0, [(100 * PS, 20 * PS)]), flop.Source(1), 1.7e-15, 1e-9,
                              flop.SEARCH_STEP)
 

@@ -1,5 +1,6 @@
 import itertools
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -13,8 +14,8 @@ NETLIST = CASES / "char_dff_extracted.spice"
 PS = 1e-12
 TT = deck.Corner("tt", "tt", 1.8, 25.0)
 INFO = {"cell": "rs_dff_1", "kind": "flop", "inputs": ["CLK", "D"], "outputs": ["Q"], "function": {"Q": "D"},
-        "clock": "CLK", "ports": ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"],
-        "width": 8.16, "height": 3.33, "area": 27.1728}
+        "clock": "CLK", "stored": ("S", "Q"), "ports": ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"],
+        "width": 8.64, "height": 3.33, "area": 28.7712}
 KEYS = {"cell", "corner", "kind", "conditions", "ports", "inputs", "outputs", "clock", "data", "function", "width",
         "height", "area", "slews", "loads", "thresholds", "max_transition", "arcs", "constraint_slews",
         "constraints", "min_pulse_width", "pins", "pin_power", "leakage", "cpu"}
@@ -144,63 +145,41 @@ def test_fresh_run_matches_the_committed_result(fresh):
         assert fresh["pins"][pin]["rise_capacitance"] == close(expected["pins"][pin]["rise_capacitance"], rel=0.01)
 
 
-# setup against a plain sweep of the D edge, in a separate ngspice run measured by ngspice's own meas
+# setup against a plain sweep of the D edge after two full clock cycles, in a deck of its own measured by
+# ngspice's own meas
 
-SWEEP_SLEW = 0.12e-9
-SWEEP_SPAN = 8
-CLOCK_START = 1e-9
-FAR = 0.8e-9
-
-
-def sweep_deck(separations):
-    """D rises before CLK by each separation (D 50 % to CLK 50 %), and once far before, at the grid's middle
-    slews and load, with Q low at the start."""
-    ramp = plan.ramp(SWEEP_SLEW)
-    middle = CLOCK_START + ramp / 2
-    stop = middle + 1.5e-9
-    lines = ["* sweep of the D edge of rs_dff_1 at tt", deck.models("tt"), '.include "cell.spice"', ".temp 25",
-             deck.OPTIONS, "xdut clk d vgnd vnb vpb vpwr q rs_dff_1",
-             "vvgnd vgnd 0 0", "vvnb vnb 0 0", "vvpb vpb 0 1.8", "vvpwr vpwr 0 1.8",
-             ".param dstart=0",
-             f"vclk clk 0 pwl(0 0 {CLOCK_START:.12g} 0 {CLOCK_START + ramp:.12g} 1.8)",
-             f"vd d 0 pwl(0 0 'dstart' 0 'dstart+{ramp:.12g}' 1.8)",
-             f"cload q 0 {flop.CONSTRAINT_LOAD * 1e-12:.12g}",
-             ".ic v(xdut.s)=1.8",
-             ".control"]
-    # meas prints the final value alone on its line, and the delay with its trigger and target after it
-    for number, separation in enumerate(separations):
-        lines += [f"alterparam dstart={middle - separation - ramp / 2:.15g}", "reset",
-                  f"tran 0.1p {stop:.12g} 0 2p",
-                  f"meas tran final_{number} find v(q) at={stop - 1e-12:.12g}",
-                  f"meas tran delay_{number} trig v(clk) val=0.9 rise=1 targ v(q) val=0.9 rise=last",
-                  f"print delay_{number}"]
-    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+SWEEP = CASES / "dff_setup_sweep.sp"
+# the sweep runs this far (ps) either side of the characteriser's setup
+SPAN = 8
+SWEPT = re.compile(r"^sep (\S+) delay (\S+) final (\S+)$", re.M)
 
 
-def test_setup_agrees_with_a_plain_sweep(fresh, tmp_path):
-    found = fresh["constraints"][0]["rise_constraint"][1][1]
-    centre = round(found / PS)
-    separations = [FAR] + [(centre + step) * PS for step in range(-SWEEP_SPAN, SWEEP_SPAN + 1)]
-    (tmp_path / ".spiceinit").write_text(deck.SPICEINIT)
-    (tmp_path / "cell.spice").write_text(NETLIST.read_text())
-    (tmp_path / "sweep.sp").write_text(sweep_deck(separations))
-    assert tools.run_logged(["ngspice", "-b", "sweep.sp"], tmp_path, tmp_path / "sweep.log") > 0
-    values = measure.printed((tmp_path / "sweep.log").read_text(), "sweep.log")
-
-    taken = []
-    for number in range(len(separations)):
-        [final] = values[f"final_{number}"]
-        if final < 0.9 * 1.8:
-            taken.append(None)
-            continue
-        [delay] = values[f"delay_{number}"]
-        taken.append(delay)
-    reference, swept = taken[0], taken[1:]
-    assert reference is not None and reference > 0
-    passing = [delay is not None and delay <= 1.1 * reference for delay in swept]
+def swept(folder, rising, near):
+    """The least separation (s) on a 1 ps grid from which every later one passes: Q ends within 10 % of D's new
+    level and CLK to Q is within 10 % of that with D 0.8 ns ahead."""
+    first, last = round(near / PS) - SPAN, round(near / PS) + SPAN
+    text = SWEEP.read_text()
+    for token, value in (("@MODELS@", deck.models("tt").split('"')[1]), ("@START@", "0" if rising else "1.8"),
+                         ("@END@", "1.8" if rising else "0"), ("@FIRST@", f"{first}e-12"), ("@LAST@", f"{last}e-12")):
+        text = text.replace(token, value)
+    (folder / ".spiceinit").write_text(deck.SPICEINIT)
+    (folder / "cell.spice").write_text(NETLIST.read_text())
+    (folder / "sweep.sp").write_text(text)
+    tools.run_logged(["ngspice", "-b", "sweep.sp"], folder, folder / "sweep.log")
+    rows = [tuple(float(value) for value in found) for found in SWEPT.findall((folder / "sweep.log").read_text())]
+    assert len(rows) == 2 + last - first
+    (_, reference, _), rows = rows[0], rows[1:]
+    level = TT.vdd if rising else 0.0
+    passing = [abs(final - level) <= flop.CAPTURED * TT.vdd and 0 < delay <= 1.1 * reference
+               for _, delay, final in rows]
 
     # the sweep must hold the edge: it fails at its start, passes at its end, and changes once
     assert not passing[0] and passing[-1]
     assert sum(first != second for first, second in zip(passing, passing[1:])) == 1
-    setup = separations[1 + passing.index(True)]
-    assert found == close(setup, abs=2 * PS)
+    return rows[passing.index(True)][0]
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_setup_agrees_with_a_plain_sweep_after_two_clock_cycles(fresh, tmp_path, rising):
+    found = fresh["constraints"][0]["rise_constraint" if rising else "fall_constraint"][1][1]
+    assert found == close(swept(tmp_path, rising, found), abs=1 * PS)

@@ -137,7 +137,7 @@ def test_the_latest_hold_is_taken_in_either_order():
 
 def test_the_draft_result_reads(result):
     assert runs.column(result, 0.43) == 2
-    assert runs.constraint(result, "setup", "fall", 2, 2) == close(84.07 * PS, abs=0.01 * PS)
+    assert runs.constraint(result, "setup", "fall", 2, 2) == close(110.63 * PS, abs=0.01 * PS)
     with pytest.raises(runs.RunError, match="no clock constraint slew of 1.5 ns"):
         runs.column(result, 1.5)
 
@@ -186,13 +186,38 @@ def test_a_part_on_a_shared_clock_adds_no_source():
     lines, conditions = runs.part_lines(part, order, TT.vdd)
     assert lines[0] == "xflop clk_cell err_cell vgnd vnb vpb vpwr q_flop rs_dff_1"
     assert not any(line.startswith("v") for line in lines)
-    assert conditions == ["v(xflop.s)=1.8"]
+    assert conditions == ["v(xflop.s)=0"]
+
+
+def test_parts_open_with_a_clock_cycle_that_stores_their_value():
+    clock = runs.flop.Source(0, [(runs.START, 1e-10)])
+    data = runs.flop.Source(1, [(runs.START + 1e-10, 1e-10)])
+    opened_clock, opened_data = runs.opened(runs.Part("rise", runs.CELL, clock, data, stored=0))
+    assert len(opened_clock.edges) == 3 and opened_clock.edges[2] == clock.edges[0]
+    # D holds the stored 0 through the opening edge, then moves to the 1 that the run starts D at
+    assert opened_data.initial == 0 and len(opened_data.edges) == 2 and opened_data.edges[1] == data.edges[0]
+    assert opened_clock.edges[1][0] < opened_data.edges[0][0] < runs.START
+
+
+@pytest.mark.parametrize("pin", ["CLK", "D"])
+def test_an_edge_inside_the_opening_cycle_fails(pin):
+    early = runs.OPENING - 1e-12 + 0.5e-10
+    edges = {name: [(early if name == pin else runs.START, 1e-10)] for name in ("CLK", "D")}
+    part = runs.Part("rise", runs.CELL, runs.flop.Source(0, edges["CLK"]), runs.flop.Source(0, edges["D"]))
+    with pytest.raises(runs.RunError, match=f"{pin} moves at .* inside the opening clock cycle"):
+        runs.opened(part)
+
+
+def test_a_part_with_a_clock_and_no_data_fails():
+    part = runs.Part("rise", runs.CELL, runs.flop.Source(0, [(runs.START, 1e-10)]))
+    with pytest.raises(runs.RunError, match="a CLK source without a D source"):
+        runs.part_lines(part, runs.ports(NETLIST, runs.CELL), 1.8)
 
 
 def test_the_error_latch_starts_low():
-    source = runs.flop.Source(0, [(1e-9, 1e-10)])
+    source = runs.flop.Source(0, [(runs.START, 1e-10)])
     _, conditions = runs.part_lines(runs.Part("rise", runs.CELL, source, source), runs.ports(NETLIST, runs.CELL), 1.8)
-    assert conditions == ["v(xrise.s)=1.8", "v(xrise.l)=1.8"]
+    assert conditions == ["v(xrise.s)=0", "v(xrise.l)=1.8"]
 
 
 # command line
@@ -227,3 +252,31 @@ def test_setup_margin_and_high_pulse_on_the_draft_at_tt(result, tmp_path):
     for way in runs.WAYS:
         assert runs.high(pulse.values[f"after_{way}"], TT.vdd) and runs.high(pulse.values[f"next_{way}"], TT.vdd)
         assert runs.low(pulse.values[f"lost_{way}"], TT.vdd)
+
+
+def test_clock_to_err_on_the_schematic_agrees_with_the_characteriser(tmp_path):
+    schematic = ROOT / "cells" / "rs_edff_1.spice"
+    info = {"cell": runs.CELL, "kind": "edff", "inputs": ["CLK", "D"], "outputs": ["Q", "ERR"],
+            "function": {"Q": "D"}, "clock": "CLK", "error": "ERR", "stored": runs.stored(runs.CELL),
+            "ports": runs.ports(schematic, runs.CELL), "width": 1.0, "height": 3.33, "area": 3.33}
+    job = runs.edff.plan_jobs(info, TT, tmp_path / "char")[2]
+    runs.flop.prepare(job, schematic, runs.edff.deck_lines(job))
+    slew = runs.plan.SLEWS[runs.POINT[0]]
+    name = f"s{runs.POINT[0]}l{runs.POINT[1]}"
+    with runs.flop.Session(job, options=runs.edff.SESSION_OPTIONS, prime=runs.edff.PRIME) as session:
+        lines = {slew: runs.edff.delay_line(session, slew)}
+        point = [point for point in runs.plan.grid() if point.name == name]
+        rise, fall = runs.edff.clock_to_err(session, lines, point)[name]
+
+    # a result that holds only what the run reads, with the characteriser's figures at the run's point
+    size = (len(runs.plan.SLEWS), len(runs.plan.LOADS))
+    tables = {way: [[0.0] * size[1] for _ in range(size[0])] for way in ("cell_rise", "cell_fall")}
+    tables["cell_rise"][runs.POINT[0]][runs.POINT[1]] = rise.delay
+    tables["cell_fall"][runs.POINT[0]][runs.POINT[1]] = fall.delay
+    result = {"constraint_slews": {"clock": [slew * 1e-9]},
+              "delay_line": {"rise": [lines[slew][0]], "fall": [lines[slew][1]]},
+              "arcs": [{"output": "ERR", **tables}]}
+    outcome = runs.clock_to_err(schematic, result, TT, tmp_path / "run")
+    assert outcome.passed, outcome.figures
+    for way, edge in (("rise", rise), ("fall", fall)):
+        assert outcome.values["delay"][way] == close(edge.delay, abs=2 * PS)

@@ -1,4 +1,6 @@
 import multiprocessing
+import os
+import signal
 import sys
 import time
 
@@ -58,3 +60,24 @@ def test_workers_are_ended_when_the_caller_stops():
     assert multiprocessing.active_children() == []
     # none ran to its end: each was cancelled or lost its worker
     assert not any(future.done() and not future.cancelled() and future.exception() is None for future in futures)
+
+
+# a child of start_piped
+
+def test_piped_child_that_ignores_its_closed_input_is_killed_and_reaped(tmp_path, monkeypatch):
+    monkeypatch.setattr(tools, "STOP_POLLS", 3)
+    # the child never reads its input, so closing it does not end the child
+    process = tools.start_piped(["sh", "-c", "while :; do sleep 0.05; done"], tmp_path, timeout=60)
+    assert process.pid in tools._running
+    cpu = tools.finish_piped(process)
+    assert cpu >= 0
+    assert process.returncode == -signal.SIGKILL
+    assert process.pid not in tools._running
+    with pytest.raises(ChildProcessError):
+        os.waitpid(process.pid, os.WNOHANG)
+
+
+def test_piped_child_that_ends_with_its_input_keeps_its_status(tmp_path):
+    process = tools.start_piped(["sh", "-c", "cat >/dev/null; exit 3"], tmp_path, timeout=60)
+    tools.finish_piped(process)
+    assert process.returncode == 3

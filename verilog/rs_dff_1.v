@@ -37,10 +37,10 @@ module rs_dff_1 (
     assign Q = powered ? IQ : 1'bx;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.329, 0.326);
-        $setuphold(posedge CLK, D, 0.033, 0.105);
-        $width(posedge CLK, 0.205);
-        $width(negedge CLK, 0.215);
+        (posedge CLK => (Q +: D)) = (0.321, 0.376);
+        $setuphold(posedge CLK, D, 0.071, 0.019);
+        $width(posedge CLK, 0.200);
+        $width(negedge CLK, 0.226);
     endspecify
 endmodule
 `endcelldefine

@@ -43,11 +43,11 @@ module rs_edff_1 (
     assign ERR = powered ? IERR : 1'bx;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.382, 0.370);
-        (posedge CLK => (ERR : 1'b0)) = (1.105, 1.096);
-        $setuphold(posedge CLK, D, 0.016, 0.666);
-        $width(posedge CLK, 0.770);
-        $width(negedge CLK, 0.604);
+        (posedge CLK => (Q +: D)) = (0.464, 0.535);
+        (posedge CLK => (ERR : 1'b0)) = (1.100, 1.106);
+        $setuphold(posedge CLK, D, 0.124, 0.518);
+        $width(posedge CLK, 0.764);
+        $width(negedge CLK, 0.612);
     endspecify
 endmodule
 `endcelldefine

@@ -36,6 +36,23 @@ def lef_size(path):
     return float(match.group(1)), float(match.group(2))
 
 
+def stored_node(name, recipe, schematic, function):
+    """(node, whether it holds Q) from a flop's recipe, where stored names the node that holds the stored value
+    between clock edges and its sense, as ("S", "Q") or ("SB", "!Q")."""
+    stored = recipe.get("stored")
+    if not (isinstance(stored, tuple) and len(stored) == 2 and all(isinstance(part, str) for part in stored)):
+        raise CharError(f"cells/{name}.py gives stored {stored!r}, not a node and its sense such as (\"S\", \"Q\")")
+    node, sense = stored
+    nets = {net for device in schematic.devices for net in (device.drain, device.gate, device.source)}
+    if node not in nets:
+        raise CharError(f"cells/{name}.py names {node} as the stored node, which is no net of {name}")
+    outputs = list(function)
+    if sense not in (*outputs, *(f"!{output}" for output in outputs)):
+        raise CharError(f"cells/{name}.py gives the stored node {node} the sense {sense!r}, which is neither an "
+                        f"output of the function nor its inverse")
+    return node, not sense.startswith("!")
+
+
 def describe(name, build_dir):
     """What characterisation needs of one cell: its kind, function, ports and size."""
     schematic = netlist.read(ROOT / "cells" / f"{name}.spice", rule_table.load())
@@ -64,6 +81,7 @@ def describe(name, build_dir):
         info["clock"] = recipe.get("clock")
         if info["clock"] not in info["inputs"]:
             raise CharError(f"cells/{name}.py names clock {info['clock']!r}, which is no input of {name}")
+        info["stored"] = stored_node(name, recipe, schematic, function)
     return info
 
 

@@ -28,14 +28,20 @@ WINDOW_SETTLE = 0.5e-9
 # picosecond.
 SESSION_OPTIONS = ("option chgtol=1e-14 trtol=1",)
 
+# The opening clock cycle of every transient stays high long enough for the delay line and the ERR latch to
+# settle at ss, and low long enough for CLKD to fall and the shadow latch to take D.
+PRIME = (2e-9, 1e-9)
+
 # Td is read from a transient with CLK high for LINE_HIGH and then low for LINE_LOW, each past its ramp.
 LINE_HIGH = 2e-9
 LINE_LOW = 1e-9
 
 # D that changes ARRIVAL of Td after CLK rises is well inside the window, and D whose ramp starts AFTER times Td
 # after CLK rises is past it. The hold search runs between the two, with CLK high until flop.PULSE_GAP after D's
-# ramp at the later.
+# ramp at the later. A slow D edge passes the input inverter late, so where D at ARRIVAL raises no ERR the search
+# starts from the first of INSIDE that does.
 ARRIVAL = 0.5
+INSIDE = (ARRIVAL, 0.25, 0.1)
 AFTER = 1.5
 
 # The error at the closing edge arrives max(EDGE_OFFSET, EDGE_SHARE of the hold) before the hold, and data on
@@ -321,19 +327,18 @@ def hold(session, rising):
     """Hold of one D edge at each point of the constraint grid, {(D row, CLK column): s}: the least separation,
     D 50 % less CLK 50 %, at which D changing after the rising edge no longer raises ERR.
 
-    Each search runs between ARRIVAL of Td, inside the window, and AFTER times Td plus D's ramp, past it, with
+    Each search runs between inside(), inside the window, and AFTER times Td plus D's ramp, past it, with
     CLK high until flop.PULSE_GAP after D's latest ramp. The grid is walked as in flop.constraint, and each
     point is seeded by guess(), with Td as the shift of a column.
     """
     before = 0 if rising else 1
     lines = {column: delay_line(session, slew) for column, slew in enumerate(CONSTRAINT_SLEWS)}
     delays = [lines[column][0] for column in range(len(CONSTRAINT_SLEWS))]
-    found = {}
+    found, shares = {}, {}
     for row, slew in enumerate(CONSTRAINT_SLEWS):
         columns = list(enumerate(CONSTRAINT_SLEWS))
         for column, clock_slew in columns if row % 2 == 0 else columns[::-1]:
             clock_ramp, data_ramp = plan.ramp(clock_slew * 1e-9), plan.ramp(slew * 1e-9)
-            inside = ARRIVAL * delays[column]
             after = AFTER * delays[column] + data_ramp
             high = after + (data_ramp + clock_ramp) / 2 + flop.PULSE_GAP
 
@@ -344,9 +349,21 @@ def hold(session, rising):
                                                f"changes {session.job.output}")
                 return error
 
+            # the inverter delays a D edge of one slew alike at every clock slew
+            if row not in shares:
+                shares[row] = inside(disturbed, delays[column])
             seed, step = guess(found, row, column, delays)
-            found[row, column] = boundary(disturbed, inside, after, seed, step)
+            found[row, column] = boundary(disturbed, shares[row] * delays[column], after, seed, step)
     return found
+
+
+def inside(disturbed, delay):
+    """The first share of INSIDE at which D arriving that share of Td after the edge raises ERR."""
+    for share in INSIDE:
+        if disturbed(share * delay):
+            return share
+    raise SearchError(f"no arrival of D at {', '.join(f'{share:g}' for share in INSIDE)} of Td "
+                      f"({delay * 1e12:.4g} ps) after the edge raises ERR")
 
 
 def output_widths(session, candidates):
@@ -442,7 +459,7 @@ def run(job, wait):
     """The measurements of one job and the CPU seconds it took: ngspice's and this thread's. wait(kind) gives
     the measurements of another job of the same cell and corner."""
     start = time.thread_time()
-    with flop.Session(job, options=SESSION_OPTIONS) as session:
+    with flop.Session(job, options=SESSION_OPTIONS, prime=PRIME) as session:
         if job.kind == "tables":
             lines = {slew: delay_line(session, slew) for slew in plan.SLEWS}
             found = {"err_edges": clock_to_err(session, lines), "lines": lines}
@@ -482,8 +499,9 @@ def deck_lines(job):
 
 def plan_jobs(info, corner, folder):
     clock, data, output, error = check_info(info)
+    node, holds_q = info["stored"]
     return [flop.FlopJob(kind, info["cell"], corner, kind, Path(folder) / kind, list(info["ports"]), clock, data,
-                         output, error, (DELAYED,))
+                         output, node, holds_q, error, (DELAYED,))
             for kind in KINDS]
 
 

@@ -51,8 +51,12 @@ LEAKAGE_GMIN = 1e-15
 # bounds of a transient's stop time, from the shortest search to the leakage hold
 STOPS = (0.5e-9, LEAKAGE_HOLD)
 
-# node of the extracted netlist that holds !Q between clock edges
-SLAVE = "s"
+# Every transient opens with a full clock cycle that clocks the stored value in from D, so that each
+# measurement starts from a state the flop holds in use and not from its operating point. The cycle has CLK edges
+# of PRIME_SLEW (ns), high for the first and low for the second of a session's prime (s) past their ramps, and D
+# moves to its own starting level one ramp after CLK falls.
+PRIME_SLEW = plan.SLEWS[2]
+PRIME = (0.8e-9, 0.8e-9)
 
 TIMEOUT = 1200
 KINDS = ("clock_to_q", "setup_rise", "setup_fall", "hold_rise", "hold_fall", "pulse", "pin_leakage")
@@ -189,6 +193,18 @@ class Source:
         return middle - ramp / 2, middle + ramp / 2
 
 
+def opening(stored, initial, prime=PRIME):
+    """The edges of CLK and of D in the opening clock cycle, as Source edges, and its length (s). D holds the
+    stored value while CLK rises and, where it must start the measured part at initial, moves there one ramp
+    after CLK falls, while the master is open. prime gives the high and low phases past their ramps."""
+    ramp = plan.ramp(PRIME_SLEW * 1e-9)
+    high, low = prime
+    rises = plan.EDGE_START + ramp / 2
+    falls = rises + ramp + high
+    moved = [(falls + ramp, ramp)] if initial != stored else []
+    return [(rises, ramp), (falls, ramp)], moved, falls + ramp / 2 + low
+
+
 @dataclass
 class FlopJob:
     name: str
@@ -200,6 +216,9 @@ class FlopJob:
     clock: str
     data: str
     output: str
+    # the node that holds the stored value between clock edges, and whether it holds Q or its inverse
+    stored: str = ""
+    holds_q: bool = True
     # an error output, and nodes inside the cell that each waveform also holds
     error: str = ""
     inner: tuple = ()
@@ -221,15 +240,40 @@ class FlopJob:
         return names + [f"v(xdut.{node})" for node in self.inner]
 
 
+def stored_volts(job, level):
+    """The voltage of the stored node while Q is at level."""
+    return job.corner.vdd * (level if job.holds_q else 1 - level)
+
+
 def flop_deck(job, extra=()):
     """The cell with its supplies, CLK and D from sources that each transient alters, a load on Q and the
-    stored value set on the slave node while the transient finds its starting point, then the lines extra."""
-    vdd = job.corner.vdd
+    stored value set on the stored node while the transient finds its starting point, then the lines extra."""
+    if not job.stored:
+        raise deck.PlanError(f"{job.cell}, job {job.name}: no stored node")
     inputs = [f"v{deck.node(pin)} {deck.node(pin)} 0 pwl(0 0 1 0)" for pin in (job.clock, job.data)]
     inputs += [f"cload {deck.node(job.output)} 0 {CONSTRAINT_LOAD * 1e-12:.12g}",
-               f".param slave={vdd:g}",
-               f".ic v(xdut.{SLAVE})={{slave}}", *extra]
+               f".param stored={stored_volts(job, 0):g}",
+               f".ic v(xdut.{deck.node(job.stored)})={{stored}}", *extra]
     return "\n".join(deck.circuit(job, inputs) + [".end", ""])
+
+
+def netlist_nodes(text, cell):
+    """The nets of one subcircuit of a SPICE netlist, in lower case."""
+    nodes, inside = set(), False
+    for line in text.splitlines():
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell.lower():
+            inside = True
+            nodes.update(words[2:])
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xm":
+            # device terminals come before the model name and any parameter
+            terminals = [word for word in words[1:] if "=" not in word]
+            nodes.update(terminals[:4])
+    return nodes
 
 
 def prepare(job, netlist, extra=()):
@@ -237,6 +281,9 @@ def prepare(job, netlist, extra=()):
         text = Path(netlist).read_text()
     except OSError as error:
         raise ToolError(f"cannot read netlist {netlist}: {error.strerror}") from None
+    if deck.node(job.stored) not in netlist_nodes(text, job.cell):
+        raise CharError(f"{netlist}: {job.cell} has no node {job.stored}, which cells/{job.cell}.py names as its "
+                        f"stored node")
     job.folder.mkdir(parents=True, exist_ok=True)
     (job.folder / ".spiceinit").write_text(deck.SPICEINIT)
     (job.folder / "cell.spice").write_text(text)
@@ -256,9 +303,10 @@ class Session:
     options are ngspice commands sent at the start and again after each reset, which restores the deck's own
     options."""
 
-    def __init__(self, job, timeout=TIMEOUT, options=()):
+    def __init__(self, job, timeout=TIMEOUT, options=(), prime=PRIME):
         self.job = job
         self.options = list(options)
+        self.prime = prime
         self.vdd = job.corner.vdd
         self.sent = 0
         self.simulations = 0
@@ -320,8 +368,24 @@ class Session:
     def store(self, level):
         """Starts each later transient with Q at level."""
         if level != self.stored:
-            self.send([f"alterparam slave={self.vdd * (1 - level):g}", "reset", *self.options])
+            self.send([f"alterparam stored={stored_volts(self.job, level):g}", "reset", *self.options])
             self.stored = level
+
+    def primed(self, clock, data):
+        """CLK and D with the opening clock cycle ahead of them, and the time (s) by which the cycle delays them.
+
+        D holds the stored value while CLK rises and, where the transient starts D at the other level, moves
+        there one ramp after CLK falls, while the master is open.
+        """
+        if self.stored is None:
+            raise deck.PlanError(f"{self.job.cell}, job {self.job.name}: a transient before any stored value")
+        if clock.initial != 0:
+            raise deck.PlanError(f"{self.job.cell}, job {self.job.name}: a transient that starts with "
+                                 f"{self.job.clock} high")
+        clocked, moved, shift = opening(self.stored, data.initial, self.prime)
+        clock = Source(0, clocked + [(at + shift, edge) for at, edge in clock.edges], clock.runts)
+        data = Source(self.stored, moved + [(at + shift, edge) for at, edge in data.edges], data.runts)
+        return clock, data, shift
 
     def transient(self, name, clock, data, load, stop, step, error_load=None):
         """The waveforms of one transient. error_load is the load on the error output of a flop that has one,
@@ -338,6 +402,7 @@ class Session:
                                      f"{low:g} {unit} to {high:g} {unit}")
         path = job.folder / deck.WAVES / f"{name}.txt"
         path.unlink(missing_ok=True)
+        clock, data, shift = self.primed(clock, data)
         commands = []
         for pin, source in ((job.clock, clock), (job.data, data)):
             points = " ".join(f"{at:.15g} {volts:.6g}" for at, volts in source.points(vdd))
@@ -346,12 +411,15 @@ class Session:
         if job.error:
             # every transient sets the error load, since an alter holds for the rest of the session
             commands.append(f"alter cerr {error_load:.12g}")
-        commands += [f"tran {step / 10:.4g} {stop:.15g} 0 {step:.4g}",
+        # samples before the measured part are not kept, and the times kept start from it
+        kept = max(shift - 2 * step, 0.0)
+        commands += [f"tran {step / 10:.4g} {stop + shift:.15g} {kept:.15g} {step:.4g}",
                      f"wrdata {deck.WAVES}/{name}.txt {' '.join(job.columns())}",
                      "destroy all"]
         self.send(commands)
         self.simulations += 1
         waves = measure.read_waves(path, job.columns())
+        waves = measure.Waves(waves.source, waves.time - shift, waves.columns)
         if waves.time[-1] < stop * (1 - 1e-7):
             raise measure.MeasureError(f"{waves.source}: ends at {waves.time[-1] * 1e9:.4g} ns, before {stop * 1e9:.4g} ns")
         return waves
@@ -440,7 +508,7 @@ def clock_to_q(session, least=0.0):
     return found
 
 
-def constraint(session, kind, rising, guess=None):
+def constraint(session, kind, rising, guess=None, points=None):
     """Setup or hold times of one D edge at each point of the constraint grid, {(D row, CLK column): s}.
 
     Setup is CLK 50 % less D 50 % with D changing before the edge and Q taking it; hold is D 50 % less CLK 50 %
@@ -448,7 +516,7 @@ def constraint(session, kind, rising, guess=None):
     1 + PUSH_OUT of its delay with D far from the edge. The grid is walked row by row, each row the other way
     round, so every point's search starts from its neighbour's answer, or where guess is given from
     guess(found, row, column, references), a (seed, step), with the reference delay of each clock column found
-    so far.
+    so far. points, by default the whole grid, may name fewer (row, column) points.
     """
     job, vdd = session.job, session.vdd
     before = 0 if rising else 1
@@ -459,6 +527,8 @@ def constraint(session, kind, rising, guess=None):
     for row, slew in enumerate(CONSTRAINT_SLEWS):
         columns = list(enumerate(CONSTRAINT_SLEWS))
         for column, clock_slew in columns if row % 2 == 0 else columns[::-1]:
+            if points is not None and (row, column) not in points:
+                continue
             clock_ramp, data_ramp = plan.ramp(clock_slew * 1e-9), plan.ramp(slew * 1e-9)
             if column not in references:
                 point = plan.point("reference", clock_slew * 1e-9, load)
@@ -579,7 +649,7 @@ def leakage(session, states, slot=LEAKAGE_SLOT):
     """Power (W) from every source in each state {"clock", "data", "stored"}, read at the end of a hold after a
     clock edge has taken the stored value in.
 
-    The slave starts at the other value, so that the stored value is reached by clocking it in. CLK falls one
+    The flop starts at the other value, so that the stored value is reached by clocking it in. CLK falls one
     slot (s) after it rises, and D moves two slots after.
     """
     job, vdd = session.job, session.vdd
@@ -663,7 +733,9 @@ def check_info(info):
 
 def plan_jobs(info, corner, folder):
     clock, data, output = check_info(info)
-    return [FlopJob(kind, info["cell"], corner, kind, Path(folder) / kind, list(info["ports"]), clock, data, output)
+    node, holds_q = info["stored"]
+    return [FlopJob(kind, info["cell"], corner, kind, Path(folder) / kind, list(info["ports"]), clock, data, output,
+                    node, holds_q)
             for kind in KINDS]
 
 

@@ -1,12 +1,14 @@
-* rs_edff_1 draft schematic with no parasitics, the stand-in for the extracted netlist
+* rs_edff_1 draft schematic with no parasitics, the stand-in for the extracted netlist; its delay line has three devices in series where the cell has two
 .subckt rs_edff_1 CLK D VGND VNB VPB VPWR Q ERR
-* main flip-flop, as rs_dff_1
+* main flip-flop, as rs_dff_1, with the input inverter also feeding the shadow latch
 XN1 CLKN CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP1 CLKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 XN2 CLKP CLKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP2 CLKP CLKN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-XN3 M CLKN D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP3 M CLKP D VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XN12 DN D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP12 DN D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XN3 M CLKN DN VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP3 M CLKP DN VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 XN4 MB M VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP4 MB M VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 XN5 M CLKP F1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -21,8 +23,8 @@ XN9 S CLKN F3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN10 F3 SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP9 S CLKP F4 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XP10 F4 SB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XN11 Q S VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XP11 Q S VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
+XN11 Q SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP11 Q SB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.00 l=0.15
 * delay line
 XN21 D1 CLKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP21 D1 CLKN E1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
@@ -41,8 +43,8 @@ XP30 CLKDN D3 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 XN31 CLKD CLKDN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP31 CLKD CLKDN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 * shadow latch, transparent while CLKD is low
-XN32 H CLKDN D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP32 H CLKD D VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XN32 H CLKDN DN VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP32 H CLKD DN VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 XN33 HB H VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP33 HB H VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 XN34 H CLKD F5 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

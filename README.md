@@ -34,21 +34,21 @@ The Python packages are installed from PyPI into .venv: gdstk (layout database a
 
 | Cell | Function | Ports | Area |
 |---|---|---|---|
-| rs_dff_1 | Q takes D at the rising edge of CLK | CLK, D, Q | 8.16 x 3.33 um (27.17 um2) |
-| rs_edff_1 | Q takes D at the rising edge of CLK; ERR marks D that changed after the edge | CLK, D, Q, ERR | 32.16 x 3.33 um (107.09 um2) |
+| rs_dff_1 | Q takes D at the rising edge of CLK | CLK, D, Q | 8.64 x 3.33 um (28.77 um2) |
+| rs_edff_1 | Q takes D at the rising edge of CLK; ERR marks D that changed after the edge | CLK, D, Q, ERR | 32.64 x 3.33 um (108.69 um2) |
 | rs_inv_1 | Y = !A | A, Y | 0.96 x 3.33 um (3.20 um2) |
 | rs_tap_1 | well and substrate tap, no logic | VGND, VPWR | 0.48 x 3.33 um (1.60 um2) |
 | rs_xor2_1 | X = A ^ B | A, B, X | 3.84 x 3.33 um (12.79 um2) |
 
-The areas are those of each cell's boundary, as signoff's lvs check reported them (rs_dff_1.area_um2 = 27.173, rs_inv_1.area_um2 = 3.1968, rs_tap_1.area_um2 = 1.5984, rs_xor2_1.area_um2 = 12.787) in the run of the Run times section, and rs_edff_1.area_um2 = 107.09 in the local signoff run of the commit that added it. rs_xor2_1 is dpl10, the winner of the XOR study below at the library sizing. rs_dff_1 is a static master-slave flip-flop with transmission-gate latches. CLK is inverted twice inside to CLKN and CLKP, the master (M) is transparent while CLK is low and the slave (S) while CLK is high, each latch has a clocked feedback inverter, and Q is driven by an inverter from S. It takes the 17 sites of sky130_fd_sc_hs__dfxtp_1 (8.16 x 3.33 um), in the recipe with which the router suite's rt_dff, the same netlist, routes clean. Each row cell has the supply ports VGND, VNB, VPB and VPWR in the kit's order (inputs, VGND, VNB, VPB, VPWR, outputs). Wells and substrate are not tied inside a logic cell. rs_tap_1 ties the nwell to VPWR and the substrate to VGND, so the library is tapless like the kit's. Like the kit's tapvpwrvgnd_1 it has only the ports VGND and VPWR, because its wells are tied inside, and its Verilog model holds those supplies alone. Unlike the kit, the Liberty files hold it too, with its area and supplies and marked dont_use and dont_touch, so that OpenSTA links a netlist written after tapcell with no black box. The cells still to come are listed in signoff/pending.
+The areas are those of each cell's boundary, as signoff's lvs check reported them (rs_dff_1.area_um2 = 27.173, rs_inv_1.area_um2 = 3.1968, rs_tap_1.area_um2 = 1.5984, rs_xor2_1.area_um2 = 12.787) in the run of the Run times section, and rs_edff_1.area_um2 = 107.09 in the local signoff run of the commit that added it. rs_xor2_1 is dpl10, the winner of the XOR study below at the library sizing. rs_dff_1 is a static master-slave flip-flop with transmission-gate latches. CLK is inverted twice inside to CLKN and CLKP, the master (M) is transparent while CLK is low and the slave (S) while CLK is high, and each latch has a clocked feedback inverter. D enters through an inverter (DN), as in the kit's dfxtp_1, so the D pin drives two gates only. Since that inverter inverts the stored value, Q is driven by an inverter from the slave's inverted node SB, and S holds Q. Fed straight into the master's transmission gate, D also charged the storage node behind it, 5.4 fF against 1.9 fF now (tt, in the Characterisation section). It takes 18 sites (8.64 x 3.33 um), one more than sky130_fd_sc_hs__dfxtp_1, because no 17-site recipe tried routed the inverter (signoff/pending). The router suite's rt_dff keeps the netlist without the inverter. Each row cell has the supply ports VGND, VNB, VPB and VPWR in the kit's order (inputs, VGND, VNB, VPB, VPWR, outputs). Wells and substrate are not tied inside a logic cell. rs_tap_1 ties the nwell to VPWR and the substrate to VGND, so the library is tapless like the kit's. Like the kit's tapvpwrvgnd_1 it has only the ports VGND and VPWR, because its wells are tied inside, and its Verilog model holds those supplies alone. Unlike the kit, the Liberty files hold it too, with its area and supplies and marked dont_use and dont_touch, so that OpenSTA links a netlist written after tapcell with no black box. The cells still to come are listed in signoff/pending.
 
-rs_edff_1 is the error-detecting flip-flop. It holds the netlist of rs_dff_1 as its main flip-flop, a delay line from CLKN to CLKD, a shadow latch on CLKD, the dpl10 comparator of rs_xor2_1 and an ERR latch, 69 transistors in all.
+rs_edff_1 is the error-detecting flip-flop. It holds the netlist of rs_dff_1 as its main flip-flop, a delay line from CLKN to CLKD, a shadow latch on CLKD, the dpl10 comparator of rs_xor2_1 and an ERR latch, 71 transistors in all. The input inverter of D feeds both the master and the shadow latch, so the D pin carries the load of one flip-flop.
 
 | Part | Nodes | Behaviour |
 |---|---|---|
-| main flip-flop | CLKN, CLKP, M, MB, S, SB | Q takes D at the rising edge of CLK; SB = !S is the slave's inner node that the comparator reads |
+| main flip-flop | DN, CLKN, CLKP, M, MB, S, SB | Q takes D at the rising edge of CLK; S holds Q, and SB = !S drives Q's inverter and is the slave's inner node that the comparator reads |
 | delay line | D1, D2, D3, CLKDN, CLKD | five inverters, of which the first and third pull up through two pfets in series and the second pulls down through two nfets, so CLKD rises Td after CLK and falls about six gate delays after it |
-| shadow latch | H, HB | follows D while CLKD is low and holds from the rising edge of CLKD |
+| shadow latch | H, HB | follows DN while CLKD is low and holds from the rising edge of CLKD |
 | comparator | AN, BN, I, EQ | EQ = SB ^ HB, high while the main flip-flop and the shadow latch agree |
 | enable | ENB, EN | EN = D1 & CLKD, where D1 is CLK two gate delays later |
 | ERR latch | L, LB | transparent while EN is high, holds from its fall; ERR = !L |
@@ -57,7 +57,7 @@ D that settles before the setup of the main flip-flop reaches both, so EQ stays 
 
 Td was sized so that EN opens only after SB and the comparator have settled for D that changes at the setup edge, with the slowest clock slew of the constraint tables (0.43 ns) and the largest Q load (60 fF). A first delay line with three devices in series in each slow stage left EN opening about 610 ps after the comparator had settled at ss, in a run of the R4 case on the schematic netlist with a 1.5 ns clock. The one drawn has two, which keeps the hold of D and the high pulse width shorter. In the `make edff` named in the Run times section the margin between the settling of SB and EQ and the opening of EN was 346 ps at tt and 578 ps at ss, with Td 900 ps and 1,384 ps at that slew.
 
-rs_edff_1 is routed in six segments (ERR latch and enable, delay line, shadow latch, comparator, slave, master), each by the router on its own, and ten nets join segments on met1 trunks whose tracks the recipe gives. At 67 sites it is wider than twice the tap distance, so signoff's drc finds diffusion near its middle more than 15 um from a tap, and it stands in signoff/pending until a narrower recipe routes.
+rs_edff_1 is routed in six segments (ERR latch and enable, delay line, shadow latch, comparator, slave, master), each by the router on its own, and ten nets join segments on met1 trunks whose tracks the recipe gives. At 68 sites it is wider than twice the tap distance, so signoff's drc finds diffusion near its middle more than 15 um from a tap, and it stands in signoff/pending until a narrower recipe routes.
 
 ## Template
 
@@ -200,7 +200,7 @@ rs_xor2_1 is dpl10 at the library sizing, the winner there, in 8 sites (3.84 x 3
 
 An input whose effect on an output depends on the other inputs gets one timing group for each state of those inputs, measured in that state alone. For rs_xor2_1 the A arc is a positive_unate group with `when : "!B"` and a negative_unate group with `when : "B"`, each with its own delay, transition and power tables, and the same holds for B. The Verilog model gives each group a state-dependent path (`if (!B) (A +=> X)` and `if (B) (A -=> X)`) with that group's delays, and the datasheet lists each group with its condition. A unate arc, such as that of rs_inv_1, keeps one group that takes the slower side state at each point. Pin capacitance is the largest over all states. Leakage is the power of every source that holds the cell in its state, the supplies and the inputs held high, because an input that reaches a pass device's diffusion feeds the cell from its driver.
 
-A flip-flop is characterised in ngspice sessions driven from Python (`ngspice -p`), so that each session loads the models once and runs its transients one after another. rs_dff_1 takes seven sessions a corner, each on one thread, with these figures.
+A flip-flop is characterised in ngspice sessions driven from Python (`ngspice -p`), so that each session loads the models once and runs its transients one after another. Every transient opens with a full clock cycle (CLK edges of 120 ps, each phase 0.8 ns past its ramp, and 2 ns high and 1 ns low for rs_edff_1) that clocks the stored value in from D, and D then moves to the level that the measured part starts from, one ramp after CLK falls. The measured part therefore starts from a state that the flop holds in use. Started from the operating point alone, the characteriser gave a setup of -50.0 ps for a rising D at the middle grid point at tt, where the sweep of the Tests section gives -45 ps after two clock cycles (local runs on rs_dff_1 as extracted before D had its input inverter); with the opening cycle it gives -45.0 ps there. The node that holds the stored value, and whether it holds Q or its inverse, come from the cell's recipe (`stored = ("S", "Q")`), and the session sets it with `.ic` before that first cycle. rs_dff_1 takes seven sessions a corner, each on one thread, with these figures.
 
 | Figure | Definition |
 |---|---|
@@ -211,7 +211,7 @@ A flip-flop is characterised in ngspice sessions driven from Python (`ngspice -p
 | input energy | of an edge of CLK or D that moves no output, the largest over the same sequence |
 | leakage | each of the eight states of CLK, D and the stored Q, the state clocked in and held for 1 ms |
 
-rs_edff_1 takes four sessions a corner. CLK to Q and CLK to ERR share one session of tables; CLK to ERR rises on an error that D makes at half of Td after the edge and falls at the next edge with D on time. Setup of D is taken by the same push-out of CLK to Q as for rs_dff_1. The hold of D is the last arrival after the edge that still raises ERR above 10 % of VDD, found by bisection to 1 ps on the 3 x 3 grid, each point seeded from its neighbour, in one session for each D edge. The high pulse width is 1.1 times the shortest high phase after which an error arriving just inside the hold (max(5 ps, 2 %) before it) leaves ERR within 10 % of VDD, and the characteriser fails if 70 % of that width still raises ERR. The low pulse width is the longest of 1.1 times the shortest low phase after which data on time leaves ERR low and Q right, 1.1 times the fall of CLKD, and Q's own least width. These sessions run with ngspice's own charge tolerance and trtol = 1, which on the schematic netlist moved delays by at most 1 ps and took a third of the time. signoff reads no Liberty function for rs_edff_1, whose ERR has none, so it simulates neither its constraints nor ERR's arc. `make edff` runs benches/edff_runs.py at tt and ss on the extracted cell instead: the R4 margin, the capture of ERR by rs_dff_1, the high pulse at its Liberty width and 30 % shorter, the low pulse likewise, and CLK to ERR at one point against a plain transient.
+rs_edff_1 takes four sessions a corner. CLK to Q and CLK to ERR share one session of tables; CLK to ERR rises on an error that D makes at half of Td after the edge and falls at the next edge with D on time. Setup of D is taken by the same push-out of CLK to Q as for rs_dff_1. The hold of D is the last arrival after the edge that still raises ERR above 10 % of VDD, found by bisection to 1 ps on the 3 x 3 grid, each point seeded from its neighbour, in one session for each D edge. Each row of the grid starts its bracket from D at half of Td after the edge, or at a quarter or a tenth of it where D's slow edge passes the input inverter too late for half to raise ERR, as the 430 ps D edge did at tt with a 10 ps clock. The high pulse width is 1.1 times the shortest high phase after which an error arriving just inside the hold (max(5 ps, 2 %) before it) leaves ERR within 10 % of VDD, and the characteriser fails if 70 % of that width still raises ERR. The low pulse width is the longest of 1.1 times the shortest low phase after which data on time leaves ERR low and Q right, 1.1 times the fall of CLKD, and Q's own least width. These sessions run with ngspice's own charge tolerance and trtol = 1, which on the schematic netlist moved delays by at most 1 ps and took a third of the time. signoff reads no Liberty function for rs_edff_1, whose ERR has none, so it simulates neither its constraints nor ERR's arc. `make edff` runs benches/edff_runs.py at tt and ss on the extracted cell instead: the R4 margin, the capture of ERR by rs_dff_1, the high pulse at its Liberty width and 30 % shorter, the low pulse likewise, and CLK to ERR at one point against a plain transient. Each of its transients opens with the characteriser's clock cycle, and each part's stored node comes from its cell's recipe.
 
 Each constraint is found by a secant search on the push-out, started from the answer at the neighbouring grid point and kept inside a bracket, so that it falls back to bisection. It stops when the bracket is 1 ps wide and fails after 40 simulations. A simulation in which Q does not take the value counts as an endless push-out, never as a number. The Liberty file states the pulse widths as min_pulse_width groups indexed by the CLK slew, as the kit does. The Verilog model carries CLK to Q at the SPECIFY point, `$setuphold` at the middle point of the constraint tables (the worse of the two D edges) and `$width` at the middle CLK slew.
 
@@ -225,7 +225,7 @@ The contact rule is tested on drawn cells in tests/test_contacts.py. Full finger
 
 tests/test_flow.py runs `rift build` on rs_inv_1 at tt in a copy of the project. One run uses a build folder elsewhere, with a stale file in place of the layout under ./build, and must leave ./build as it was. Two more send SIGINT and SIGTERM once the first ngspice job has started, and check that every child has ended and none started within a bounded number of polls, and that the files finished before the signal are unchanged. The same file reads every import under rift/ with `ast` and fails on a circle or on an import of rift.cli outside it. tests/test_tap_model.py simulates a netlist with rs_tap_1 instances in iverilog with verilog/*.v and links it in OpenSTA against both Liberty files.
 
-tests/test_char_flop.py tests the constraint search on stand-in delay functions: a push-out of 10.1 % fails and one of 9.9 % passes, the search ends within 1 ps of a known answer and starts at the neighbour's, the worse of two unequal constraints, pulse widths, capacitances and energies is taken in either order, and a missing crossing, a garbled or missing waveform, an ngspice error or an ngspice that quits makes it fail. tests/test_char_flop_ngspice.py characterises rs_dff_1 at tt again and compares the result with the committed one, and checks the setup of D at one grid point against a plain sweep of the D edge in 1 ps steps in a separate ngspice run, measured with ngspice's own `meas`. tests/test_views_flop.py reads the flip-flop's Liberty file in OpenSTA and Yosys and simulates its Verilog model in iverilog.
+tests/test_char_flop.py tests the constraint search on stand-in delay functions: a push-out of 10.1 % fails and one of 9.9 % passes, the search ends within 1 ps of a known answer and starts at the neighbour's, the worse of two unequal constraints, pulse widths, capacitances and energies is taken in either order, and a missing crossing, a garbled or missing waveform, an ngspice error or an ngspice that quits makes it fail. tests/test_char_flop_ngspice.py characterises rs_dff_1 at tt again and compares the result with the committed one, and checks the setup of both D edges at the middle grid point, within 1 ps, against a plain sweep of the D edge in 1 ps steps after two full clock cycles, in a deck of its own (tests/cases/dff_setup_sweep.sp) measured with ngspice's own `meas`. tests/test_char_stored_ngspice.py starts a run at each stored value on rs_dff_1's extracted netlist and on a stand-in whose S holds !Q, and checks Q before the first clock edge. tests/test_views_flop.py reads the flip-flop's Liberty file in OpenSTA and Yosys and simulates its Verilog model in iverilog.
 
 Each `[[fault]]` of signoff/rift.toml is a patch in tests/cases/faults/ that `signoff run` applies to a copy of the project, where the named unit tests must fail.
 
