@@ -457,15 +457,15 @@ def high_pulse(netlist, result, corner, folder):
         data_ramp = plan.ramp(flop.CONSTRAINT_SLEWS[row] * 1e-9)
         arrivals[way] = hold - edff.offset(hold)
         edge = START + max(clock_ramp / 2, data_ramp / 2 - arrivals[way])
-        for kind, length, stored in (("full", width, 1 - before), ("short", edff.SHORT * width, 1 - before),
-                                     ("held", width, before)):
+        for kind, length, held in (("full", width, 1 - before), ("short", edff.SHORT * width, 1 - before),
+                                   ("held", width, before)):
             name = f"{kind}_{way}"
             falls = edge + length
             second = falls + gap
             clock = flop.Source(0, [(edge, clock_ramp), (falls, clock_ramp), (second, clock_ramp)])
             data = flop.Source(before, [(edge + arrivals[way], data_ramp)])
             loads = {"Q": flop.CONSTRAINT_LOAD * 1e-12, "ERR": flop.CONSTRAINT_LOAD * 1e-12}
-            parts.append((Part(name, CELL, clock, data, loads, stored), order))
+            parts.append((Part(name, CELL, clock, data, loads, held), order))
             if kind == "full":
                 measures += [find(f"after_{way}", pin(name, "ERR"), falls + clock_ramp / 2 + edff.ERR_SETTLE),
                              find(f"next_{way}", pin(name, "ERR"), second)]

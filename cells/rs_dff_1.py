@@ -1,5 +1,5 @@
-rows = {"n": "XN8 XN2 . XN1 . . XN11 XN10 XN9 XN7 . XN4 XN6 XN5 XN3 . XN12",
-        "p": "XP8 XP2 . XP1 . . XP11 XP10 . XP9 XP7 XP4 XP6 . XP5 XP3 XP12"}
+rows = {"n": ". XN12 XN3 XN5 XN6 XN4 . XN7 XN9 XN10 . XN8 XN11 . XN1 XN2",
+        "p": "XP12 XP3 XP5 . XP6 XP4 XP7 XP9 . XP10 XP8 . XP11 . XP1 XP2"}
 kind = "flop"
 clock = "CLK"
 # Q takes D at the rising edge of CLK

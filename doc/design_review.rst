@@ -74,9 +74,10 @@ First review
        comparator delay and a margin, at every corner.
      - The R4 run of benches/edff_runs.py (``make edff``) at tt and ss: D changes
        5 ps before the Liberty setup, to the value Q does not hold, with CLK at the
-       slowest constraint slew (0.43 ns) and 60 fF on Q. EN opened 346 ps (tt) and
-       578 ps (ss) after SB and the comparator had settled, in the runs of
-       the local build and ``make edff`` that the README's Run times section names. The edff_window cases at both clock slews come with the next issue.
+       slowest constraint slew (0.43 ns) and 60 fF on Q. EN opened 298 ps (tt) and
+       505 ps (ss) after SB and the comparator had settled, in the ``make edff`` of
+       the .ci/run that the README's Run times section names, with D through its
+       input inverter and Q driven from SB. The edff_window cases at both clock slews come with the next issue.
    * - R5
      - high
      - The planted fault that moves the shadow latch onto the main clock phase, with

@@ -17,7 +17,7 @@ REFERENCE = 300 * PS
 TT = deck.Corner("tt", "tt", 1.8, 25.0)
 INFO = {"cell": "rs_dff_1", "kind": "flop", "inputs": ["CLK", "D"], "outputs": ["Q"], "function": {"Q": "D"},
         "clock": "CLK", "stored": ("S", "Q"), "ports": ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"],
-        "width": 8.64, "height": 3.33, "area": 28.7712}
+        "width": 8.16, "height": 3.33, "area": 27.1728}
 
 
 def hyperbola(failing_at, scale):

@@ -8,7 +8,7 @@ CASES = Path(__file__).parent / "cases"
 TT = deck.Corner("tt", "tt", 1.8, 25.0)
 INFO = {"cell": "rs_dff_1", "kind": "flop", "inputs": ["CLK", "D"], "outputs": ["Q"], "function": {"Q": "D"},
         "clock": "CLK", "ports": ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"],
-        "width": 8.64, "height": 3.33, "area": 28.7712}
+        "width": 8.16, "height": 3.33, "area": 27.1728}
 # the stand-in drives Q from S, so S holds !Q; rs_dff_1 drives Q from SB, so S holds Q
 CELLS = {"stand_in": (CASES / "char_dff_q_from_s.spice", ("S", False)),
          "rs_dff_1": (CASES / "char_dff_extracted.spice", ("S", True))}

@@ -37,10 +37,10 @@ module rs_dff_1 (
     assign Q = powered ? IQ : 1'bx;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.321, 0.376);
-        $setuphold(posedge CLK, D, 0.071, 0.019);
+        (posedge CLK => (Q +: D)) = (0.336, 0.369);
+        $setuphold(posedge CLK, D, 0.073, 0.022);
         $width(posedge CLK, 0.200);
-        $width(negedge CLK, 0.226);
+        $width(negedge CLK, 0.217);
     endspecify
 endmodule
 `endcelldefine

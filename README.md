@@ -34,13 +34,13 @@ The Python packages are installed from PyPI into .venv: gdstk (layout database a
 
 | Cell | Function | Ports | Area |
 |---|---|---|---|
-| rs_dff_1 | Q takes D at the rising edge of CLK | CLK, D, Q | 8.64 x 3.33 um (28.77 um2) |
+| rs_dff_1 | Q takes D at the rising edge of CLK | CLK, D, Q | 8.16 x 3.33 um (27.17 um2) |
 | rs_edff_1 | Q takes D at the rising edge of CLK; ERR marks D that changed after the edge | CLK, D, Q, ERR | 32.64 x 3.33 um (108.69 um2) |
 | rs_inv_1 | Y = !A | A, Y | 0.96 x 3.33 um (3.20 um2) |
 | rs_tap_1 | well and substrate tap, no logic | VGND, VPWR | 0.48 x 3.33 um (1.60 um2) |
 | rs_xor2_1 | X = A ^ B | A, B, X | 3.84 x 3.33 um (12.79 um2) |
 
-The areas are those of each cell's boundary, as signoff's lvs check reported them (rs_dff_1.area_um2 = 27.173, rs_inv_1.area_um2 = 3.1968, rs_tap_1.area_um2 = 1.5984, rs_xor2_1.area_um2 = 12.787) in the run of the Run times section, and rs_edff_1.area_um2 = 107.09 in the local signoff run of the commit that added it. rs_xor2_1 is dpl10, the winner of the XOR study below at the library sizing. rs_dff_1 is a static master-slave flip-flop with transmission-gate latches. CLK is inverted twice inside to CLKN and CLKP, the master (M) is transparent while CLK is low and the slave (S) while CLK is high, and each latch has a clocked feedback inverter. D enters through an inverter (DN), as in the kit's dfxtp_1, so the D pin drives two gates only. Since that inverter inverts the stored value, Q is driven by an inverter from the slave's inverted node SB, and S holds Q. Fed straight into the master's transmission gate, D also charged the storage node behind it, 5.4 fF against 1.9 fF now (tt, in the Characterisation section). It takes 18 sites (8.64 x 3.33 um), one more than sky130_fd_sc_hs__dfxtp_1, because no 17-site recipe tried routed the inverter (signoff/pending). The router suite's rt_dff keeps the netlist without the inverter. Each row cell has the supply ports VGND, VNB, VPB and VPWR in the kit's order (inputs, VGND, VNB, VPB, VPWR, outputs). Wells and substrate are not tied inside a logic cell. rs_tap_1 ties the nwell to VPWR and the substrate to VGND, so the library is tapless like the kit's. Like the kit's tapvpwrvgnd_1 it has only the ports VGND and VPWR, because its wells are tied inside, and its Verilog model holds those supplies alone. Unlike the kit, the Liberty files hold it too, with its area and supplies and marked dont_use and dont_touch, so that OpenSTA links a netlist written after tapcell with no black box. The cells still to come are listed in signoff/pending.
+The areas are those of each cell's boundary, as signoff's lvs check reported them (rs_dff_1.area_um2 = 27.173, rs_edff_1.area_um2 = 108.69, rs_inv_1.area_um2 = 3.1968, rs_tap_1.area_um2 = 1.5984, rs_xor2_1.area_um2 = 12.787) in the run of the Run times section. rs_xor2_1 is dpl10, the winner of the XOR study below at the library sizing. rs_dff_1 is a static master-slave flip-flop with transmission-gate latches. CLK is inverted twice inside to CLKN and CLKP, the master (M) is transparent while CLK is low and the slave (S) while CLK is high, and each latch has a clocked feedback inverter. D enters through an inverter (DN), as in the kit's dfxtp_1, so the D pin drives two gates only. Since that inverter inverts the stored value, Q is driven by an inverter from the slave's inverted node SB, and S holds Q. Fed straight into the master's transmission gate, D also charged the storage node behind it, 5.4 fF against 2.0 fF now (tt, in the Characterisation section). It takes the 17 sites of sky130_fd_sc_hs__dfxtp_1 (8.16 x 3.33 um), with the inverter at its left end beside the master. The recipe leaves one gate column with no finger in either row, which signoff/pending lists. The router suite's rt_dff keeps the netlist without the inverter. Each row cell has the supply ports VGND, VNB, VPB and VPWR in the kit's order (inputs, VGND, VNB, VPB, VPWR, outputs). Wells and substrate are not tied inside a logic cell. rs_tap_1 ties the nwell to VPWR and the substrate to VGND, so the library is tapless like the kit's. Like the kit's tapvpwrvgnd_1 it has only the ports VGND and VPWR, because its wells are tied inside, and its Verilog model holds those supplies alone. Unlike the kit, the Liberty files hold it too, with its area and supplies and marked dont_use and dont_touch, so that OpenSTA links a netlist written after tapcell with no black box. The cells still to come are listed in signoff/pending.
 
 rs_edff_1 is the error-detecting flip-flop. It holds the netlist of rs_dff_1 as its main flip-flop, a delay line from CLKN to CLKD, a shadow latch on CLKD, the dpl10 comparator of rs_xor2_1 and an ERR latch, 71 transistors in all. The input inverter of D feeds both the master and the shadow latch, so the D pin carries the load of one flip-flop.
 
@@ -55,7 +55,7 @@ rs_edff_1 is the error-detecting flip-flop. It holds the netlist of rs_dff_1 as 
 
 D that settles before the setup of the main flip-flop reaches both, so EQ stays high and ERR low. D that changes after the rising edge of CLK but before CLKD rises reaches the shadow latch only, so the ERR latch takes the disagreement when EN opens and holds it until EN opens again in the next cycle, and a flip-flop on the same CLK captures ERR at the next rising edge. Q keeps the old value for that cycle, and the late value is lost unless the system holds D for one more cycle or replays it.
 
-Td was sized so that EN opens only after SB and the comparator have settled for D that changes at the setup edge, with the slowest clock slew of the constraint tables (0.43 ns) and the largest Q load (60 fF). A first delay line with three devices in series in each slow stage left EN opening about 610 ps after the comparator had settled at ss, in a run of the R4 case on the schematic netlist with a 1.5 ns clock. The one drawn has two, which keeps the hold of D and the high pulse width shorter. In the `make edff` named in the Run times section the margin between the settling of SB and EQ and the opening of EN was 346 ps at tt and 578 ps at ss, with Td 900 ps and 1,384 ps at that slew.
+Td was sized so that EN opens only after SB and the comparator have settled for D that changes at the setup edge, with the slowest clock slew of the constraint tables (0.43 ns) and the largest Q load (60 fF). A first delay line with three devices in series in each slow stage left EN opening about 610 ps after the comparator had settled at ss, in a run of the R4 case on the schematic netlist with a 1.5 ns clock. The one drawn has two, which keeps the hold of D and the high pulse width shorter. In the `make edff` named in the Run times section the margin between the settling of SB and EQ and the opening of EN was 298 ps at tt and 505 ps at ss, least on D falling, with Td 904 ps and 1,393 ps at that slew. Before D had its input inverter and Q moved to SB, the same run gave 346 ps and 578 ps.
 
 rs_edff_1 is routed in six segments (ERR latch and enable, delay line, shadow latch, comparator, slave, master), each by the router on its own, and ten nets join segments on met1 trunks whose tracks the recipe gives. At 68 sites it is wider than twice the tap distance, so signoff's drc finds diffusion near its middle more than 15 um from a tap, and it stands in signoff/pending until a narrower recipe routes.
 
@@ -214,6 +214,24 @@ A flip-flop is characterised in ngspice sessions driven from Python (`ngspice -p
 rs_edff_1 takes four sessions a corner. CLK to Q and CLK to ERR share one session of tables; CLK to ERR rises on an error that D makes at half of Td after the edge and falls at the next edge with D on time. Setup of D is taken by the same push-out of CLK to Q as for rs_dff_1. The hold of D is the last arrival after the edge that still raises ERR above 10 % of VDD, found by bisection to 1 ps on the 3 x 3 grid, each point seeded from its neighbour, in one session for each D edge. Each row of the grid starts its bracket from D at half of Td after the edge, or at a quarter or a tenth of it where D's slow edge passes the input inverter too late for half to raise ERR, as the 430 ps D edge did at tt with a 10 ps clock. The high pulse width is 1.1 times the shortest high phase after which an error arriving just inside the hold (max(5 ps, 2 %) before it) leaves ERR within 10 % of VDD, and the characteriser fails if 70 % of that width still raises ERR. The low pulse width is the longest of 1.1 times the shortest low phase after which data on time leaves ERR low and Q right, 1.1 times the fall of CLKD, and Q's own least width. These sessions run with ngspice's own charge tolerance and trtol = 1, which on the schematic netlist moved delays by at most 1 ps and took a third of the time. signoff reads no Liberty function for rs_edff_1, whose ERR has none, so it simulates neither its constraints nor ERR's arc. `make edff` runs benches/edff_runs.py at tt and ss on the extracted cell instead: the R4 margin, the capture of ERR by rs_dff_1, the high pulse at its Liberty width and 30 % shorter, the low pulse likewise, and CLK to ERR at one point against a plain transient. Each of its transients opens with the characteriser's clock cycle, and each part's stored node comes from its cell's recipe.
 
 Each constraint is found by a secant search on the push-out, started from the answer at the neighbouring grid point and kept inside a bracket, so that it falls back to bisection. It stops when the bracket is 1 ps wide and fails after 40 simulations. A simulation in which Q does not take the value counts as an endless push-out, never as a number. The Liberty file states the pulse widths as min_pulse_width groups indexed by the CLK slew, as the kit does. The Verilog model carries CLK to Q at the SPECIFY point, `$setuphold` at the middle point of the constraint tables (the worse of the two D edges) and `$width` at the middle CLK slew.
+
+D enters both flip-flops through an inverter, so the D pin drives two gates. Before, D reached the master's transmission gate and charged the storage node behind it. The table gives the figures before that change (the .ci/run of a7fda5c) and after it (the .ci/run of ce0be33), with CLK to Q at a CLK slew of 120 ps and 5.5 fF on Q, and setup and hold at D and CLK slews of 120 ps. The D pin of sky130_fd_sc_hd__dfxtp_1 is 1.68 fF at tt in the kit's Liberty file. D reaches the master one inverter later and Q is one inverter further from the slave's transmission gate (S, SB, Q), which moves setup and CLK to Q. In rs_edff_1 the inverter also delays D into the shadow latch, so the hold of D, the last arrival that can still raise ERR, is shorter.
+
+| Cell | Figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|---|
+| rs_dff_1 | D capacitance (fF) | 5.42 | 2.04 | 5.53 | 2.01 |
+| rs_dff_1 | CLK to Q, Q rising / falling (ps) | 329 / 326 | 336 / 369 | 496 / 488 | 509 / 559 |
+| rs_dff_1 | setup of D, rising / falling (ps) | -50.1 / 32.9 | 72.9 / 40.6 | -83.0 / 38.8 | 122.9 / 50.1 |
+| rs_dff_1 | hold of D, rising / falling (ps) | 104.8 / -5.7 | -38.1 / 21.8 | 151.2 / 10.6 | -58.9 / 53.8 |
+| rs_edff_1 | D capacitance (fF) | 15.33 | 1.88 | 15.57 | 1.85 |
+| rs_edff_1 | CLK to Q, Q rising / falling (ps) | 382 / 370 | 464 / 535 | 584 / 562 | 702 / 819 |
+| rs_edff_1 | setup of D, rising / falling (ps) | -78.7 / 15.8 | 124.1 / 108.0 | -124.8 / 17.2 | 225.6 / 140.4 |
+| rs_edff_1 | hold of D, rising / falling (ps) | 666.3 / 589.0 | 508.6 / 517.6 | 1,082.1 / 952.9 | 804.0 / 865.0 |
+| rs_edff_1 | Td at a CLK slew of 120 ps (ps) | 793 | 793 | 1,250 | 1,251 |
+| rs_edff_1 | least CLK high / low at a CLK slew of 120 ps (ps) | 770 / 604 | 764 / 612 | 1,280 / 904 | 1,282 / 916 |
+| rs_edff_1 | CLK to ERR, rising / falling (ps) | 1,110 / 1,100 | 1,100 / 1,106 | 1,760 / 1,740 | 1,749 / 1,758 |
+
+tests/test_flop_d_pin.py holds the D pin of both flip-flops in the committed Liberty files to at most 2.3 fF at each corner.
 
 ## Tests
 
