@@ -215,7 +215,7 @@ rs_edff_1 takes four sessions a corner. CLK to Q and CLK to ERR share one sessio
 
 Each constraint is found by a secant search on the push-out, started from the answer at the neighbouring grid point and kept inside a bracket, so that it falls back to bisection. It stops when the bracket is 1 ps wide and fails after 40 simulations. A simulation in which Q does not take the value counts as an endless push-out, never as a number. The Liberty file states the pulse widths as min_pulse_width groups indexed by the CLK slew, as the kit does. The Verilog model carries CLK to Q at the SPECIFY point, `$setuphold` at the middle point of the constraint tables (the worse of the two D edges) and `$width` at the middle CLK slew.
 
-D enters both flip-flops through an inverter, so the D pin drives two gates. Before, D reached the master's transmission gate and charged the storage node behind it. The table gives the figures before that change (the .ci/run of a7fda5c) and after it (the .ci/run of ce0be33), with CLK to Q at a CLK slew of 120 ps and 5.5 fF on Q, and setup and hold at D and CLK slews of 120 ps. The D pin of sky130_fd_sc_hd__dfxtp_1 is 1.68 fF at tt in the kit's Liberty file. D reaches the master one inverter later and Q is one inverter further from the slave's transmission gate (S, SB, Q), which moves setup and CLK to Q. In rs_edff_1 the inverter also delays D into the shadow latch, so the hold of D, the last arrival that can still raise ERR, is shorter.
+D enters both flip-flops through an inverter, so the D pin drives two gates. Before, D reached the master's transmission gate and charged the storage node behind it. The table gives the figures before that change (the .ci/run of a7fda5c) and after it (the .ci/run of fc831aa), with CLK to Q at a CLK slew of 120 ps and 5.5 fF on Q, and setup and hold at D and CLK slews of 120 ps. The D pin of sky130_fd_sc_hd__dfxtp_1 is 1.68 fF at tt in the kit's Liberty file. D reaches the master one inverter later and Q is one inverter further from the slave's transmission gate (S, SB, Q), which moves setup and CLK to Q. In rs_edff_1 the inverter also delays D into the shadow latch, so the hold of D, the last arrival that can still raise ERR, is shorter.
 
 | Cell | Figure | tt before | tt after | ss before | ss after |
 |---|---|---|---|---|---|
@@ -286,33 +286,33 @@ Ctrl-C or SIGTERM stops a run. The jobs not yet started are cancelled and every 
 
 ## Run times
 
-CI prints the wall and CPU time of each step. The figures below come from one `.ci/run` on a clean clone of commit 82596e3, held to two cores with `taskset -c 0,1` on an 8-core machine, with an empty HOME. CPU time counts the step's child processes. It ended with exit 0 and SIGNOFF OPEN, with drc, logic and routed open on their rows of signoff/pending and the 9 faults caught.
+CI prints the wall and CPU time of each step. The figures below come from one `.ci/run` on a clean clone of commit fc831aa, held to two cores with `taskset -c 0,1` on an 8-core machine, with an empty HOME. CPU time counts the step's child processes. It ended with exit 0 and SIGNOFF OPEN, with drc, logic and routed open on their rows of signoff/pending and the 9 faults caught.
 
 | Step | Wall (s) | CPU (s) |
 |---|---|---|
-| apt (make, python3-venv) | 5.4 | 5.3 |
-| setup (venv and PyPI packages) | 25.3 | 24.8 |
-| unit tests (1,000, among them a characterisation of rs_dff_1 at tt) | 316.3 | 426.9 |
-| build (5 cells, views, extraction, tap bench, characterisation at tt and ss) | 626.4 | 1048.6 |
-| make edff at tt (benches/edff_runs.py, 5 runs) | 73.2 | 73.2 |
-| make edff at ss | 82.7 | 82.7 |
-| XOR study (ratio, 6 cells drawn, extraction, drc, 14 bench runs, report) | 151.2 | 253.2 |
-| signoff run (with its 9 faults, one of which draws rs_edff_1 again) | 361.7 | 564.2 |
-| router suite (11 cells on 2 workers, then signoff's drc, lvs, abutment and lef) | 76.7 | 111.8 |
-| whole .ci/run, from `time` (user CPU only) | 1720.8 | 2517.7 |
+| apt (make, python3-venv) | 5.0 | 5.0 |
+| setup (venv and PyPI packages) | 21.9 | 21.6 |
+| unit tests (1,053, among them a characterisation of rs_dff_1 at tt and the sweeps of its setup) | 556.4 | 737.3 |
+| build (5 cells, views, extraction, tap bench, characterisation at tt and ss) | 1,063.1 | 1,901.9 |
+| make edff at tt (benches/edff_runs.py, 5 runs) | 148.1 | 147.8 |
+| make edff at ss | 133.6 | 133.5 |
+| XOR study (ratio, 6 cells drawn, extraction, drc, 14 bench runs, report) | 160.2 | 272.4 |
+| signoff run (with its 9 faults, one of which draws rs_edff_1 again) | 427.3 | 661.3 |
+| router suite (11 cells on 2 workers, then signoff's drc, lvs, abutment and lef) | 85.7 | 129.1 |
+| whole .ci/run, from `time` (user CPU only) | 2,603.4 | 3,926.2 |
 
 In that run the characterisation took these CPU seconds, as the build printed them.
 
 | Cell | tt | ss |
 |---|---|---|
-| rs_inv_1 (2 ngspice jobs a corner) | 15.7 | 16.4 |
-| rs_xor2_1 (5 jobs) | 48.6 | 52.1 |
-| rs_dff_1 (7 sessions, 418 and 470 transients) | 170.0 | 160.8 |
-| rs_edff_1 (4 sessions, 435 and 443 transients) | 182.4 | 216.8 |
+| rs_inv_1 (2 ngspice jobs a corner) | 18.0 | 19.9 |
+| rs_xor2_1 (5 jobs) | 62.1 | 64.7 |
+| rs_dff_1 (7 sessions, 430 and 473 transients) | 299.7 | 312.2 |
+| rs_edff_1 (4 sessions, 440 and 452 transients) | 448.4 | 494.9 |
 
-The router took 132 s of the build's wall time on rs_edff_1, in its six segments. In a local `rift build --corner tt --corner ss --jobs 7` of commit 61b5bf4 on the same machine, with other work running, rs_edff_1's characterisation took 294.0 and 331.6 CPU s, so the CPU count of a session grows with the load on the machine. Every figure of rs_edff_1 elsewhere in this README and in doc/design_review.rst comes from that local build and its `make edff`, whose printed runs the `.ci/run` above repeated to the picosecond.
+Every flip-flop transient now opens with a clock cycle, 2.0 ns long for rs_dff_1 and 3.45 ns for rs_edff_1 with its ramps, which the table points take at their own time step. Before that change, in the `.ci/run` of 82596e3, rs_dff_1 took 170.0 and 160.8 CPU s and rs_edff_1 182.4 and 216.8. The same cells in the `.ci/run` of ce0be33 (rs_dff_1 at 18 sites, rs_edff_1 as now) took 252.5 and 286.1, and 380.0 and 425.1 CPU s, so the count moves by up to a sixth between runs of the same machine. rs_edff_1 is over the aim of 300 CPU s a corner in both runs, and rs_dff_1 at ss in the later one, which signoff/pending states. The router took 11 s of the build's wall time on rs_dff_1 and 146 s on rs_edff_1, in its six segments. Every figure of rs_edff_1 elsewhere in this README and in doc/design_review.rst comes from the run above and its `make edff`, unless another run is named.
 
-rs_dff_1 and rs_edff_1 stay under the aim of 300 CPU s a corner. In the `.ci/run` of 50e5fb3, of rs_dff_1's sessions at ss, the pulse widths took 43.6 CPU s and each of the other six 17.7 to 36.1 CPU s. In a local run while rs_dff_1's characterisation was written, loading the models took about 11 s of each session. The router took 50 s of the build's wall time on rs_dff_1. In the study the router took 17.3, 9.1 and 10.4 CPU s on xs_cmos12, xs_tg8 and xs_dpl10 and 3.5, 2.4 and 4.7 CPU s on xl_cmos12, xl_tg8 and xl_dpl10, and the fourteen bench runs took 213.6 CPU s. The study's whole 324 CPU s is over the plan's estimate of 120 CPU s, and so are the router times of rt_latch, rt_maj3, the two XOR cells of 7 sites and rt_dff against the aims of 5 CPU s for a cell of 14 transistors or fewer and 20 CPU s for rt_dff. Both stand in signoff/pending.
+In the `.ci/run` of 50e5fb3, of rs_dff_1's sessions at ss, the pulse widths took 43.6 CPU s and each of the other six 17.7 to 36.1 CPU s. In a local run while rs_dff_1's characterisation was written, loading the models took about 11 s of each session. In the study the router took 17.3, 9.1 and 10.4 CPU s on xs_cmos12, xs_tg8 and xs_dpl10 and 3.5, 2.4 and 4.7 CPU s on xl_cmos12, xl_tg8 and xl_dpl10, and the fourteen bench runs took 213.6 CPU s. The study's whole 324 CPU s is over the plan's estimate of 120 CPU s, and so are the router times of rt_latch, rt_maj3, the two XOR cells of 7 sites and rt_dff against the aims of 5 CPU s for a cell of 14 transistors or fewer and 20 CPU s for rt_dff. Both stand in signoff/pending.
 
 ## Repository
 
