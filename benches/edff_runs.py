@@ -46,11 +46,19 @@ POINT = (2, 2)
 # each D edge with the value that Q holds before it, and the name each run prints
 WAYS = {"rise": 0, "fall": 1}
 TITLES = {"setup_margin": "R4", "capture": "capture", "high_pulse": "high pulse", "low_pulse": "low pulse",
-          "clock_to_err": "CLK to ERR"}
+          "clock_to_err": "CLK to ERR", "transitions": "transitions"}
 
 # CLK to ERR agrees with the table within SHARE of it or ABSOLUTE, whichever is larger
 SHARE = 0.05
 ABSOLUTE = 2e-12
+
+# The transitions run takes the slowest CLK slew of the tables and the lightest load, where an output edge of
+# 40 to 65 ps follows a clock ramp of 2.5 ns, at a step of FINE so that the edge is resolved whatever the
+# characteriser did. It reads the Liberty file that the library ships. Each output edge is measured in the window
+# that opens at its numbered CLK edge.
+EDGES = {("Q", "rise"): 0, ("Q", "fall"): 2, ("ERR", "rise"): 4, ("ERR", "fall"): 6}
+FINE = 0.5e-12
+LIBRARY = ROOT / "lib"
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FAILED = (re.compile(r"^\s*\.meas\w*\s+\w+\s+(\w+)\b.*\bfailed!", re.I | re.M),
@@ -133,6 +141,86 @@ def latest_hold(result, edge, index):
     holds = [constraint(result, "hold", edge, row, index) for row in range(len(flop.CONSTRAINT_SLEWS))]
     row = max(range(len(holds)), key=lambda row: holds[row])
     return row, holds[row]
+
+
+# Liberty
+
+def group(text, head, source):
+    """The body of the first Liberty group that opens with head, between its braces."""
+    match = re.search(rf"^\s*{re.escape(head)}\s*\{{", text, re.M)
+    if not match:
+        raise RunError(f"{source}: no group {head}")
+    depth = 0
+    for at in range(match.end() - 1, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[at], 0)
+        if depth == 0:
+            return text[match.end():at]
+    raise RunError(f"{source}: group {head} is not closed")
+
+
+def attribute(body, name, source):
+    values = re.findall(rf"^\s*{name}\s*:\s*\"?([^\";]*?)\"?\s*;", body, re.M)
+    if len(values) != 1:
+        raise RunError(f"{source}: {len(values)} values of {name}")
+    return values[0]
+
+
+def numbers(text, what, source):
+    try:
+        return [float(word) for word in text.split(",")]
+    except ValueError:
+        raise RunError(f"{source}: {what} holds {text.strip()!r}, not numbers") from None
+
+
+def index(body, name, source):
+    found = re.findall(rf"^\s*{name}\s*\(\s*\"([^\"]*)\"\s*\)\s*;", body, re.M)
+    return numbers(found[0], name, source) if len(found) == 1 else None
+
+
+def liberty_entry(path, cell, pin, table, slew, load):
+    """One entry (s) of a table of the rising_edge arc from CLK to pin in a Liberty file, at a slew (ns) and a
+    load (pF) that its index holds."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RunError(f"cannot read {path}: {error.strerror}") from None
+    name = re.search(r"^\s*library\s*\(\s*(\w+)\s*\)", text, re.M)
+    if not name:
+        raise RunError(f"{path}: no library group")
+    library = group(text, f"library ({name.group(1)})", path)
+    if attribute(library, "time_unit", path) != "1ns" or \
+            not re.search(r"^\s*capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)\s*;", library, re.M):
+        raise RunError(f"{path}: times are not in ns or loads not in pF")
+    where = f"{path}, {cell} pin {pin}"
+    body = group(group(library, f"cell ({cell})", path), f"pin ({pin})", path)
+    arcs = []
+    for match in re.finditer(r"^\s*timing\s*\(\s*\)\s*\{", body, re.M):
+        arc = group(body[match.start():], "timing ()", where)
+        if attribute(arc, "related_pin", where) == "CLK" and attribute(arc, "timing_type", where) == "rising_edge":
+            arcs.append(arc)
+    if len(arcs) != 1:
+        raise RunError(f"{where}: {len(arcs)} rising_edge arcs from CLK")
+    head = re.search(rf"^\s*{table}\s*\(\s*(\w+)\s*\)\s*\{{", arcs[0], re.M)
+    if not head:
+        raise RunError(f"{where}: no {table} table")
+    values = group(arcs[0], f"{table} ({head.group(1)})", where)
+    template = group(library, f"lu_table_template ({head.group(1)})", path)
+    slews = index(values, "index_1", where) or index(template, "index_1", path)
+    loads = index(values, "index_2", where) or index(template, "index_2", path)
+    if not slews or not loads:
+        raise RunError(f"{where}: {table} has no index")
+    body = re.search(r"^\s*values\s*\((.*?)\)\s*;", values, re.M | re.S)
+    if not body:
+        raise RunError(f"{where}: {table} has no values")
+    rows = [numbers(row, table, where) for row in re.findall(r'"([^"]*)"', body.group(1))]
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise RunError(f"{where}: {table} is not {len(slews)} by {len(loads)}")
+    row = [number for number, value in enumerate(slews) if math.isclose(value, slew, rel_tol=1e-6)]
+    column = [number for number, value in enumerate(loads) if math.isclose(value, load, rel_tol=1e-6)]
+    if len(row) != 1 or len(column) != 1:
+        raise RunError(f"{where}: {table} has no entry at {slew:g} ns and {load:g} pF")
+    return rows[row[0]][column[0]] * 1e-9
 
 
 # judgement
@@ -289,8 +377,9 @@ def part_lines(part, order, vdd):
     return lines, conditions
 
 
-def deck_text(title, corner, netlists, parts, stop, measures):
-    """A plain batch deck: models, the netlists, supplies, each part, and one transient with its measures."""
+def deck_text(title, corner, netlists, parts, stop, measures, step=STEP):
+    """A plain batch deck: models, the netlists, supplies, each part, and one transient with its measures, at a
+    time step of at most step."""
     vdd = corner.vdd
     lines = [f"* {title}", deck.models(corner.process), *(f'.include "{Path(path).resolve()}"' for path in netlists),
              f".temp {corner.temp:g}", deck.OPTIONS]
@@ -300,7 +389,7 @@ def deck_text(title, corner, netlists, parts, stop, measures):
         body, found = part_lines(part, order, vdd)
         lines += body
         conditions += found
-    lines += [".ic " + " ".join(conditions), f".tran {STEP / 10:.4g} {stop + TAIL:.12g} 0 {STEP:.4g}"]
+    lines += [".ic " + " ".join(conditions), f".tran {step / 10:.4g} {stop + TAIL:.12g} 0 {step:.4g}"]
     lines += [f".meas tran {text}" for text in measures]
     return "\n".join(lines + [".end", ""])
 
@@ -574,8 +663,66 @@ def clock_to_err(netlist, result, corner, folder):
                    {"delay": delays, "table": tables})
 
 
+def transitions(netlist, result, corner, folder, liberty=None):
+    """Q and ERR transitions, rising and falling, at the slowest CLK slew of the tables with the lightest load on
+    both, against the Liberty file, by default the one that the library ships. As in the characteriser, Q rises
+    at the first edge and falls at the second with D settled long before each. At the third D rises edff.ARRIVAL
+    of Td after the edge, inside the window, so that ERR rises with Q held, and at the fourth D is back on time
+    and ERR falls. Each phase of CLK is a window of plan.point and Td long."""
+    vdd = corner.vdd
+    order = ports(netlist, CELL)
+    liberty = LIBRARY / f"rift_{corner.name}.lib" if liberty is None else Path(liberty)
+    slew, load = plan.SLEWS[-1], plan.LOADS[0]
+    tables = {(output, way): liberty_entry(liberty, CELL, output, f"{way}_transition", slew, load)
+              for output, way in EDGES}
+    index = column(result, flop.CONSTRAINT_SLEWS[LAST])
+    rising = entry(result, ("delay_line", "rise", index), "Td")
+    falling = entry(result, ("delay_line", "fall", index), "Td of the falling edge")
+
+    point = plan.point("transitions", slew * 1e-9, load * 1e-12)
+    ramp, fast = point.ramp, plan.ramp(plan.SLEWS[0] * 1e-9)
+    edges = [START + ramp / 2]
+    for number in range(1, 8):
+        edges.append(edges[-1] + point.window + (rising if number % 2 else falling))
+    stop = edges[-1]
+    settled = [(edges[1] + ramp / 2 + fast / 2, fast), (edges[4] + edff.ARRIVAL * rising, fast),
+               (edges[5] + ramp / 2 + fast / 2, fast)]
+    part = Part("edge", CELL, flop.Source(0, [(at, ramp) for at in edges[:-1]]), flop.Source(1, settled),
+                {output: load * 1e-12 for output in ("Q", "ERR")}, 0)
+    lower, upper = plan.THRESHOLDS["slew_lower"] * vdd, plan.THRESHOLDS["slew_upper"] * vdd
+    measures = []
+    for (output, way), number in EDGES.items():
+        start, end = edges[number] - ramp / 2, edges[number + 1] - ramp / 2
+        node = pin("edge", output)
+        measures += [when(f"{output}_{way}_lower", node, lower, way, start, end, "last"),
+                     when(f"{output}_{way}_upper", node, upper, way, start, end, "last"),
+                     find(f"{output}_{way}_end", node, end)]
+    text = deck_text(f"{CELL} output transitions at {corner.name}", corner, [netlist], [(part, order)], stop,
+                     measures, FINE)
+    values = slopes(simulate(text, folder, "transitions", names(measures)), vdd)
+
+    figures = [f"CLK slew {slew:g} ns, load {load:g} pF on Q and ERR"]
+    figures += [f"{output} {way} {values[output, way] * 1e12:.1f} ps against {tables[output, way] * 1e12:.1f} ps in "
+                f"the Liberty file" for output, way in EDGES]
+    passed = all(agrees(values[key], tables[key]) for key in EDGES)
+    return Outcome(TITLES["transitions"], figures, passed, {"transition": values, "table": tables})
+
+
+def slopes(found, vdd):
+    """The 20 to 80 % transition (s) of each output edge of EDGES from its measures. Each edge must end at the
+    rail that it moves to."""
+    values = {}
+    for output, way in EDGES:
+        level = found[f"{output}_{way}_end"]
+        if not (high(level, vdd) if way == "rise" else low(level, vdd)):
+            raise RunError(f"{output} is {share(level, vdd)} at the end of its {way} window, so it did not {way}")
+        lower, upper = found[f"{output}_{way}_lower"], found[f"{output}_{way}_upper"]
+        values[output, way] = upper - lower if way == "rise" else lower - upper
+    return values
+
+
 RUNS = {"setup_margin": setup_margin, "capture": capture, "high_pulse": high_pulse, "low_pulse": low_pulse,
-        "clock_to_err": clock_to_err}
+        "clock_to_err": clock_to_err, "transitions": transitions}
 
 
 def run(name, netlist, flop_netlist, result, corner, folder):

@@ -445,6 +445,12 @@ its time-out), and each fails the unit tests named below after it.
      - tests/test_char_deck.py, on the leakage deck of a two-input cell; the arcs
        check now gives the same figure as the Liberty file at a gmin of 1e-15 in
        every state it judges.
+   * - T5
+     - high
+     - At a 1.5 ns clock and 0.5 fF, rs_edff_1's transitions were up to 4.5 ps
+       too long, from 100 ps steps.
+     - Steps of at most a 25th of the output edge.
+     - ``make edff`` transitions run, fault edff_step_from_input_ramp.
 
 Review of the plan's changes
 ----------------------------

@@ -550,6 +550,59 @@ def test_err_load_outside_the_limits_fails(stand_in, load):
                               flop.SEARCH_STEP, error_load=load)
 
 
+# time step of the table transients
+
+class Recording:
+    """A session that keeps the load and largest time step of each transient and simulates nothing."""
+
+    def __init__(self, job):
+        self.job, self.vdd, self.steps, self.simulations, self.cpu = job, TT.vdd, {}, 0, 0.0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        pass
+
+    def store(self, level):
+        pass
+
+    def transient(self, name, clock, data, load, stop, step, error_load=None):
+        self.steps[name, len(self.steps)] = (load if error_load is None else error_load, step)
+
+
+def test_every_table_transient_resolves_the_output_edge(monkeypatch, tmp_path):
+    sessions = []
+
+    def session(job, **_):
+        sessions.append(Recording(job))
+        return sessions[-1]
+
+    monkeypatch.setattr(flop, "Session", session)
+    monkeypatch.setattr(edff, "delay_line", lambda session, slew: (900 * PS, 600 * PS))
+    monkeypatch.setattr(edff, "raised", lambda *_: True)
+    monkeypatch.setattr(edff, "holds", lambda *_: True)
+    monkeypatch.setattr(measure, "output_edge", lambda *_: None)
+    monkeypatch.setattr(flop, "quiet", lambda *_: None)
+    monkeypatch.setattr(flop, "constraint", lambda *_: {})
+    job = next(job for job in edff.plan_jobs(INFO, TT, tmp_path) if job.kind == "tables")
+    edff.run(job, None)
+
+    steps = sessions[0].steps
+    assert len(steps) == 2 * len(plan.grid())
+    for (name, _), (load, step) in steps.items():
+        assert step <= plan.output_edge(load) / plan.STEPS_PER_EDGE * (1 + 1e-9), name
+
+
+def test_table_step_follows_the_load_and_not_the_ramp():
+    slow = plan.point("s4l0", plan.SLEWS[-1] * 1e-9, plan.LOADS[0] * 1e-12)
+    fast = plan.point("s0l0", plan.SLEWS[0] * 1e-9, plan.LOADS[0] * 1e-12)
+    assert slow.step == close(100 * PS, rel=1e-9)
+    assert edff.table_step(slow) == edff.table_step(fast) == close(0.9 * PS, rel=1e-9)
+    heavy = plan.point("s4l4", plan.SLEWS[-1] * 1e-9, plan.LOADS[-1] * 1e-12)
+    assert edff.table_step(heavy) == close(36.6 * PS, rel=1e-9)
+
+
 # assembly
 
 def edge(delay, rising, charge=3.6e-15, energy=50e-15):

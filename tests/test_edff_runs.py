@@ -178,6 +178,117 @@ def test_a_netlist_without_err_fails(tmp_path):
         runs.ports(tmp_path / "none.spice", runs.CELL)
 
 
+# Liberty
+
+def table(values):
+    rows = ", \\\n".join('"' + ", ".join(f"{value:g}" for value in row) + '"' for row in values)
+    return f"values ( \\\n{rows} \\\n);"
+
+
+def liberty_text(entry=lambda output, way, row, column: (10 * row + column) * 1e-3):
+    """A library of rs_edff_1 alone, each transition table with entries that tell its row, column, pin and edge."""
+    slews, loads = runs.plan.SLEWS, runs.plan.LOADS
+    pins = []
+    for output in ("Q", "ERR"):
+        groups = []
+        for way in ("rise", "fall"):
+            values = [[entry(output, way, row, column) for column in range(len(loads))] for row in range(len(slews))]
+            groups.append(f"      {way}_transition (delay_template) {{\n        {table(values)}\n      }}")
+        pins.append(f"    pin ({output}) {{\n      direction : output;\n    timing () {{\n"
+                    f"      related_pin : \"CLK\";\n      timing_type : rising_edge;\n" + "\n".join(groups)
+                    + "\n    }\n    }")
+    return (f"library (rift_tt) {{\n  time_unit : \"1ns\";\n  capacitive_load_unit (1, pf);\n"
+            f"  lu_table_template (delay_template) {{\n"
+            f"    index_1 (\"{', '.join(f'{value:g}' for value in slews)}\");\n"
+            f"    index_2 (\"{', '.join(f'{value:g}' for value in loads)}\");\n  }}\n"
+            f"  cell (rs_edff_1) {{\n" + "\n".join(pins) + "\n  }\n}\n")
+
+
+def written(tmp_path, text, name="rift_tt.lib"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_liberty_entry_is_read_at_its_row_and_column(tmp_path):
+    path = written(tmp_path, liberty_text())
+    assert runs.liberty_entry(path, runs.CELL, "Q", "rise_transition", 1.5, 0.0005) == close(40e-12, rel=1e-9)
+    assert runs.liberty_entry(path, runs.CELL, "Q", "rise_transition", 0.01, 0.06) == close(4e-12, rel=1e-9)
+    assert runs.liberty_entry(path, runs.CELL, "ERR", "fall_transition", 0.43, 0.0017) == close(31e-12, rel=1e-9)
+
+
+def test_liberty_entry_keeps_pins_and_edges_apart(tmp_path):
+    marks = {("Q", "rise"): 1, ("Q", "fall"): 2, ("ERR", "rise"): 3, ("ERR", "fall"): 4}
+    path = written(tmp_path, liberty_text(lambda output, way, row, column: marks[output, way] * 1e-3))
+    for (output, way), mark in marks.items():
+        found = runs.liberty_entry(path, runs.CELL, output, f"{way}_transition", 1.5, 0.0005)
+        assert found == close(mark * 1e-12, rel=1e-9)
+
+
+def test_the_shipped_liberty_files_read():
+    for corner in ("tt", "ss"):
+        found = runs.liberty_entry(runs.LIBRARY / f"rift_{corner}.lib", runs.CELL, "ERR", "rise_transition", 1.5,
+                                   0.0005)
+        assert 10e-12 < found < 200e-12
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('time_unit : "1ns"', 'time_unit : "1ps"'), "not in ns"),
+    (lambda text: text.replace("capacitive_load_unit (1, pf)", "capacitive_load_unit (1, ff)"), "not in ns"),
+    (lambda text: text.replace("cell (rs_edff_1)", "cell (rs_dff_1)"), "no group cell \\(rs_edff_1\\)"),
+    (lambda text: text.replace("pin (ERR)", "pin (E)"), "no group pin \\(ERR\\)"),
+    (lambda text: text.replace("rising_edge", "falling_edge"), "0 rising_edge arcs from CLK"),
+    (lambda text: text.replace("fall_transition", "fall_slew"), "no fall_transition table"),
+    (lambda text: text.replace("0.04, 0.041", "0.04, x"), "not numbers"),
+    (lambda text: text.replace(', 0.044"', '"'), "is not 5 by 5"),
+    (lambda text: text.replace("1.5\"", "1.4\""), "no entry at 1.5 ns"),
+    (lambda text: text.replace("index_1", "index_one"), "has no index"),
+    (lambda text: text[:-3], "is not closed"),
+    (lambda text: "", "no library group"),
+])
+def test_a_garbled_liberty_file_fails(tmp_path, change, message):
+    path = written(tmp_path, change(liberty_text()))
+    with pytest.raises(runs.RunError, match=message):
+        runs.liberty_entry(path, runs.CELL, "ERR", "fall_transition", 1.5, 0.0005)
+
+
+def test_a_missing_liberty_file_fails(tmp_path):
+    with pytest.raises(runs.RunError, match="cannot read"):
+        runs.liberty_entry(tmp_path / "none.lib", runs.CELL, "Q", "rise_transition", 1.5, 0.0005)
+
+
+# transitions
+
+def measured(**changes):
+    """Measures of the four output edges drawn by hand: Q rises over 42 ps and falls over 34 ps, ERR rises over
+    37 ps and falls over 39 ps, each with its 20 % crossing first in time where it rises."""
+    found = {"Q_rise_lower": 4.000e-9, "Q_rise_upper": 4.042e-9, "Q_rise_end": 1.8,
+             "Q_fall_upper": 9.000e-9, "Q_fall_lower": 9.034e-9, "Q_fall_end": 0.0,
+             "ERR_rise_lower": 15.000e-9, "ERR_rise_upper": 15.037e-9, "ERR_rise_end": 1.79,
+             "ERR_fall_upper": 21.000e-9, "ERR_fall_lower": 21.039e-9, "ERR_fall_end": 0.01}
+    return found | changes
+
+
+def test_slopes_run_from_twenty_to_eighty_percent_in_either_sense():
+    found = runs.slopes(measured(), TT.vdd)
+    for key, value in {("Q", "rise"): 42, ("Q", "fall"): 34, ("ERR", "rise"): 37, ("ERR", "fall"): 39}.items():
+        assert found[key] == close(value * PS, abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("name, level", [("Q_rise_end", 0.9 * 1.8 - 1e-6), ("ERR_fall_end", 0.1 * 1.8 + 1e-6)])
+def test_an_edge_that_ends_short_of_its_rail_fails(name, level):
+    with pytest.raises(runs.RunError, match="did not"):
+        runs.slopes(measured(**{name: level}), TT.vdd)
+    edge = name.rsplit("_", 1)[0]
+    runs.slopes(measured(**{name: 0.9 * 1.8 if "rise" in edge else 0.1 * 1.8}), TT.vdd)
+
+
+def test_a_missing_transitions_measure_fails(tmp_path):
+    text = "\n".join(f"{name} = {value}" for name, value in measured().items() if name != "ERR_fall_lower")
+    with pytest.raises(runs.RunError, match="no value for ERR_fall_lower"):
+        runs.read_measures(text, list(measured()))
+
+
 # decks
 
 def test_a_part_on_a_shared_clock_adds_no_source():

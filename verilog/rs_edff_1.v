@@ -43,8 +43,8 @@ module rs_edff_1 (
     assign ERR = powered ? IERR : 1'bx;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.464, 0.535);
-        (posedge CLK => (ERR : 1'b0)) = (1.100, 1.106);
+        (posedge CLK => (Q +: D)) = (0.464, 0.534);
+        (posedge CLK => (ERR : 1'b0)) = (1.099, 1.106);
         $setuphold(posedge CLK, D, 0.124, 0.518);
         $width(posedge CLK, 0.764);
         $width(negedge CLK, 0.612);

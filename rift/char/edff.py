@@ -23,9 +23,8 @@ ERR_SETTLE = 0.2e-9
 WINDOW_SETTLE = 0.5e-9
 
 # Every session runs with ngspice's own charge tolerance and a looser truncation error than deck.OPTIONS has,
-# since the cell has three times the devices of rs_dff_1. On the draft netlist that takes a third of the time,
-# moves delays by 1 ps, slews by 2 ps and energy by 0.2 % at most, and leaves the hold where it was to the
-# picosecond.
+# since the cell has three times the devices of rs_dff_1. These no longer hold the step down across an output
+# edge into a light load, so each table transient takes steps of at most table_step(), whatever its input ramp.
 SESSION_OPTIONS = ("option chgtol=1e-14 trtol=1",)
 
 # The opening clock cycle of every transient stays high long enough for the delay line and the ERR latch to
@@ -69,6 +68,11 @@ PIN_SLOTS = 2
 # jobs in the order they are started; a job waits only for jobs started before it
 KINDS = ("hold_rise", "hold_fall", "tables", "pulse_pins")
 NEEDS = {"pulse_pins": ("hold_rise", "hold_fall")}
+
+
+def table_step(point):
+    """The largest time step (s) of a table point's transient, plan.STEPS_PER_EDGE of them over its output edge."""
+    return plan.output_edge(point.load) / plan.STEPS_PER_EDGE
 
 
 # search
@@ -310,7 +314,7 @@ def clock_to_err(session, lines, points=None):
         stop = second + point.window + rising
         clock = Source(0, [(first, ramp), (falls, ramp), (second, ramp)])
         data = Source(0, [(first + ARRIVAL * rising, fast), (falls + ramp / 2 + fast / 2, fast)])
-        waves = session.transient(point.name, clock, data, flop.CONSTRAINT_LOAD * 1e-12, stop, point.step,
+        waves = session.transient(point.name, clock, data, flop.CONSTRAINT_LOAD * 1e-12, stop, table_step(point),
                                   error_load=point.load)
         if not raised(waves, job, vdd, falls - ramp / 2):
             raise measure.MeasureError(f"{waves.source}: {job.error} does not rise for D inside the window")
@@ -464,7 +468,8 @@ def run(job, wait):
             lines = {slew: delay_line(session, slew) for slew in plan.SLEWS}
             found = {"err_edges": clock_to_err(session, lines), "lines": lines}
             # the delay line and the ERR latch settle within each window, where its energy ends
-            found["edges"] = flop.clock_to_q(session, max(rising for rising, _ in lines.values()) + WINDOW_SETTLE)
+            found["edges"] = flop.clock_to_q(session, max(rising for rising, _ in lines.values()) + WINDOW_SETTLE,
+                                             table_step)
             found["setup"] = {edge: flop.constraint(session, "setup", edge == "rise", setup_guess)
                               for edge in ("rise", "fall")}
         elif job.kind == "pulse_pins":

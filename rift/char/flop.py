@@ -478,13 +478,13 @@ def energy(waves, job, vdd, start, stop):
 
 # jobs
 
-def clock_to_q(session, least=0.0):
+def clock_to_q(session, least=0.0, step=None):
     """CLK to Q at each table point, D set before the first edge; returns {point: (edge where Q rises, edge
     where it falls)}.
 
     One transient for each point: CLK rises and Q rises, CLK falls and then D falls, CLK rises and Q falls,
     each clock edge a window of plan.point, and at least least (s), apart, so D has settled long before each
-    rising edge. Delays run from CLK 50 % to Q 50 %, transitions over 20 to 80 %, and each edge's energy is that
+    rising edge. step(point) gives the largest time step of each transient, point.step where it is not given. Delays run from CLK 50 % to Q 50 %, transitions over 20 to 80 %, and each edge's energy is that
     drawn from the supplies over its window less their leakage, which is read at the window's end, so every node
     must have settled by then. An error output must be low at the end of the first window and of the transient.
     """
@@ -497,7 +497,7 @@ def clock_to_q(session, least=0.0):
         clock = Source(0, [(start + ramp / 2 + number * window, ramp) for number in range(3)])
         data = Source(1, [(start + window + ramp + fast / 2, fast)])
         stop = start + 2 * window + window
-        waves = session.transient(point.name, clock, data, point.load, stop, point.step)
+        waves = session.transient(point.name, clock, data, point.load, stop, step(point) if step else point.step)
         columns = probes(job, vdd)
         rise = measure.output_edge(waves, columns, True, True, vdd, plan.THRESHOLDS, (start, start + window))
         fall = measure.output_edge(waves, columns, True, False, vdd, plan.THRESHOLDS,

@@ -25,10 +25,15 @@ def ramp(slew):
     return slew / (THRESHOLDS["slew_upper"] - THRESHOLDS["slew_lower"])
 
 
+def output_edge(load):
+    """The generous length (s) of an output edge into load (F) that sizes a point's window."""
+    return SETTLE_BASE + SETTLE_PER_FARAD * load
+
+
 def point(name, slew, load):
     """One table point, in s and F, with its edge window and time step."""
     length = round(ramp(slew), 16)
-    output = SETTLE_BASE + SETTLE_PER_FARAD * load
+    output = output_edge(load)
     window = round(length + 10 * output + SETTLE_FLOOR, 15)
     return Point(name, slew, load, EDGE_START, length, window, max(length, output) / STEPS_PER_EDGE)
 

@@ -211,7 +211,7 @@ A flip-flop is characterised in ngspice sessions driven from Python (`ngspice -p
 | input energy | of an edge of CLK or D that moves no output, the largest over the same sequence |
 | leakage | each of the eight states of CLK, D and the stored Q, the state clocked in and held for 1 ms |
 
-rs_edff_1 takes four sessions a corner. CLK to Q and CLK to ERR share one session of tables; CLK to ERR rises on an error that D makes at half of Td after the edge and falls at the next edge with D on time. Setup of D is taken by the same push-out of CLK to Q as for rs_dff_1. The hold of D is the last arrival after the edge that still raises ERR above 10 % of VDD, found by bisection to 1 ps on the 3 x 3 grid, each point seeded from its neighbour, in one session for each D edge. Each row of the grid starts its bracket from D at half of Td after the edge, or at a quarter or a tenth of it where D's slow edge passes the input inverter too late for half to raise ERR, as the 430 ps D edge did at tt with a 10 ps clock. The high pulse width is 1.1 times the shortest high phase after which an error arriving just inside the hold (max(5 ps, 2 %) before it) leaves ERR within 10 % of VDD, and the characteriser fails if 70 % of that width still raises ERR. The low pulse width is the longest of 1.1 times the shortest low phase after which data on time leaves ERR low and Q right, 1.1 times the fall of CLKD, and Q's own least width. These sessions run with ngspice's own charge tolerance and trtol = 1, which on the schematic netlist moved delays by at most 1 ps and took a third of the time. signoff reads no Liberty function for rs_edff_1, whose ERR has none, so it simulates neither its constraints nor ERR's arc. `make edff` runs benches/edff_runs.py at tt and ss on the extracted cell instead: the R4 margin, the capture of ERR by rs_dff_1, the high pulse at its Liberty width and 30 % shorter, the low pulse likewise, and CLK to ERR at one point against a plain transient. Each of its transients opens with the characteriser's clock cycle, and each part's stored node comes from its cell's recipe.
+rs_edff_1 takes four sessions a corner. CLK to Q and CLK to ERR share one session of tables; CLK to ERR rises on an error that D makes at half of Td after the edge and falls at the next edge with D on time. Setup of D is taken by the same push-out of CLK to Q as for rs_dff_1. The hold of D is the last arrival after the edge that still raises ERR above 10 % of VDD, found by bisection to 1 ps on the 3 x 3 grid, each point seeded from its neighbour, in one session for each D edge. Each row of the grid starts its bracket from D at half of Td after the edge, or at a quarter or a tenth of it where D's slow edge passes the input inverter too late for half to raise ERR, as the 430 ps D edge did at tt with a 10 ps clock. The high pulse width is 1.1 times the shortest high phase after which an error arriving just inside the hold (max(5 ps, 2 %) before it) leaves ERR within 10 % of VDD, and the characteriser fails if 70 % of that width still raises ERR. The low pulse width is the longest of 1.1 times the shortest low phase after which data on time leaves ERR low and Q right, 1.1 times the fall of CLKD, and Q's own least width. These sessions run with ngspice's own charge tolerance and trtol = 1, which on the schematic netlist moved delays by at most 1 ps and took a third of the time. Under those options the truncation error no longer holds the time step down across an output edge into a light load, so each table transient of rs_edff_1 takes steps of at most a 25th of its output edge (0.9 ps at 0.5 fF), as estimated from the load for the window, whatever the clock ramp. signoff reads no Liberty function for rs_edff_1, whose ERR has none, so it simulates neither its constraints nor ERR's arc. `make edff` runs benches/edff_runs.py at tt and ss on the extracted cell instead: the R4 margin, the capture of ERR by rs_dff_1, the high pulse at its Liberty width and 30 % shorter, the low pulse likewise, CLK to ERR at one point against a plain transient, and the transitions of Q and ERR at the 1.5 ns clock slew and 0.5 fF against the Liberty file that the library ships, in a plain transient at a 0.5 ps step. Each of its transients opens with the characteriser's clock cycle, and each part's stored node comes from its cell's recipe.
 
 Each constraint is found by a secant search on the push-out, started from the answer at the neighbouring grid point and kept inside a bracket, so that it falls back to bisection. It stops when the bracket is 1 ps wide and fails after 40 simulations. A simulation in which Q does not take the value counts as an endless push-out, never as a number. The Liberty file states the pulse widths as min_pulse_width groups indexed by the CLK slew, as the kit does. The Verilog model carries CLK to Q at the SPECIFY point, `$setuphold` at the middle point of the constraint tables (the worse of the two D edges) and `$width` at the middle CLK slew.
 
@@ -257,10 +257,11 @@ Each `[[fault]]` of signoff/rift.toml is a patch in tests/cases/faults/ that `si
 | leakage_title_dropped | the leakage deck loses its title line, so ngspice reads the .lib line as the title | tests/test_char_deck.py |
 | leakage_circuit_in_control | the leakage deck opens .control above its circuit | tests/test_char_deck.py |
 | suite_summary_above_table | `rift suite` writes its summary above its table in build/suite/table.md | tests/test_suite.py |
+| edff_step_from_input_ramp | the table transients of rs_edff_1 take the plan's step, a 25th of the input ramp where that is the longer, as their largest step | tests/test_char_edff.py |
 
 err_contact_cut is a fault of the layout. tests/faults/err_contact_cut.patch makes the placement stage leave out the contact of ERR on the n diffusion of its output inverter, the only contact on that side of the node, and its build draws rs_edff_1 again (`rift build --cells rs_edff_1 --no-char`). signoff's lvs of rs_edff_1 must then fail. The build does not extract the cell, because `signoff extract` refuses a layout that fails its own LVS, which would end the fault's build instead of its lvs.
 
-tests/test_segments.py routes a two-inverter cell in two segments joined by a trunk, and checks the trunk's row and span, the pins of each segment, the refusals of a recipe whose marks disagree between the rows or whose trunk rows are missing, unused, shared or outside the inner tracks, and that the trunk net's drawn shapes form one piece. One case puts the trunk's first terminal on the contact column that the two segments share, where the router once reported no miss while the layout left the net in two pieces. tests/test_char_edff.py tests the hold search and the pulse widths of rs_edff_1 on a stand-in cell, a case just past each edge and the later of two holds in either order included, and tests/test_edff_runs.py the reading and judging of benches/edff_runs.py, with its R4 and high pulse runs on the schematic netlist at tt.
+tests/test_segments.py routes a two-inverter cell in two segments joined by a trunk, and checks the trunk's row and span, the pins of each segment, the refusals of a recipe whose marks disagree between the rows or whose trunk rows are missing, unused, shared or outside the inner tracks, and that the trunk net's drawn shapes form one piece. One case puts the trunk's first terminal on the contact column that the two segments share, where the router once reported no miss while the layout left the net in two pieces. tests/test_char_edff.py tests the hold search and the pulse widths of rs_edff_1 on a stand-in cell, a case just past each edge and the later of two holds in either order included, and the largest time step of each table transient against its output edge, and tests/test_edff_runs.py the reading and judging of benches/edff_runs.py, with its R4 and high pulse runs on the schematic netlist at tt. The Liberty reader of the transitions run is tested on a library written in the test, whose entries tell their row, column, pin and edge apart, and on garbled copies of it.
 
 ## Commands
 
@@ -275,7 +276,7 @@ tests/test_segments.py routes a two-inverter cell in two segments joined by a tr
 | rift xor-study --topologies cmos12,tg8,dpl10 | the XOR study, build/study/xor_study.csv and xor_study.md |
 | rift views | copies the committed views from build/ and refreshes the template table |
 | make | set-up, `rift build`, `rift xor-study` and `make views` |
-| make edff | benches/edff_runs.py on the extracted rs_edff_1 at tt and ss: R4, the capture of ERR, both pulse widths and CLK to ERR |
+| make edff | benches/edff_runs.py on the extracted rs_edff_1 at tt and ss: R4, the capture of ERR, both pulse widths, CLK to ERR and the output transitions at the slowest clock |
 | make test | set-up, unit tests, the build, `make edff`, the study, `signoff run` and `rift suite` |
 
 A missing tool, model file or input stops the run with a message that names it and leaves earlier results in place.

@@ -122,21 +122,21 @@ CLK must stay high long enough for an error that arrives just before the hold to
 |---|---|---|---|---|
 | Q rise delay from CLK rising | CLK slew 35.0 ps, load 1.70 fF | ps | 393 | 611 |
 | Q fall delay from CLK rising | CLK slew 35.0 ps, load 1.70 fF | ps | 474 | 742 |
-| Q rise slew from CLK rising | CLK slew 35.0 ps, load 1.70 fF | ps | 56.0 | 78.9 |
-| Q fall slew from CLK rising | CLK slew 35.0 ps, load 1.70 fF | ps | 42.1 | 60.5 |
-| Q rise delay from CLK rising | CLK slew 120 ps, load 5.50 fF | ps | 464 | 702 |
-| Q fall delay from CLK rising | CLK slew 120 ps, load 5.50 fF | ps | 535 | 819 |
-| Q rise slew from CLK rising | CLK slew 120 ps, load 5.50 fF | ps | 98.7 | 138 |
-| Q fall slew from CLK rising | CLK slew 120 ps, load 5.50 fF | ps | 63.7 | 91.7 |
+| Q rise slew from CLK rising | CLK slew 35.0 ps, load 1.70 fF | ps | 55.9 | 78.9 |
+| Q fall slew from CLK rising | CLK slew 35.0 ps, load 1.70 fF | ps | 42.0 | 60.5 |
+| Q rise delay from CLK rising | CLK slew 120 ps, load 5.50 fF | ps | 464 | 701 |
+| Q fall delay from CLK rising | CLK slew 120 ps, load 5.50 fF | ps | 534 | 819 |
+| Q rise slew from CLK rising | CLK slew 120 ps, load 5.50 fF | ps | 98.4 | 138 |
+| Q fall slew from CLK rising | CLK slew 120 ps, load 5.50 fF | ps | 63.3 | 91.3 |
 | Q internal energy, rise plus fall, from CLK rising | CLK slew 35.0 ps, load 1.70 fF | fJ | 338 | 284 |
 | ERR rise delay from CLK rising | CLK slew 35.0 ps, load 1.70 fF | ps | 1040 | 1670 |
 | ERR fall delay from CLK rising | CLK slew 35.0 ps, load 1.70 fF | ps | 1050 | 1680 |
-| ERR rise slew from CLK rising | CLK slew 35.0 ps, load 1.70 fF | ps | 46.6 | 68.7 |
-| ERR fall slew from CLK rising | CLK slew 35.0 ps, load 1.70 fF | ps | 45.5 | 66.1 |
+| ERR rise slew from CLK rising | CLK slew 35.0 ps, load 1.70 fF | ps | 46.5 | 68.7 |
+| ERR fall slew from CLK rising | CLK slew 35.0 ps, load 1.70 fF | ps | 45.4 | 66.0 |
 | ERR rise delay from CLK rising | CLK slew 120 ps, load 5.50 fF | ps | 1100 | 1750 |
 | ERR fall delay from CLK rising | CLK slew 120 ps, load 5.50 fF | ps | 1110 | 1760 |
-| ERR rise slew from CLK rising | CLK slew 120 ps, load 5.50 fF | ps | 76.2 | 107 |
-| ERR fall slew from CLK rising | CLK slew 120 ps, load 5.50 fF | ps | 67.1 | 97.4 |
+| ERR rise slew from CLK rising | CLK slew 120 ps, load 5.50 fF | ps | 75.7 | 106 |
+| ERR fall slew from CLK rising | CLK slew 120 ps, load 5.50 fF | ps | 66.8 | 97.0 |
 | ERR internal energy, rise plus fall, from CLK rising | CLK slew 35.0 ps, load 1.70 fF | fJ | 309 | 245 |
 | setup of D rising | D slew 120 ps, CLK slew 120 ps | ps | 124 | 226 |
 | setup of D falling | D slew 120 ps, CLK slew 120 ps | ps | 108 | 140 |
@@ -169,6 +169,6 @@ CLK must stay high long enough for an error that arrives just before the hold to
 | leakage | when CLK&D&!Q | pW | 3620 | 23100 |
 | leakage | when CLK&D&Q | pW | 2570 | 16300 |
 
-At tt, with a CLK slew of 120 ps and a load of 5.50 fF, the rise delay of Q from the rising edge of CLK is 0.869 times its fall delay. The specify block of the Verilog model carries these two delays.
+At tt, with a CLK slew of 120 ps and a load of 5.50 fF, the rise delay of Q from the rising edge of CLK is 0.868 times its fall delay. The specify block of the Verilog model carries these two delays.
 At tt, with a CLK slew of 120 ps and a load of 5.50 fF, the rise delay of ERR from the rising edge of CLK is 0.994 times its fall delay. The specify block of the Verilog model carries these two delays.
 It also carries the tt setup of 124 ps and hold of 518 ps, each the worse of the two D edges, and both least pulse widths.
