@@ -215,7 +215,7 @@ rs_edff_1 takes four sessions a corner. CLK to Q and CLK to ERR share one sessio
 
 Each constraint is found by a secant search on the push-out, started from the answer at the neighbouring grid point and kept inside a bracket, so that it falls back to bisection. It stops when the bracket is 1 ps wide and fails after 40 simulations. A simulation in which Q does not take the value counts as an endless push-out, never as a number. The Liberty file states the pulse widths as min_pulse_width groups indexed by the CLK slew, as the kit does. The Verilog model carries CLK to Q at the SPECIFY point, `$setuphold` at the middle point of the constraint tables (the worse of the two D edges) and `$width` at the middle CLK slew.
 
-D enters both flip-flops through an inverter, so the D pin drives two gates. Before, D reached the master's transmission gate and charged the storage node behind it. The table gives the figures before that change (the .ci/run of a7fda5c) and after it (the .ci/run of fc831aa), with CLK to Q at a CLK slew of 120 ps and 5.5 fF on Q, and setup and hold at D and CLK slews of 120 ps. The D pin of sky130_fd_sc_hd__dfxtp_1 is 1.68 fF at tt in the kit's Liberty file. D reaches the master one inverter later and Q is one inverter further from the slave's transmission gate (S, SB, Q), which moves setup and CLK to Q. In rs_edff_1 the inverter also delays D into the shadow latch, so the hold of D, the last arrival that can still raise ERR, is shorter.
+D enters both flip-flops through an inverter, so the D pin drives two gates. Before, D reached the master's transmission gate and charged the storage node behind it. The table gives the figures before that change (the .ci/run of a7fda5c) and after it (the .ci/run of a32554e), with CLK to Q at a CLK slew of 120 ps and 5.5 fF on Q, and setup and hold at D and CLK slews of 120 ps. The D pin of sky130_fd_sc_hd__dfxtp_1 is 1.68 fF at tt in the kit's Liberty file. D reaches the master one inverter later and Q is one inverter further from the slave's transmission gate (S, SB, Q), which moves setup and CLK to Q. In rs_edff_1 the inverter also delays D into the shadow latch, so the hold of D, the last arrival that can still raise ERR, is shorter.
 
 | Cell | Figure | tt before | tt after | ss before | ss after |
 |---|---|---|---|---|---|
@@ -224,12 +224,12 @@ D enters both flip-flops through an inverter, so the D pin drives two gates. Bef
 | rs_dff_1 | setup of D, rising / falling (ps) | -50.1 / 32.9 | 72.9 / 40.6 | -83.0 / 38.8 | 122.9 / 50.1 |
 | rs_dff_1 | hold of D, rising / falling (ps) | 104.8 / -5.7 | -38.1 / 21.8 | 151.2 / 10.6 | -58.9 / 53.8 |
 | rs_edff_1 | D capacitance (fF) | 15.33 | 1.88 | 15.57 | 1.85 |
-| rs_edff_1 | CLK to Q, Q rising / falling (ps) | 382 / 370 | 464 / 535 | 584 / 562 | 702 / 819 |
+| rs_edff_1 | CLK to Q, Q rising / falling (ps) | 382 / 370 | 464 / 534 | 584 / 562 | 701 / 819 |
 | rs_edff_1 | setup of D, rising / falling (ps) | -78.7 / 15.8 | 124.1 / 108.0 | -124.8 / 17.2 | 225.6 / 140.4 |
 | rs_edff_1 | hold of D, rising / falling (ps) | 666.3 / 589.0 | 508.6 / 517.6 | 1,082.1 / 952.9 | 804.0 / 865.0 |
 | rs_edff_1 | Td at a CLK slew of 120 ps (ps) | 793 | 793 | 1,250 | 1,251 |
 | rs_edff_1 | least CLK high / low at a CLK slew of 120 ps (ps) | 770 / 604 | 764 / 612 | 1,280 / 904 | 1,282 / 916 |
-| rs_edff_1 | CLK to ERR, rising / falling (ps) | 1,110 / 1,100 | 1,100 / 1,106 | 1,760 / 1,740 | 1,749 / 1,758 |
+| rs_edff_1 | CLK to ERR, rising / falling (ps) | 1,110 / 1,100 | 1,099 / 1,106 | 1,760 / 1,740 | 1,748 / 1,758 |
 
 tests/test_flop_d_pin.py holds the D pin of both flip-flops in the committed Liberty files to at most 2.3 fF at each corner.
 
@@ -287,31 +287,31 @@ Ctrl-C or SIGTERM stops a run. The jobs not yet started are cancelled and every 
 
 ## Run times
 
-CI prints the wall and CPU time of each step. The figures below come from one `.ci/run` on a clean clone of commit fc831aa, held to two cores with `taskset -c 0,1` on an 8-core machine, with an empty HOME. CPU time counts the step's child processes. It ended with exit 0 and SIGNOFF OPEN, with drc, logic and routed open on their rows of signoff/pending and the 9 faults caught.
+CI prints the wall and CPU time of each step. The figures below come from one `.ci/run` on a clean clone of commit a32554e, held to two cores with `taskset -c 0,1` on an 8-core machine, with an empty HOME. CPU time counts the step's child processes. It ended with exit 0 and SIGNOFF OPEN, with drc, logic and routed open on their rows of signoff/pending and the 10 faults caught.
 
 | Step | Wall (s) | CPU (s) |
 |---|---|---|
-| apt (make, python3-venv) | 5.0 | 5.0 |
-| setup (venv and PyPI packages) | 21.9 | 21.6 |
-| unit tests (1,053, among them a characterisation of rs_dff_1 at tt and the sweeps of its setup) | 556.4 | 737.3 |
-| build (5 cells, views, extraction, tap bench, characterisation at tt and ss) | 1,063.1 | 1,901.9 |
-| make edff at tt (benches/edff_runs.py, 5 runs) | 148.1 | 147.8 |
-| make edff at ss | 133.6 | 133.5 |
-| XOR study (ratio, 6 cells drawn, extraction, drc, 14 bench runs, report) | 160.2 | 272.4 |
-| signoff run (with its 9 faults, one of which draws rs_edff_1 again) | 427.3 | 661.3 |
-| router suite (11 cells on 2 workers, then signoff's drc, lvs, abutment and lef) | 85.7 | 129.1 |
-| whole .ci/run, from `time` (user CPU only) | 2,603.4 | 3,926.2 |
+| apt (make, python3-venv) | 3.5 | 3.2 |
+| setup (venv and PyPI packages) | 9.7 | 9.2 |
+| unit tests (1,075, among them a characterisation of rs_dff_1 at tt and the sweeps of its setup) | 243.6 | 313.2 |
+| build (5 cells, views, extraction, tap bench, characterisation at tt and ss) | 592.5 | 990.3 |
+| make edff at tt (benches/edff_runs.py, 6 runs) | 101.5 | 101.4 |
+| make edff at ss | 91.8 | 91.8 |
+| XOR study (ratio, 6 cells drawn, extraction, drc, 14 bench runs, report) | 83.3 | 142.3 |
+| signoff run (with its 10 faults, one of which draws rs_edff_1 again) | 205.0 | 313.6 |
+| router suite (11 cells on 2 workers, then signoff's drc, lvs, abutment and lef) | 38.3 | 57.7 |
+| whole .ci/run, from `time` (user CPU only) | 1,370.6 | 1,969.0 |
 
-In that run the characterisation took these CPU seconds, as the build printed them.
+In that run the characterisation took these CPU seconds, as the build printed them, 885.3 CPU s in all.
 
 | Cell | tt | ss |
 |---|---|---|
-| rs_inv_1 (2 ngspice jobs a corner) | 18.0 | 19.9 |
-| rs_xor2_1 (5 jobs) | 62.1 | 64.7 |
-| rs_dff_1 (7 sessions, 430 and 473 transients) | 299.7 | 312.2 |
-| rs_edff_1 (4 sessions, 440 and 452 transients) | 448.4 | 494.9 |
+| rs_inv_1 (2 ngspice jobs a corner) | 8.7 | 8.5 |
+| rs_xor2_1 (5 jobs) | 28.3 | 27.5 |
+| rs_dff_1 (7 sessions, 430 and 473 transients) | 134.6 | 146.7 |
+| rs_edff_1 (4 sessions, 440 and 452 transients) | 253.6 | 277.4 |
 
-Every flip-flop transient now opens with a clock cycle, 2.0 ns long for rs_dff_1 and 3.45 ns for rs_edff_1 with its ramps, which the table points take at their own time step. Before that change, in the `.ci/run` of 82596e3, rs_dff_1 took 170.0 and 160.8 CPU s and rs_edff_1 182.4 and 216.8. The same cells in the `.ci/run` of ce0be33 (rs_dff_1 at 18 sites, rs_edff_1 as now) took 252.5 and 286.1, and 380.0 and 425.1 CPU s, so the count moves by up to a sixth between runs of the same machine. rs_edff_1 is over the aim of 300 CPU s a corner in both runs, and rs_dff_1 at ss in the later one, which signoff/pending states. The router took 11 s of the build's wall time on rs_dff_1 and 146 s on rs_edff_1, in its six segments. Every figure of rs_edff_1 elsewhere in this README and in doc/design_review.rst comes from the run above and its `make edff`, unless another run is named.
+Every flip-flop transient opens with a clock cycle, 2.0 ns long for rs_dff_1 and 3.45 ns for rs_edff_1 with its ramps. The table points of rs_dff_1 take their own time step and those of rs_edff_1 a 25th of their output edge, so its tables session took 141.3 and 161.5 of the CPU seconds above. The machine of this run is faster than that of the earlier runs that this README names. rs_dff_1, the same cell in both, took 299.7 and 312.2 CPU s in the `.ci/run` of fc831aa, the second over the aim of 300 CPU s a corner, and scaled by that ratio rs_edff_1 would take about 560 and 590 CPU s there, which signoff/pending states. The router took 6.5 s of the build's wall time on rs_dff_1 and 86.5 s on rs_edff_1, in its six segments. Every figure of rs_edff_1 elsewhere in this README and in doc/design_review.rst comes from the run above and its `make edff`, unless another run is named.
 
 In the `.ci/run` of 50e5fb3, of rs_dff_1's sessions at ss, the pulse widths took 43.6 CPU s and each of the other six 17.7 to 36.1 CPU s. In a local run while rs_dff_1's characterisation was written, loading the models took about 11 s of each session. In the study the router took 17.3, 9.1 and 10.4 CPU s on xs_cmos12, xs_tg8 and xs_dpl10 and 3.5, 2.4 and 4.7 CPU s on xl_cmos12, xl_tg8 and xl_dpl10, and the fourteen bench runs took 213.6 CPU s. The study's whole 324 CPU s is over the plan's estimate of 120 CPU s, and so are the router times of rt_latch, rt_maj3, the two XOR cells of 7 sites and rt_dff against the aims of 5 CPU s for a cell of 14 transistors or fewer and 20 CPU s for rt_dff. Both stand in signoff/pending.
 
