@@ -484,9 +484,10 @@ def clock_to_q(session, least=0.0, step=None):
 
     One transient for each point: CLK rises and Q rises, CLK falls and then D falls, CLK rises and Q falls,
     each clock edge a window of plan.point, and at least least (s), apart, so D has settled long before each
-    rising edge. step(point) gives the largest time step of each transient, point.step where it is not given. Delays run from CLK 50 % to Q 50 %, transitions over 20 to 80 %, and each edge's energy is that
+    rising edge. Delays run from CLK 50 % to Q 50 %, transitions over 20 to 80 %, and each edge's energy is that
     drawn from the supplies over its window less their leakage, which is read at the window's end, so every node
     must have settled by then. An error output must be low at the end of the first window and of the transient.
+    step(point) gives the largest time step of each transient, point.step where it is not given.
     """
     job, vdd = session.job, session.vdd
     found = {}
