@@ -311,7 +311,7 @@ In that run the characterisation took these CPU seconds, as the build printed th
 | rs_dff_1 (7 sessions, 430 and 473 transients) | 134.6 | 146.7 |
 | rs_edff_1 (4 sessions, 440 and 452 transients) | 253.6 | 277.4 |
 
-Every flip-flop transient opens with a clock cycle, 2.0 ns long for rs_dff_1 and 3.45 ns for rs_edff_1 with its ramps. The table points of rs_dff_1 take their own time step and those of rs_edff_1 a 25th of their output edge, so its tables session took 141.3 and 161.5 of the CPU seconds above. The machine of this run is faster than that of the earlier runs that this README names. rs_dff_1, the same cell in both, took 299.7 and 312.2 CPU s in the `.ci/run` of fc831aa, the second over the aim of 300 CPU s a corner, and scaled by that ratio rs_edff_1 would take about 560 and 590 CPU s there, which signoff/pending states. The router took 6.5 s of the build's wall time on rs_dff_1 and 86.5 s on rs_edff_1, in its six segments. Every figure of rs_edff_1 elsewhere in this README and in doc/design_review.rst comes from the run above and its `make edff`, unless another run is named.
+Every flip-flop transient opens with a clock cycle, 2.0 ns long for rs_dff_1 and 3.45 ns for rs_edff_1 with its ramps. The table points of rs_edff_1 take the finer step of the Characterisation section, and its tables session took 141.3 and 161.5 of the CPU seconds above. The machine of this run is faster than that of the earlier runs that this README names. rs_dff_1, the same cell in both, took 299.7 and 312.2 CPU s in the `.ci/run` of fc831aa, the second over the aim of 300 CPU s a corner, and scaled by that ratio rs_edff_1 would take about 560 and 590 CPU s there, which signoff/pending states. The router took 6.5 s of the build's wall time on rs_dff_1 and 86.5 s on rs_edff_1, in its six segments. Every figure of rs_edff_1 elsewhere in this README and in doc/design_review.rst comes from the run above and its `make edff`, unless another run is named.
 
 In the `.ci/run` of 50e5fb3, of rs_dff_1's sessions at ss, the pulse widths took 43.6 CPU s and each of the other six 17.7 to 36.1 CPU s. In a local run while rs_dff_1's characterisation was written, loading the models took about 11 s of each session. In the study the router took 17.3, 9.1 and 10.4 CPU s on xs_cmos12, xs_tg8 and xs_dpl10 and 3.5, 2.4 and 4.7 CPU s on xl_cmos12, xl_tg8 and xl_dpl10, and the fourteen bench runs took 213.6 CPU s. The study's whole 324 CPU s is over the plan's estimate of 120 CPU s, and so are the router times of rt_latch, rt_maj3, the two XOR cells of 7 sites and rt_dff against the aims of 5 CPU s for a cell of 14 transistors or fewer and 20 CPU s for rt_dff. Both stand in signoff/pending.
 
