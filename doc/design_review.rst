@@ -447,9 +447,9 @@ its time-out), and each fails the unit tests named below after it.
        every state it judges.
    * - T5
      - high
-     - At a 1.5 ns clock and 0.5 fF, rs_edff_1's transitions were up to 4.5 ps
-       too long, from 100 ps steps.
-     - Steps of at most a 25th of the output edge.
+     - In a local run, a 1.5 ns clock and 0.5 fF left rs_edff_1's transitions up
+       to 4.5 ps too long.
+     - Steps at most a 25th of the output edge, not 100 ps.
      - ``make edff`` transitions run, fault edff_step_from_input_ramp.
 
 Review of the plan's changes
