@@ -654,3 +654,9 @@ line of the code at a time in a copy and running the unit tests.
      - tests/test_char_deck.py and tests/test_suite.py, and the faults
        held_input_at_one_volt, leakage_title_dropped, leakage_circuit_in_control and
        suite_summary_above_table.
+   * - N7
+     - medium
+     - At ss, 1.60 V and 25 C, rs_edff_1 fails the ss file's least CLK pulse widths
+       and hold of D. No document limited each file to its own corner.
+     - Datasheets and README say so.
+     - Documents only, not simulated.

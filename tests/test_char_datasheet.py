@@ -30,6 +30,13 @@ def test_page_holds_both_corners():
     assert "| leakage | when A | pW |" in text
 
 
+def test_page_bounds_each_file_to_its_own_corner():
+    text = " ".join(page().split())
+    assert "Each figure and each Liberty file holds at its own corner only." in text
+    assert "neither file may be taken as a bound there." in text
+    assert "rs_edff_1 fails" not in text
+
+
 def test_width_on_the_5_nm_grid_is_printed_whole():
     schematic = netlist.read(ROOT / "cells" / "rs_inv_1.spice", rules.load())
     schematic.devices[1].w = 0.615

@@ -335,6 +335,13 @@ def test_page_quotes_both_arcs_constraints_widths_and_td_at_each_corner(page):
     assert "| D internal energy, rise plus fall | no output moves | fJ |" in text
 
 
+def test_page_bounds_each_file_to_its_own_corner_and_names_the_failure_at_25_c(page):
+    text = " ".join(page.split())
+    corners = "- ss is process ss at 1.60 V and 100 C. Each figure and each Liberty file holds at its own corner only."
+    assert corners in text
+    assert "At ss, 1.60 V and 25 C, rs_edff_1 fails the ss file's least CLK pulse widths and its hold of D." in text
+
+
 def test_page_says_what_the_model_carries(page):
     text = " ".join(page.split())
     assert "the rise delay of ERR from the rising edge of CLK is" in text

@@ -28,6 +28,18 @@ def _corner_text(name, conditions):
     return f"{name} is process {conditions['process']} at {conditions['vdd']:.2f} V and {conditions['temp']:g} C."
 
 
+OWN_CORNER = ("Each figure and each Liberty file holds at its own corner only. The library is not characterised at "
+              "other supplies or temperatures, and neither file may be taken as a bound there.")
+# failures found outside the characterised corners
+OUTSIDE = {"rs_edff_1": "At ss, 1.60 V and 25 C, rs_edff_1 fails the ss file's least CLK pulse widths and its hold of D."}
+
+
+def _corners(cell, conditions):
+    """The corner list and what it bounds, conditions mapping corner names to their process, supply and temperature."""
+    lines = [""] + [f"- {_corner_text(name, found)}" for name, found in conditions.items()]
+    return lines + ["", " ".join([OWN_CORNER] + ([OUTSIDE[cell]] if cell in OUTSIDE else [])), ""]
+
+
 MEASURED = ("The figures were measured by `rift build --corner tt --corner ss` in ngspice on the netlist that "
             "`signoff extract` writes from the layout, with the kit's combined models. Delay runs from 50 % of "
             "the input swing to 50 % of the output swing, and slew from 20 % to 80 %. The input is a straight "
@@ -74,7 +86,7 @@ def page(cell, schematic, results, points, verilog_point):
                      "others, each of those states has figures of its own, marked with its condition as Liberty writes "
                      "it. The Liberty file and the specify block of the Verilog model carry the same state-dependent "
                      "arcs.")
-    lines += [""] + [f"- {_corner_text(name, results[name]['conditions'])}" for name in corners] + [""]
+    lines += _corners(cell, {name: results[name]["conditions"] for name in corners})
     rows = []
     for arc in first["arcs"]:
         state = f"when {arc['when']}, " if arc.get("when") else ""
@@ -212,7 +224,7 @@ def flop_page(cell, schematic, results, points, verilog_point):
                  f"edge, between the {share} % points of the two. A negative hold lets {data} change before the clock "
                  f"edge. Both are quoted for each edge of {data} at the middle point of their tables. The least pulse "
                  f"widths of {clock} run between its {share} % points.")
-    lines += [""] + [f"- {_corner_text(name, results[name]['conditions'])}" for name in corners] + [""]
+    lines += _corners(cell, {name: results[name]["conditions"] for name in corners})
     rows = _clocked_arc_rows(first, results, corners, points) + _constraint_rows(first, results, corners)
     rows += _input_energy_rows(first, results, corners) + _pin_rows(first, results, corners)
     lines += _table(["Figure", "Condition", "Unit", *corners], rows)
@@ -282,7 +294,7 @@ def edff_page(cell, schematic, results, points, verilog_point):
                  f"that keeps {error} right, and never less than the phase that {output} needs. A phase narrower "
                  f"than the ramp of {clock} is a runt pulse that turns back before the rail. Td runs from each edge "
                  f"of {clock} to the same edge of the delayed clock.")
-    lines += [""] + [f"- {_corner_text(name, results[name]['conditions'])}" for name in corners] + [""]
+    lines += _corners(cell, {name: results[name]["conditions"] for name in corners})
     rows = _clocked_arc_rows(first, results, corners, points) + _constraint_rows(first, results, corners)
     for way, words in (("rise", "rising"), ("fall", "falling")):
         for column, slew in enumerate(first["constraint_slews"]["clock"]):
@@ -315,7 +327,7 @@ def tap_page(cell, schematic, width, height, figures, conditions, distance):
                  "`signoff sim signoff/rift.toml tap` at each corner. Each tie runs from its tap diffusion to its rail "
                  "through the drawn licon, li1 and mcon, modelled with the kit's contact and sheet resistors. The "
                  "spread through the well or substrate beyond the tap is not included.")
-    lines += [""] + [f"- {_corner_text(name, conditions[name])}" for name in corners] + [""]
+    lines += _corners(cell, {name: conditions[name] for name in corners})
     rows = []
     for key, words, unit in TAP_FIGURES:
         rows.append([words, unit, *[figure(figures[name][key]) for name in corners]])

@@ -231,6 +231,8 @@ D enters both flip-flops through an inverter, so the D pin drives two gates. Bef
 | rs_edff_1 | least CLK high / low at a CLK slew of 120 ps (ps) | 770 / 604 | 764 / 612 | 1,280 / 904 | 1,282 / 916 |
 | rs_edff_1 | CLK to ERR, rising / falling (ps) | 1,110 / 1,100 | 1,099 / 1,106 | 1,760 / 1,740 | 1,748 / 1,758 |
 
+At ss, 1.60 V and 25 C, rs_edff_1 fails the ss file's least CLK pulse widths and its hold of D.
+
 tests/test_flop_d_pin.py holds the D pin of both flip-flops in the committed Liberty files to at most 2.3 fF at each corner.
 
 ## Tests

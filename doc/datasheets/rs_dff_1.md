@@ -65,6 +65,8 @@ Setup runs from the D edge to the rising edge of CLK, and hold from that edge to
 - tt is process tt at 1.80 V and 25 C.
 - ss is process ss at 1.60 V and 100 C.
 
+Each figure and each Liberty file holds at its own corner only. The library is not characterised at other supplies or temperatures, and neither file may be taken as a bound there.
+
 | Figure | Condition | Unit | tt | ss |
 |---|---|---|---|---|
 | Q rise delay from CLK rising | CLK slew 35.0 ps, load 1.70 fF | ps | 281 | 440 |

@@ -118,6 +118,8 @@ CLK must stay high long enough for an error that arrives just before the hold to
 - tt is process tt at 1.80 V and 25 C.
 - ss is process ss at 1.60 V and 100 C.
 
+Each figure and each Liberty file holds at its own corner only. The library is not characterised at other supplies or temperatures, and neither file may be taken as a bound there. At ss, 1.60 V and 25 C, rs_edff_1 fails the ss file's least CLK pulse widths and its hold of D.
+
 | Figure | Condition | Unit | tt | ss |
 |---|---|---|---|---|
 | Q rise delay from CLK rising | CLK slew 35.0 ps, load 1.70 fF | ps | 393 | 611 |

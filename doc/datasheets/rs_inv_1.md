@@ -30,6 +30,8 @@ The figures were measured by `rift build --corner tt --corner ss` in ngspice on 
 - tt is process tt at 1.80 V and 25 C.
 - ss is process ss at 1.60 V and 100 C.
 
+Each figure and each Liberty file holds at its own corner only. The library is not characterised at other supplies or temperatures, and neither file may be taken as a bound there.
+
 | Figure | Condition | Unit | tt | ss |
 |---|---|---|---|---|
 | Y rise delay from A | slew 35.0 ps, load 1.70 fF | ps | 34.6 | 42.1 |

@@ -17,6 +17,8 @@ The figures were measured by the tap bench (benches/tap.py), which `rift build` 
 - tt is process tt at 1.80 V and 25 C.
 - ss is process ss at 1.60 V and 100 C.
 
+Each figure and each Liberty file holds at its own corner only. The library is not characterised at other supplies or temperatures, and neither file may be taken as a bound there.
+
 | Figure | Unit | tt | ss |
 |---|---|---|---|
 | substrate tie, ptap to VGND | ohm | 345 | 365 |

@@ -41,6 +41,8 @@ Where an output follows an input under some states of the other inputs and inver
 - tt is process tt at 1.80 V and 25 C.
 - ss is process ss at 1.60 V and 100 C.
 
+Each figure and each Liberty file holds at its own corner only. The library is not characterised at other supplies or temperatures, and neither file may be taken as a bound there.
+
 | Figure | Condition | Unit | tt | ss |
 |---|---|---|---|---|
 | X rise delay from A | when !B, slew 35.0 ps, load 1.70 fF | ps | 105 | 157 |
